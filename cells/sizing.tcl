@@ -1,0 +1,50 @@
+# Transistor sizes of every cell
+# w is the total gate width of one device in um, nf its number of fingers; L is 0.13 um throughout.
+namespace eval sdl {
+    variable sizing [dict create]
+}
+
+# sdl_and2_1
+#  P1    header that feeds vdd_v; carries the rising output and the cross-coupled
+#        pair at once, so it is twice an output pull-up, in two fingers
+#  P2 P5 output pull-ups, as the kit's sg13g2_and2_1 output stage (1.12 um in one stage;
+#        0.84 um here because P1 is in series and only one output rises per cycle)
+#  P3 P4 cross-coupled restorers; kept near minimum so that the pass-gate tree
+#        overrides them while the internal nodes split
+#  N1 N5 precharge pull-downs of QH and QL; they set the fall delay from CLKB rising
+#  N2 N4 output inverter pull-downs; they only hold a low output, so near minimum
+#  N3    equaliser between nqh and nql; minimum, its charge injection sits on both nodes
+#  N6-N9 pass-gate tree; 0.64 um matches the kit's series NMOS in sg13g2_and2_1 and
+#        gives two contacts per diffusion
+dict set sdl::sizing sdl_and2_1 {
+    P1 {w 1.68 nf 2}
+    P2 {w 0.84 nf 1}
+    P5 {w 0.84 nf 1}
+    P3 {w 0.30 nf 1}
+    P4 {w 0.30 nf 1}
+    N1 {w 0.42 nf 1}
+    N5 {w 0.42 nf 1}
+    N2 {w 0.30 nf 1}
+    N4 {w 0.30 nf 1}
+    N3 {w 0.30 nf 1}
+    N6 {w 0.64 nf 1}
+    N7 {w 0.64 nf 1}
+    N8 {w 0.64 nf 1}
+    N9 {w 0.64 nf 1}
+}
+
+# Finger width of a device, in um
+proc sdl::finger {cell device} {
+    set entry [dict get $sdl::sizing $cell $device]
+    return [expr {[dict get $entry w] / [dict get $entry nf]}]
+}
+
+# Finger width shared by two devices drawn as one two-finger generator call
+proc sdl::pair {cell first second} {
+    set a [sdl::finger $cell $first]
+    set b [sdl::finger $cell $second]
+    if {abs($a - $b) > 1e-9} {
+        error "$cell: $first and $second share a diffusion but differ in width ($a, $b)"
+    }
+    return $a
+}
