@@ -2,6 +2,32 @@
 namespace eval sdl {
     variable height 7.56
     variable site 0.48
+
+    # Full-width strips: layer, y1, y2 and how far past each side they reach
+    variable strips {
+        metal1 -0.22 0.22 0
+        metal1  3.56 4.00 0
+        metal1  7.34 7.78 0
+        nwell   1.75 5.81 0.24
+        psd    -0.15 0.15 0
+        nsd     3.63 3.93 0
+        psd     7.41 7.71 0
+    }
+
+    # Tap contact rows: contact type and centre y; one contact per site
+    variable taps {
+        psc 0
+        nsc 3.78
+        psc 7.56
+    }
+
+    # pSD strips, which Magic has no paint type for: y1, y2, reach past each side
+    variable implants {
+        -0.18 0.18 0.07
+         1.76 3.60 0.07
+         3.96 5.80 0.07
+         7.38 7.74 0.07
+    }
 }
 
 # Paint a box given in microns
@@ -10,44 +36,43 @@ proc sdl::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Draw rails, wells, implants, taps and boundary for a cell of the given width
-proc sdl::template {width} {
-    variable height
+# Number of sites in a width, failing where the width is off the site grid
+proc sdl::sites {width} {
     variable site
     set sites [expr {round($width / $site)}]
     if {abs($sites * $site - $width) > 1e-6 || $sites < 1} {
         error "template: width $width is not a whole number of $site um sites"
     }
+    return $sites
+}
 
-    # rails
-    sdl::rect metal1 0 -0.22 $width 0.22
-    sdl::rect metal1 0 3.56 $width 4.00
-    sdl::rect metal1 0 7.34 $width 7.78
+# Draw rails, well, taps and boundary for a cell of the given width
+proc sdl::template {width} {
+    variable height
+    variable site
+    variable strips
+    variable taps
+    variable implants
+    variable hints
+    set sites [sdl::sites $width]
 
-    # well under both PMOS bands
-    sdl::rect nwell -0.24 1.75 [expr {$width + 0.24}] 5.81
-
-    # tap strips under the rails
-    sdl::rect psd 0 -0.15 $width 0.15
-    sdl::rect nsd 0 3.63 $width 3.93
-    sdl::rect psd 0 7.41 $width 7.71
-
-    # tap contacts on the site grid
-    for {set k 0} {$k < $sites} {incr k} {
-        set x [expr {0.24 + $site * $k}]
-        sdl::rect psc [expr {$x - 0.08}] -0.08 [expr {$x + 0.08}] 0.08
-        sdl::rect nsc [expr {$x - 0.08}] 3.70 [expr {$x + 0.08}] 3.86
-        sdl::rect psc [expr {$x - 0.08}] 7.48 [expr {$x + 0.08}] 7.64
+    # rails, well and tap diffusion
+    foreach {layer y1 y2 reach} $strips {
+        sdl::rect $layer [expr {-$reach}] $y1 [expr {$width + $reach}] $y2
     }
 
-    # pSD strips; Magic has no implant type, so they go in as mask hints.
-    # Later paint in the cell clears hints, so sdl::abstract sets them last.
-    variable hints
-    set left -0.07
-    set right [expr {$width + 0.07}]
+    # tap contacts on the site grid
+    foreach {layer y} $taps {
+        for {set k 0} {$k < $sites} {incr k} {
+            set x [expr {$site / 2.0 + $site * $k}]
+            sdl::rect $layer [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+        }
+    }
+
+    # pSD goes in as mask hints; later paint clears them, so sdl::abstract sets them last
     set hints {}
-    foreach {y1 y2} {-0.18 0.18 1.76 3.60 3.96 5.80 7.38 7.74} {
-        lappend hints $left $y1 $right $y2
+    foreach {y1 y2 reach} $implants {
+        lappend hints [expr {-$reach}] $y1 [expr {$width + $reach}] $y2
     }
 
     # boundary and abutment box

@@ -1,0 +1,4 @@
+// Test input: a testbench that prints nothing
+module tb;
+    initial $finish;
+endmodule

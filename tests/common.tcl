@@ -1,0 +1,10 @@
+# Shared set-up of the test files
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {pass error}
+set root [file normalize [file dirname [info script]]/..]
+set cases $root/tests/cases
+source $root/scripts/views.tcl
+source $root/tech/template.tcl
+source $root/cells/sizing.tcl
+set cells [lsort [lmap dir [glob -type d -directory $root/cells *] {file tail $dir}]]
