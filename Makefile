@@ -35,12 +35,15 @@ signoff:
 
 # Own tests, then the whole build, then what is still open
 test:
-	@$(TIME) tests tclsh tests/all.tcl
+	@mkdir -p build
+	@$(TIME) tests bash -c 'set -o pipefail; tclsh tests/all.tcl | tee build/tests.txt'
 	@$(MAKE) --no-print-directory all
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@echo "== wall time of each step"
 	@cat build/times.txt
+	@echo "== own tests"
+	@tail -n 1 build/tests.txt | sed 's/^/tests: /'
 
 tests:
 	tclsh tests/all.tcl
