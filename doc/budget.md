@@ -7,16 +7,16 @@ CI must finish within 60 minutes on a machine of 2 cores. `make test` prints the
 | Step | Budget on 2 cores | This machine, 8 cores | Pinned to 2 cores |
 |---|---|---|---|
 | Own tests (`tests/all.tcl`) | | 0.2 s | 0.2 s |
-| Layout of every cell, and its LEF and GDS | 2 min | 0.4 s | 0.4 s |
+| Layout of every cell, and its LEF and GDS | 2 min | 0.6 s | 0.4 s |
 | `signoff extract` of every cell and kit reference | 2 min | inside `signoff run` | inside `signoff run` |
 | Characterisation at two corners | 10 min | not built yet | not built yet |
 | Four blocks through OpenROAD | 8 min | not built yet | not built yet |
-| `signoff run`, benches and planted faults included | 30 min | 11.4 s | 35.7 s |
+| `signoff run`, benches and planted faults included | 30 min | 17.2 s | 35.7 s |
 | Datasheets and report from report.json | 1 min | not built yet | not built yet |
 | Whole `.ci/run`, package install included | 60 min | | 39.7 s |
 
 ## Runs
 
-The 8-core column is `make test` in the working tree at commit 1377a8b plus the changes of commit 09a5daa, on 2026-12-19. The 2-core column is `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 09a5daa, with `HOME` set to an empty folder and `CI=true`, on the same day and machine.
+The 8-core column is `make test` after `make clean` at commit d010581, on 2026-12-19. The 2-core column is `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 09a5daa, which differs from d010581 only in how `make test` prints its tally, with `HOME` set to an empty folder and `CI=true`, on the same day and machine.
 
 The fault entries take most of the `signoff run` time, because each one copies the project, rebuilds the cell and runs its check again.
