@@ -1,0 +1,325 @@
+# Write Liberty and Verilog specify blocks from characterisation results
+# usage: tclsh char/liberty.tcl CORNER CELL ...
+set root [file normalize [file dirname [info script]]/..]
+source $root/char/setup.tcl
+source $root/char/measure.tcl
+source $root/scripts/views.tcl
+
+namespace eval liberty {
+    # grid point of the Verilog specify delays: second slew and second load
+    variable specify_point {1 1}
+}
+
+# Read one result file written by the characteriser
+proc liberty::read_result {path} {
+    if {![file readable $path]} {
+        error "missing characterisation result: $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    if {[catch {dict size $text}] || ![dict exists $text runs] || ![dict exists $text spec]} {
+        error "garbled characterisation result: $path"
+    }
+    return $text
+}
+
+# Table of one measured quantity: rows by slew, columns by load, worst side state at each point
+proc liberty::table {runs kind slews loads pick} {
+    set rows {}
+    foreach slew $slews {
+        set row {}
+        foreach load $loads {
+            set values {}
+            foreach run $runs {
+                if {[dict get $run kind] ni $kind} continue
+                if {abs([dict get $run slew] - $slew) > 1e-12 || abs([dict get $run load] - $load) > 1e-12} continue
+                set value [{*}$pick [dict get $run measured]]
+                if {$value ne ""} {lappend values $value}
+            }
+            if {[llength $values] == 0} {
+                error "no $kind run at slew $slew and load $load"
+            }
+            lappend row [measure::worst $values]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# A measured field of one output at one edge, empty where the run does not move it
+proc liberty::field {output edge field measured} {
+    if {![dict exists $measured $output ${edge}_$field]} {return ""}
+    return [dict get $measured $output ${edge}_$field]
+}
+
+# A measured field of an input-arc run, empty for other arcs
+proc liberty::input_field {input output field run_filter measured} {
+    return [dict get $measured $field]
+}
+
+# Format a table in ns or pJ for Liberty
+proc liberty::values {rows scale indent} {
+    set lines {}
+    foreach row $rows {
+        lappend lines "\"[join [lmap v $row {format %.6g [expr {$v * $scale}]}] {, }]\""
+    }
+    return "values ( \\\n$indent[join $lines ", \\\n$indent"] \\\n$indent);"
+}
+
+# Liberty condition of a state, such as "CLKB & !AH"
+proc liberty::when {state} {
+    set terms {}
+    foreach {pin level} $state {
+        lappend terms [expr {$level ? $pin : "!$pin"}]
+    }
+    return [join $terms " & "]
+}
+
+# One timing or power table group
+proc liberty::group {name template rows scale slews loads} {
+    set indent "            "
+    set text "          $name ($template) {\n"
+    append text "$indent  index_1 (\"[join $slews {, }]\");\n"
+    append text "$indent  index_2 (\"[join $loads {, }]\");\n"
+    append text "$indent  [liberty::values $rows $scale "$indent    "]\n"
+    append text "          }\n"
+    return $text
+}
+
+# The cell group of one characterised cell, and its specify delays
+proc liberty::cell {root result} {
+    set cell [dict get $result cell]
+    set spec [dict get $result spec]
+    set runs [dict get $result runs]
+    set clock [dict get $spec clock]
+    set precharge [dict get $spec precharge]
+    set macro [views::lef_macro $root/cells/$cell/$cell.lef $cell]
+    set area [format %.4f [expr {[dict get $macro width] * [dict get $macro height]}]]
+    set specify {}
+    lassign $liberty::specify_point si li
+
+    set text "  cell ($cell) {\n"
+    append text "    area : $area;\n"
+
+    # leakage in the three listed states
+    set powers {}
+    foreach run $runs {
+        if {[dict get $run kind] ne "leakage"} continue
+        set power [dict get $run measured power]
+        lappend powers $power
+        append text "    leakage_power () {\n      when : \"[liberty::when [dict get $run state]]\";\n      value : [format %.5g [expr {$power * 1e12}]];\n    }\n"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$powers] / [llength $powers]}]
+    append text "    cell_leakage_power : [format %.5g [expr {$mean * 1e12}]];\n"
+    append text "    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : VDD;\n    }\n"
+    append text "    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : VSS;\n    }\n"
+
+    # input pins with their capacitance
+    set clock_caps {}
+    foreach run $runs {
+        if {[dict get $run kind] eq "clock"} {lappend clock_caps [dict get $run measured clock_cap]}
+    }
+    set caps [dict create $clock [list [expr {[tcl::mathop::+ {*}$clock_caps] / [llength $clock_caps]}] {} {}]]
+    foreach run $runs {
+        if {[dict get $run kind] ne "capacitance"} continue
+        set rise [dict get $run measured rise_cap]
+        set fall [dict get $run measured fall_cap]
+        dict set caps [dict get $run pin] [list [expr {($rise + $fall) / 2}] $rise $fall]
+    }
+    foreach pin [concat $clock [dict get $spec inputs]] {
+        if {![dict exists $caps $pin]} {
+            error "$cell: no capacitance measured for $pin"
+        }
+        lassign [dict get $caps $pin] cap rise fall
+        append text "    pin ($pin) {\n      direction : input;\n      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
+        append text "      capacitance : [format %.5f [expr {$cap * 1e12}]];\n"
+        if {$rise ne ""} {
+            append text "      rise_capacitance : [format %.5f [expr {$rise * 1e12}]];\n"
+            append text "      fall_capacitance : [format %.5f [expr {$fall * 1e12}]];\n"
+        }
+        append text "    }\n"
+    }
+
+    # output pins: clock arcs on the 5 by 5 grid, input arcs on the 3 by 3 grid
+    foreach output [dict get $spec outputs] {
+        append text "    pin ($output) {\n      direction : output;\n      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
+        append text "      function : \"[dict get $spec functions $output]\";\n"
+        append text "      max_capacitance : [lindex $char::clock_loads end];\n"
+
+        # which way the output moves at the evaluate edge
+        set dirs {}
+        foreach run $runs {
+            if {[dict get $run kind] eq "clock" && [dict exists $run measured $output eval_dir]} {
+                lappend dirs [dict get $run measured $output eval_dir]
+            }
+        }
+        set dirs [lsort -unique $dirs]
+        if {[llength $dirs] != 1} {
+            error "$cell: $output moves both ways at the evaluate edge ($dirs)"
+        }
+        set eval_out $dirs
+        set eval_clock [expr {$precharge ? "fall" : "rise"}]
+        set sense [expr {$eval_out eq $eval_clock ? "positive_unate" : "negative_unate"}]
+        set rise_edge [expr {$eval_out eq "rise" ? "eval" : "pre"}]
+        set fall_edge [expr {$eval_out eq "rise" ? "pre" : "eval"}]
+
+        set slews $char::clock_slews
+        set loads $char::clock_loads
+        # the evaluate edge takes the slowest of its three histories
+        set kinds [dict create eval {clock cold arrival} pre clock]
+        set cell_rise [liberty::table $runs [dict get $kinds $rise_edge] $slews $loads [list liberty::field $output $rise_edge delay]]
+        set rise_tran [liberty::table $runs [dict get $kinds $rise_edge] $slews $loads [list liberty::field $output $rise_edge slew]]
+        set cell_fall [liberty::table $runs [dict get $kinds $fall_edge] $slews $loads [list liberty::field $output $fall_edge delay]]
+        set fall_tran [liberty::table $runs [dict get $kinds $fall_edge] $slews $loads [list liberty::field $output $fall_edge slew]]
+        append text "      timing () {\n        related_pin : \"$clock\";\n        timing_sense : $sense;\n        timing_type : combinational;\n"
+        append text [liberty::group cell_rise delay_5x5 $cell_rise 1e9 $slews $loads]
+        append text [liberty::group rise_transition delay_5x5 $rise_tran 1e9 $slews $loads]
+        append text [liberty::group cell_fall delay_5x5 $cell_fall 1e9 $slews $loads]
+        append text [liberty::group fall_transition delay_5x5 $fall_tran 1e9 $slews $loads]
+        append text "      }\n"
+        set rise_power [liberty::table $runs clock $slews $loads [list liberty::field $output $rise_edge energy]]
+        set fall_power [liberty::table $runs clock $slews $loads [list liberty::field $output $fall_edge energy]]
+        append text "      internal_power () {\n        related_pin : \"$clock\";\n"
+        append text [liberty::group rise_power energy_5x5 $rise_power 1e12 $slews $loads]
+        append text [liberty::group fall_power energy_5x5 $fall_power 1e12 $slews $loads]
+        append text "      }\n"
+        lappend specify [list $clock $output \
+            [format %.4f [expr {[lindex $cell_rise $si $li] * 1e9}]] [format %.4f [expr {[lindex $cell_fall $si $li] * 1e9}]]]
+
+        # input arcs: the input rises during evaluation
+        dict for {key states} [dict get $spec input_arcs] {
+            lassign $key input arc_output
+            if {$arc_output ne $output} continue
+            set arc_runs [lmap run $runs {
+                expr {[dict get $run kind] eq "input" && [dict get $run input] eq $input && [dict get $run output] eq $output ? $run : [continue]}
+            }]
+            set dirs [lsort -unique [lmap run $arc_runs {dict get $run measured direction}]]
+            if {[llength $dirs] != 1} {
+                error "$cell: $output moves both ways as $input rises ($dirs)"
+            }
+            set slews $char::input_slews
+            set loads $char::input_loads
+            set delay [liberty::table $arc_runs input $slews $loads {dict get}]
+            set delay [liberty::table $arc_runs input $slews $loads [list liberty::input_field $input $output delay {}]]
+            set tran [liberty::table $arc_runs input $slews $loads [list liberty::input_field $input $output slew {}]]
+            set power [liberty::table $arc_runs input $slews $loads [list liberty::input_field $input $output energy {}]]
+            set sense [expr {$dirs eq "rise" ? "positive_unate" : "negative_unate"}]
+            append text "      timing () {\n        related_pin : \"$input\";\n        timing_sense : $sense;\n        timing_type : combinational;\n"
+            append text [liberty::group cell_$dirs delay_3x3 $delay 1e9 $slews $loads]
+            append text [liberty::group ${dirs}_transition delay_3x3 $tran 1e9 $slews $loads]
+            append text "      }\n"
+            append text "      internal_power () {\n        related_pin : \"$input\";\n"
+            append text [liberty::group ${dirs}_power energy_3x3 $power 1e12 $slews $loads]
+            append text "      }\n"
+            set value [format %.4f [expr {[lindex $delay 1 1] * 1e9}]]
+            lappend specify [list $input $output $value $value]
+        }
+        append text "    }\n"
+    }
+    append text "  }\n"
+    return [list $text $specify]
+}
+
+# The library header of one corner
+proc liberty::header {corner_name corner} {
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
+    set name sdl_$corner_name
+    set text "/* Generated by char/liberty.tcl from the characteriser's ngspice runs (char/characterise.tcl); do not edit. */\n"
+    append text "/* Delay from 50% to 50% of VDD, transition from 20% to 80%, inputs driven by a straight ramp.\n"
+    append text "   Clock arcs start from inputs settled during precharge. Energies in pJ exclude leakage and the load's C*VDD^2. */\n"
+    append text "library ($name) \{\n"
+    foreach {key value} [list delay_model table_lookup time_unit {"1ns"} voltage_unit {"1V"} \
+            current_unit {"1uA"} leakage_power_unit {"1pW"} pulling_resistance_unit {"1kohm"}] {
+        append text "  $key : $value;\n"
+    }
+    append text "  capacitive_load_unit (1, pf);\n"
+    foreach dir {rise fall} {
+        append text "  input_threshold_pct_$dir : $char::delay_pct;\n"
+        append text "  output_threshold_pct_$dir : $char::delay_pct;\n"
+        append text "  slew_lower_threshold_pct_$dir : $char::slew_lower_pct;\n"
+        append text "  slew_upper_threshold_pct_$dir : $char::slew_upper_pct;\n"
+    }
+    append text "  slew_derate_from_library : 1;\n"
+    append text "  nom_process : 1;\n  nom_temperature : $temp;\n  nom_voltage : $vdd;\n"
+    append text "  operating_conditions ($corner_name) {\n    process : 1;\n    temperature : $temp;\n    voltage : $vdd;\n  }\n"
+    append text "  default_operating_conditions : $corner_name;\n"
+    append text "  voltage_map (VDD, $vdd);\n  voltage_map (VSS, 0);\n"
+    foreach {name slews loads} [list 5x5 $char::clock_slews $char::clock_loads 3x3 $char::input_slews $char::input_loads] {
+        append text "  lu_table_template (delay_$name) {\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n"
+        append text "    index_1 (\"[join $slews {, }]\");\n    index_2 (\"[join $loads {, }]\");\n  }\n"
+        append text "  power_lut_template (energy_$name) {\n    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n"
+        append text "    index_1 (\"[join $slews {, }]\");\n    index_2 (\"[join $loads {, }]\");\n  }\n"
+    }
+    return $text
+}
+
+# Copy a cell's Verilog model to the build with its generated specify block renewed
+proc liberty::write_specify {root cell paths point} {
+    set path $root/cells/$cell/$cell.v
+    set text [views::slurp $path]
+    set begin "    // specify: generated by char/liberty.tcl"
+    set end "    // end of generated specify"
+    set first [string first $begin $text]
+    set last [string first $end $text]
+    if {$first < 0 || $last < $first} {
+        error "$path has no generated specify markers"
+    }
+    set block "$begin from the typical Liberty at $point\n    specify\n"
+    foreach path_entry $paths {
+        lassign $path_entry input output rise fall
+        append block "        ($input => $output) = ($rise, $fall);\n"
+    }
+    append block "    endspecify\n"
+    set text "[string range $text 0 [expr {$first - 1}]]$block[string range $text $last end]"
+    file mkdir $root/build/verilog
+    set out [open $root/build/verilog/$cell.v w]
+    puts -nonewline $out $text
+    close $out
+}
+
+# Write one corner's library from every cell's result; the typical corner also writes specify blocks
+proc liberty::write {root corner_name cells {out_path ""}} {
+    set corners [char::corners $root/signoff/sdl.limits.toml]
+    if {![dict exists $corners $corner_name]} {
+        error "unknown corner: $corner_name"
+    }
+    if {$out_path eq ""} {set out_path $root/build/lib/sdl_$corner_name.lib}
+    set text [liberty::header $corner_name [dict get $corners $corner_name]]
+    set specify [dict create]
+    foreach cell $cells {
+        set result [liberty::read_result $root/build/char/$cell/$corner_name/result.tcl]
+        lassign [liberty::cell $root $result] group paths
+        append text $group
+        dict set specify $cell $paths
+    }
+    append text "\}\n"
+    file mkdir [file dirname $out_path]
+    set out [open $out_path w]
+    puts -nonewline $out $text
+    close $out
+    puts "liberty: wrote $out_path"
+    return $specify
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 2} {
+        puts stderr "usage: tclsh char/liberty.tcl CORNER CELL ..."
+        exit 2
+    }
+    set cells [lrange $argv 1 end]
+    if {[catch {
+        set specify [liberty::write $root [lindex $argv 0] $cells]
+        if {[string match typ* [lindex $argv 0]]} {
+            lassign $liberty::specify_point si li
+            set point "slew [lindex $char::clock_slews $si] ns and load [lindex $char::clock_loads $li] pF (input arcs: slew [lindex $char::input_slews 1] ns, load [lindex $char::input_loads 1] pF)"
+            dict for {cell paths} $specify {
+                liberty::write_specify $root $cell $paths $point
+            }
+        }
+    } message]} {
+        puts stderr "liberty: $message"
+        exit 1
+    }
+}
