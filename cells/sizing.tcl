@@ -48,3 +48,19 @@ proc sdl::pair {cell first second} {
     }
     return $a
 }
+
+# sdl_cmpg_1
+#  P1   precharge of CMP, which drives the next stage's CLKB (about 6 fF per SDL gate)
+#  N1 N2  evaluate devices on QH and QL; they set the fall of CMP with the footer
+#  N3   footer, wider than one branch because both branches share it
+#  P2   keeper; minimum, so that one branch and the footer override it with margin
+#  P3 N4  keeper inverter; minimum, it drives only the keeper gate
+dict set sdl::sizing sdl_cmpg_1 {
+    P1 {w 0.84 nf 1}
+    P2 {w 0.30 nf 1}
+    P3 {w 0.30 nf 1}
+    N1 {w 0.64 nf 1}
+    N2 {w 0.64 nf 1}
+    N3 {w 0.84 nf 1}
+    N4 {w 0.30 nf 1}
+}

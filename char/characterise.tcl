@@ -121,11 +121,11 @@ proc char::plan_runs {spec vdd} {
                 foreach load $char::input_loads {
                     set r [char::ramp [expr {$slew * 1e-9}]]
                     set t1 [expr {2 * $phase + $r / 2}]
-                    set times [list [expr {$phase - $q / 2}] [expr {3 * $phase - $q / 2}] 1e-6 2e-6 $precharge $evaluate]
+                    set times [list [expr {$phase - $q / 2}] [expr {3.5 * $phase - $q / 2}] 1e-6 2e-6 $precharge $evaluate]
                     lappend runs [dict create kind input input $input output $output state $state \
                         slew $slew load $load \
-                        params [char::run_params $spec $vdd $state $times [list $input $t1 [expr {3.5 * $phase}] $r] $load $slew [list $output]] \
-                        edge $t1 tstop [expr {3 * $phase}] r $r]
+                        params [char::run_params $spec $vdd $state $times [list $input $t1 [expr {3.75 * $phase}] $r] $load $slew [list $output]] \
+                        edge $t1 tstop [expr {$t1 + 0.95 * $phase}] r $r]
                 }
             }
         }
@@ -351,8 +351,9 @@ proc char::characterise {root cell corner_name {netlist ""} {folder ""}} {
     set log [open $folder/run.log]
     set text [read $log]
     close $log
-    if {$status || [regexp -nocase -line {^.*(error|fatal).*$} $text line]} {
-        set detail [expr {[info exists line] ? $line : $message}]
+    set found [regexp -nocase -line {^.*(error|fatal).*$} $text line]
+    if {$status || $found} {
+        set detail [expr {$found ? $line : $message}]
         error "ngspice failed for $cell at $corner_name: [string trim $detail] (see $folder/run.log)"
     }
 

@@ -200,7 +200,6 @@ proc liberty::cell {root result} {
             }
             set slews $char::input_slews
             set loads $char::input_loads
-            set delay [liberty::table $arc_runs input $slews $loads {dict get}]
             set delay [liberty::table $arc_runs input $slews $loads [list liberty::input_field $input $output delay {}]]
             set tran [liberty::table $arc_runs input $slews $loads [list liberty::input_field $input $output slew {}]]
             set power [liberty::table $arc_runs input $slews $loads [list liberty::input_field $input $output energy {}]]

@@ -24,8 +24,8 @@ proc r4::item_values {report name} {
         if {![regexp {the table gives ([0-9.eE+-]+) ps} $words -> table]} {
             error "unparsed arcs item $name: $words"
         }
-        if {[regexp {ngspice ([0-9.eE+-]+) to ([0-9.eE+-]+) ps} $words -> low high]} {
-            return [list $table $high]
+        if {[regexp {ngspice ([0-9.eE+-]+) to ([0-9.eE+-]+) ps} $words -> first second]} {
+            return [list $table [expr {max($first, $second)}]]
         }
         if {[regexp {ngspice ([0-9.eE+-]+) ps} $words -> value]} {
             return [list $table $value]
