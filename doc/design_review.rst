@@ -16,12 +16,12 @@ The plan was reviewed once before any design work (findings R1 to R9), and a sec
      - ``sdl_and2_1`` evaluating with ``AH`` high and pair B empty drives both outputs high; with ``BL`` high and pair A empty, ``QL`` stays low against ``AL + BL``.
      - high
      - Every SDL input pair is resolved before ``CLKB`` falls. Signoff runs the cell with ``legal = "CLKB | ((AH ^ AL) & (BH ^ BL))"`` and ``precharge = "CLKB"``, and the Verilog model gives X on both outputs while ``CLKB`` is low and a pair is unresolved.
-     - ``signoff run --only logic`` passes for ``sdl_and2_1`` at both corners. The case itself runs on the extracted cell in the ``unresolved`` bench: with ``AH`` high and pair B empty through evaluation, both outputs end at 0.92 of VDD at typical and 0.93 at slow (``signoff sim signoff/sdl.toml unresolved``, both corners). The arcs half waits for Liberty.
+     - ``signoff run --only logic,arcs`` passes for ``sdl_and2_1`` and ``sdl_cmpg_1`` at both corners, and the SDL arcs are clock arcs only. The case itself runs on the extracted cell in the ``unresolved`` bench: with ``AH`` high and pair B empty through evaluation, both outputs end at 0.92 of VDD at typical and 0.93 at slow (``signoff sim signoff/sdl.toml unresolved``, both corners).
    * - R2
      - Characterisation and the 256-pair slices did not fit 60 minutes on 2 cores.
      - high
      - One deck per cell and corner, clock arcs only for SDL, 3 by 3 domino input arcs, benches only inside signoff, static slices at typical only, and a wall time printed for every step.
-     - ``make test`` prints each step's time and ``doc/budget.md`` records them. Characterisation and the slices are not built yet.
+     - ``make test`` prints each step's time and ``doc/budget.md`` records them, characterisation included. The slices are not built yet.
    * - R3
      - The block flow adds port buffers and repairs timing, so the routed netlist no longer matches the hand-written one.
      - high
@@ -30,8 +30,8 @@ The plan was reviewed once before any design work (findings R1 to R9), and a sec
    * - R4
      - SDL clock arcs depend on when the inputs arrive, so the arcs check would pass by luck.
      - high
-     - Clock arcs start from inputs settled in precharge, as in signoff's own decks.
-     - Not built yet (no characteriser).
+     - Clock arcs start from inputs settled in precharge, in the three histories that signoff's own decks use (a full cycle, straight from the DC state, and 2 ns after the last pair resolved), and each table takes the slowest.
+     - ``make r4`` holds the Liberty delay of ``CLKB`` falling to ``QH`` rising of ``sdl_and2_1`` within 1% of signoff's simulation of the same grid point, at both corners; ``tests/r4.test`` covers the comparison.
    * - R5
      - ``CMP2`` taken from ``C4`` does not mark completion, because a kill at bit 3 sets ``C4`` before ``C3``.
      - medium
@@ -41,7 +41,7 @@ The plan was reviewed once before any design work (findings R1 to R9), and a sec
      - Planted layout faults never reached the checked GDS, and the generator's defaults gave N3 two poly contacts.
      - medium
      - N3 is drawn with one generator contact (``botc 1``, ``topc 0``), and its gate reaches ``CLKB`` only through it. The fault entry rebuilds the cell's GDS with ``make build/gds/sdl_and2_1.gds``.
-     - ``and2_equaliser_contact`` is caught by ``lvs`` in ``signoff run --only faults`` (N3's gate is left on a net of its own).
+     - ``and2_equaliser_contact`` is caught by ``lvs`` and ``and2_swap_a`` by ``logic`` in ``signoff run --only faults`` (N3's gate is left on a net of its own).
    * - R7
      - The precharge cross-check could not tell a swapped sense from a correct one.
      - medium

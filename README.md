@@ -4,11 +4,12 @@ This library holds dual-rail pseudo-dynamic (SDL) cells for the IHP SG13G2 proce
 
 ## Cells
 
-| Cell | Style | Function during evaluation | Clock | State |
+| Cell | Style | Function | Clock | Area (um2) |
 |---|---|---|---|---|
-| `sdl_and2_1` | SDL | `QH = AH·BH`, `QL = AL + BL` | `CLKB` | drawn, clean in DRC, LVS and abutment |
+| `sdl_and2_1` | SDL | `QH = !CLKB·AH·BH`, `QL = !CLKB·(AL + BL)` | `CLKB` | 36.29 |
+| `sdl_cmpg_1` | completion generator | `CMP = !(CLK·(QH + QL))` | `CLK` | 21.77 |
 
-Every other cell, slice, bench and view of the plan is listed in `signoff/pending` until it exists. The template is described in `doc/template.md`.
+Both are clean in the kit's DRC, LVS and abutment, and characterised at `typ_1p20V_25C` and `slow_1p08V_125C` (`lib/`). Every other cell, slice, bench and view of the plan is listed in `signoff/pending` until it exists. The template is described in `doc/template.md` and the characteriser in `doc/characterisation.md`.
 
 ## Use
 
@@ -16,10 +17,10 @@ You need the tools of this machine on `PATH` (Magic 8.3, ngspice, Netgen, KLayou
 
 | Command | What it does |
 |---|---|
-| `make` | draws every cell, writes its GDS and LEF under `build/`, then runs `signoff run signoff/sdl.toml` |
+| `make` | draws every cell, extracts it with `signoff extract`, characterises it at both corners, writes Liberty and the Verilog specify blocks under `build/`, runs `signoff run signoff/sdl.toml`, then compares one Liberty delay with signoff's own deck |
 | `make test` | runs the project's own tests (`tests/all.tcl`), then `make`, then prints `signoff/pending` and the wall time of each step |
 | `make build/gds/NAME.gds` | draws one cell |
-| `make lef` | copies the rebuilt LEF of every cell over the committed one |
+| `make update` | copies the rebuilt LEF, Liberty and Verilog over the committed views |
 
 The test command is `make test`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, each with its reason.
 
@@ -28,7 +29,10 @@ The test command is `make test`. Only a last line of `SIGNOFF PASS` from `signof
 | Folder | Contents |
 |---|---|
 | `tech/` | the site (`site.lef`), the template and the drawing helpers |
-| `cells/` | one folder a cell (schematic, layout procedure, LEF, Verilog), `sizing.tcl` and the Magic build script |
+| `cells/` | one folder a cell (schematic, layout procedure, LEF, Verilog, arc list), `sizing.tcl` and the Magic build script |
+| `char/` | the characteriser, the Liberty writer and the R4 comparison |
+| `lib/` | the Liberty of each corner, generated |
+| `bench/` | ngspice benches that signoff runs |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | tcltest files, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the template guide, the design review table and the run-time budget |
