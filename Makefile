@@ -7,12 +7,15 @@ JOBS ?= 2
 TIME := tclsh scripts/timed.tcl
 CHAR_SOURCES := char/characterise.tcl char/setup.tcl char/measure.tcl signoff/sdl.limits.toml
 RESULTS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),build/char/$(cell)/$(corner)/result.tcl))
+BLOCK_RESULTS := build/orfs/library/results/ihp-sg13g2/library/base
+KIT_LIB_DIR := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib
+RUN = $(shell git rev-parse --short HEAD 2>/dev/null || echo "an unversioned tree")$(shell git diff --quiet HEAD 2>/dev/null || echo " with uncommitted changes")
 
-.PHONY: all views extract char lib signoff r4 update test tests clean
+.PHONY: all views extract char lib block netcheck sta signoff r4 update test tests clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views extract char lib signoff r4
+all: views extract char lib block netcheck sta signoff r4
 
 # Layout, GDS and LEF of every cell
 views:
@@ -41,10 +44,36 @@ build/char/%/result.tcl: build/extracted/$$(firstword $$(subst /, ,$$*)).spice c
 lib:
 	@$(TIME) lib sh -c '$(foreach corner,$(CORNERS),tclsh char/liberty.tcl $(corner) $(CELLS) &&) true'
 
-# Copy rebuilt LEF, Liberty and Verilog over the committed views
+# The library block through OpenROAD-flow-scripts; its make must not see ours
+block:
+	@$(TIME) block $(MAKE) --no-print-directory build/block/flow.done
+
+build/block/flow.done: $(CELLS:%=build/gds/%.gds) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) $(CORNERS:%=lib/sdl_%.lib) \
+		block/library.v block/library/config.mk block/library/flow.sdc block/make_tracks.tcl block/pdn.tcl
+	@tclsh block/cells_lef.tcl build/block/sdl_cells.lef tech/site.lef $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
+	@rm -rf build/orfs/library && mkdir -p build/orfs/library
+	@echo "orfs: library"
+	@cd build/orfs/library && env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS $(MAKE) -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/block/library/config.mk PROJECT=$(CURDIR) \
+		WORK_HOME=$(CURDIR)/build/orfs/library NUM_CORES=$(JOBS) >flow.log 2>&1 \
+		|| { tail -30 flow.log; exit 1; }
+	@touch $@
+
+# The routed netlist holds exactly the hand-written instances, fill aside
+netcheck:
+	@$(TIME) netcheck tclsh scripts/netlist.tcl block/library.v $(BLOCK_RESULTS)/6_final.v library
+
+# OpenSTA on the routed block at each corner, and the report made from it
+sta:
+	@mkdir -p build/sta
+	@$(TIME) sta sh -c '$(foreach corner,$(CORNERS),CORNER=$(corner) KIT_LIB=$(KIT_LIB_DIR)/sg13g2_stdcell_$(corner).lib RESULTS=$(BLOCK_RESULTS) sta -no_splash -exit block/sta.tcl >build/sta/$(corner).rpt 2>&1 &&) \
+		tclsh block/report.tcl build/sta/report.md "make sta on commit $(RUN), $(shell date -u +%Y-%m-%d)" $(foreach corner,$(CORNERS),$(corner)=build/sta/$(corner).rpt)'
+
+# Copy rebuilt LEF, Liberty, Verilog and the block report over the committed files
 update:
 	@for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 	@cp build/lib/*.lib lib/
+	@cp build/sta/report.md doc/report.md
 
 # The project's sign-off; only a last line of SIGNOFF PASS is signed off
 signoff:

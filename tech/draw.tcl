@@ -44,6 +44,11 @@ proc sdl::via {x y} {
     sdl::rect via1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
 }
 
+# Via2 centred at (x, y)
+proc sdl::via2 {x y} {
+    sdl::rect via2 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+}
+
 # Vertical wire of the given width centred on x
 proc sdl::vwire {layer x y1 y2 {width 0.26}} {
     set h [expr {$width / 2.0}]

@@ -16,7 +16,7 @@ proc sdl_and2_1 {} {
     # upper half: cross-coupled pair, pass-gate tree and equaliser
     set p34 [sdl::fet p34 pmos [sdl::pair $cell P3 P4] 2 0.75 4.60]
     set n76 [sdl::fet n76 nmos [sdl::pair $cell N7 N6] 2 0.30 6.12]
-    set n98 [sdl::fet n98 nmos [sdl::pair $cell N9 N8] 2 1.86 6.12]
+    set n89 [sdl::fet n89 nmos [sdl::pair $cell N8 N9] 2 1.86 6.12]
     # N3 keeps its one generator contact, so that the gate hangs on it alone
     set n3 [sdl::fet n3 nmos [sdl::finger $cell N3] 1 3.42 6.12 0 1]
 
@@ -89,52 +89,65 @@ proc sdl_and2_1 {} {
     sdl::rect metal1 3.425 4.60 3.715 5.26
     sdl::via 3.57 4.745
 
-    # nql strap from the lower pad to the tree
-    sdl::rect metal2 3.425 1.82 3.715 6.48
+    # nql strap from the lower pad to the cross-coupled pair
+    sdl::rect metal2 3.425 1.82 3.715 4.89
 
     # AL: N7 source, N7 and N8 gates, on a bar under the tree
-    foreach gate {0.705 2.775} {
+    foreach gate {0.705 2.265} {
         sdl::rect poly [expr {$gate - 0.065}] 5.90 [expr {$gate + 0.065}] 6.12
         sdl::pcont $gate 5.90
         sdl::rect metal1 [expr {$gate - 0.13}] 5.44 [expr {$gate + 0.13}] 5.98
     }
     sdl::rect metal1 0.32 5.44 0.58 6.69
-    sdl::rect metal1 0.32 5.44 2.905 5.60
+    sdl::rect metal1 0.32 5.44 2.395 5.60
 
     # AH: N6 and N9 gates and N8 source, on a bar over the tree
-    foreach gate {1.215 2.265} {
+    foreach gate {1.215 2.775} {
         sdl::rect poly [expr {$gate - 0.065}] 6.76 [expr {$gate + 0.065}] 6.98
         sdl::pcont $gate 6.98
     }
-    sdl::rect metal1 1.085 6.90 3.16 7.06
-    sdl::rect metal1 2.85 6.19 3.16 7.06
+    sdl::rect metal1 1.085 6.90 2.905 7.12
+    sdl::rect metal1 1.88 6.19 2.14 7.12
 
-    # BL and BH sources, widened onto the pin grid
+    # lift the bar onto the 7.14 um track over one short stretch only, because a
+    # run of more than 1 um beside the VSS rail must keep 0.22 um (M1.e)
+    sdl::rect metal1 1.535 7.12 1.825 7.16
+
+    # BL source, widened onto the pin grid; BH source, taken down into the channel
     sdl::rect metal1 1.34 6.19 1.69 6.69
-    sdl::rect metal1 1.88 6.19 2.17 6.69
+    sdl::rect metal1 2.90 5.78 3.16 6.69
 
-    # nqh: tree, equaliser and strap over the top
+    # nqh: tree and equaliser joined on Metal3 over the top, so that Metal2 stays
+    # clear above the input pins
     sdl::via 0.96 6.335
     sdl::via 4.08 6.335
     sdl::rect metal2 0.815 6.19 1.105 7.16
     sdl::rect metal2 3.935 6.19 4.225 7.16
-    sdl::rect metal2 0.305 6.87 4.225 7.16
+    sdl::rect metal2 0.305 6.87 1.105 7.16
+    sdl::via2 0.96 7.015
+    sdl::via2 4.08 7.015
+    sdl::rect metal3 0.815 6.87 4.225 7.16
 
-    # nql: tree, equaliser and strap
+    # nql: tree and equaliser joined on Metal3, and dropped to the cross-coupled pair
     sdl::via 2.52 6.335
     sdl::via 3.57 6.335
     sdl::rect metal1 3.425 6.19 3.715 6.52
     sdl::rect metal1 3.935 6.19 4.225 6.52
-    sdl::rect metal2 2.375 6.19 3.715 6.48
+    sdl::rect metal2 3.425 6.19 3.715 6.69
+    sdl::via2 2.52 6.335
+    sdl::via2 3.57 6.335
+    sdl::rect metal3 2.375 6.19 3.715 6.48
+    sdl::rect metal2 2.375 4.60 2.665 6.48
+    sdl::via 2.52 4.745
 
     # CLKB onto N3's gate contact
     sdl::rect metal1 3.695 5.50 4.55 5.98
     sdl::via 4.405 5.645
 
     # ports
-    sdl::pin AH 2.85 6.19 3.16 7.06 input signal
-    sdl::pin AL 0.32 5.44 2.905 5.60 input signal
-    sdl::pin BH 1.88 6.19 2.17 6.69 input signal
+    sdl::pin AH 1.535 6.90 1.825 7.16 input signal
+    sdl::pin AL 0.32 5.44 2.395 5.60 input signal
+    sdl::pin BH 2.90 5.78 3.16 6.69 input signal
     sdl::pin BL 1.34 6.19 1.69 6.69 input signal
     sdl::pin CLKB 1.865 1.22 2.745 1.60 input clock
     sdl::pin QH 1.09 0.55 1.63 1.00 output signal
