@@ -7,7 +7,7 @@ The table gives the arrival times, in ns from `CLK` rising, along the slowest pa
 
 | Corner | first CMP falls | stage 1 resolves | second CMP falls | stage 2 resolves |
 |---|---|---|---|---|
-| typ_1p20V_25C | 0.290 | 0.431 | 0.551 | 0.640 |
-| slow_1p08V_125C | 0.450 | 0.654 | 0.835 | 0.981 |
+| typ_1p20V_25C | 0.290 | 0.430 | 0.550 | 0.638 |
+| slow_1p08V_125C | 0.450 | 0.653 | 0.832 | 0.978 |
 
-These figures come from make sta on commit a61f417 with uncommitted changes, 2026-12-19.
+These figures come from make sta on commit 0ab7c48, 2026-12-19.
