@@ -11,11 +11,11 @@ BLOCK_RESULTS := build/orfs/library/results/ihp-sg13g2/library/base
 KIT_LIB_DIR := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib
 RUN = $(shell git rev-parse --short HEAD 2>/dev/null || echo "an unversioned tree")$(shell git diff --quiet HEAD 2>/dev/null || echo " with uncommitted changes")
 
-.PHONY: all views extract char lib block netcheck sta signoff r4 update test tests clean
+.PHONY: all views extract char lib block netcheck sta pathsim signoff r4 update test tests clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views extract char lib block netcheck sta signoff r4
+all: views extract char lib block netcheck sta pathsim signoff r4
 
 # Layout, GDS and LEF of every cell
 views:
@@ -63,11 +63,15 @@ build/block/flow.done: $(CELLS:%=build/gds/%.gds) $(foreach cell,$(CELLS),cells/
 netcheck:
 	@$(TIME) netcheck tclsh scripts/netlist.tcl block/library.v $(BLOCK_RESULTS)/6_final.v library
 
-# OpenSTA on the routed block at each corner, and the report made from it
+# OpenSTA on the routed block at each corner
 sta:
 	@mkdir -p build/sta
-	@$(TIME) sta sh -c '$(foreach corner,$(CORNERS),CORNER=$(corner) KIT_LIB=$(KIT_LIB_DIR)/sg13g2_stdcell_$(corner).lib RESULTS=$(BLOCK_RESULTS) sta -no_splash -exit block/sta.tcl >build/sta/$(corner).rpt 2>&1 &&) \
-		tclsh block/report.tcl build/sta/report.md "make sta on commit $(RUN), $(shell date -u +%Y-%m-%d)" $(foreach corner,$(CORNERS),$(corner)=build/sta/$(corner).rpt)'
+	@$(TIME) sta sh -c '$(foreach corner,$(CORNERS),CORNER=$(corner) KIT_LIB=$(KIT_LIB_DIR)/sg13g2_stdcell_$(corner).lib RESULTS=$(BLOCK_RESULTS) sta -no_splash -exit block/sta.tcl >build/sta/$(corner).rpt 2>&1 &&) true'
+
+# The same path in ngspice as a second method, and the block report
+pathsim:
+	@$(TIME) pathsim sh -c 'tclsh block/path_sim.tcl $(BLOCK_RESULTS) build/sta/typ_1p20V_25C.rpt build/sta/path_sim signoff/pending && \
+		tclsh block/report.tcl build/sta/report.md "make on commit $(RUN), $(shell date -u +%Y-%m-%d)" build/sta/path_sim/compare.tcl $(foreach corner,$(CORNERS),$(corner)=build/sta/$(corner).rpt)'
 
 # Copy rebuilt LEF, Liberty, Verilog and the block report over the committed files
 update:

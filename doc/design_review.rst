@@ -25,8 +25,8 @@ The plan was reviewed once before any design work (findings R1 to R9), and a sec
    * - R3
      - The block flow adds port buffers and repairs timing, so the routed netlist no longer matches the hand-written one.
      - high
-     - ``DONT_BUFFER_PORTS``, ``SKIP_INCREMENTAL_REPAIR``, ``SKIP_CTS_REPAIR_TIMING``, no floorplan repair, no clock tree.
-     - Not built yet (no block).
+     - ``DONT_BUFFER_PORTS``, ``SKIP_INCREMENTAL_REPAIR``, ``SKIP_CTS_REPAIR_TIMING``, ``REMOVE_ABC_BUFFERS = 0`` and ``SKIP_ANTENNA_REPAIR``, and a flow SDC with no clock, so that the floorplan's timing repair and the clock-tree step find nothing to change.
+     - ``make netcheck`` holds ``6_final.v`` of the library block to exactly the instances and connections of ``block/library.v``, fill aside (``tests/netlist.test`` covers an added buffer, a removed instance, swapped connections and a missing file); signoff's ``routed`` check passes DRC and LVS on the block. The slices are not built yet.
    * - R4
      - SDL clock arcs depend on when the inputs arrive, so the arcs check would pass by luck.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed once before any design work (findings R1 to R9), and a sec
      - ``dual_in_1`` fed by a kit flip-flop on ``CLK`` fires both rails.
      - medium
      - Registers that feed ``dual_in_1`` are clocked by ``CLKB``.
-     - Not built yet (no ``dual_in_1``).
+     - The library block's registers are clocked by ``CLKB`` and feed kit gates that make the rail pairs. The bench of a flip-flop feeding ``dual_in_1`` is not built yet (no ``dual_in_1``).
    * - R9
      - Stage 1 raced its own inputs when ``dual_in_1`` outputs rose in routing order.
      - medium

@@ -9,18 +9,18 @@ This library holds dual-rail pseudo-dynamic (SDL) cells for the IHP SG13G2 proce
 | `sdl_and2_1` | SDL | `QH = !CLKB·AH·BH`, `QL = !CLKB·(AL + BL)` | `CLKB` | 36.29 |
 | `sdl_cmpg_1` | completion generator | `CMP = !(CLK·(QH + QL))` | `CLK` | 21.77 |
 
-Both are clean in the kit's DRC, LVS and abutment, and characterised at `typ_1p20V_25C` and `slow_1p08V_125C` (`lib/`). Every other cell, slice, bench and view of the plan is listed in `signoff/pending` until it exists. The template is described in `doc/template.md` and the characteriser in `doc/characterisation.md`.
+Both are clean in the kit's DRC, LVS and abutment, characterised at `typ_1p20V_25C` and `slow_1p08V_125C` (`lib/`), and placed and routed beside kit cells in the library block, whose timing is in `doc/report.md`. Every other cell, slice, bench and view of the plan is listed in `signoff/pending` until it exists. The template is described in `doc/template.md` and the characteriser in `doc/characterisation.md`.
 
 ## Use
 
-You need the tools of this machine on `PATH` (Magic 8.3, ngspice, Netgen, KLayout, OpenROAD, Yosys), the kit under `$PDK_ROOT/ihp-sg13g2`, and the `signoff` command, which is the project's sign-off tool.
+You need the tools of this machine on `PATH` (Magic 8.3, ngspice, Netgen, KLayout, OpenROAD and OpenSTA, Yosys, Icarus Verilog), the kit under `$PDK_ROOT/ihp-sg13g2`, OpenROAD-flow-scripts in `$FLOW_HOME`, and the `signoff` command, which is the project's sign-off tool.
 
 | Command | What it does |
 |---|---|
-| `make` | draws every cell, extracts it with `signoff extract`, characterises it at both corners, writes Liberty and the Verilog specify blocks under `build/`, runs `signoff run signoff/sdl.toml`, then compares one Liberty delay with signoff's own deck |
+| `make` | draws every cell, extracts it with `signoff extract`, characterises it at both corners, writes Liberty and the Verilog specify blocks under `build/`, places and routes the library block, checks its netlist and times it, runs `signoff run signoff/sdl.toml`, then compares one Liberty delay with signoff's own deck |
 | `make test` | runs the project's own tests (`tests/all.tcl`), then `make`, then prints `signoff/pending` and the wall time of each step |
 | `make build/gds/NAME.gds` | draws one cell |
-| `make update` | copies the rebuilt LEF, Liberty and Verilog over the committed views |
+| `make update` | copies the rebuilt LEF, Liberty, Verilog and block report over the committed files |
 
 The test command is `make test`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, each with its reason.
 
@@ -33,6 +33,7 @@ The test command is `make test`. Only a last line of `SIGNOFF PASS` from `signof
 | `char/` | the characteriser, the Liberty writer and the R4 comparison |
 | `lib/` | the Liberty of each corner, generated |
 | `bench/` | ngspice benches that signoff runs |
+| `block/` | the library block: hand-written netlist, flow configuration, power grid, tracks and timing scripts |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | tcltest files, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the template guide, the design review table and the run-time budget |

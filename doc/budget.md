@@ -11,7 +11,8 @@ CI must finish within 60 minutes on a machine of 2 cores. `make test` prints the
 | `signoff extract` of every cell | 2 min | 1.2 s | 1.2 s |
 | Characterisation at two corners | 10 min | 48.4 s | 48.0 s |
 | Liberty and specify blocks | | 0.3 s | 0.3 s |
-| Four blocks through OpenROAD | 8 min | not built yet | not built yet |
+| Routed-netlist comparison and OpenSTA | | 0.2 s | 0.2 s |
+| Blocks through OpenROAD (the library block so far) | 8 min | 52.2 s | 49.4 s |
 | `signoff run`, benches and planted faults included | 30 min | 12.7 s | 25.4 s |
 | R4 comparison | | 0.1 s | 0.1 s |
 | Datasheets and report from report.json | 1 min | not built yet | not built yet |
