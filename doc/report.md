@@ -10,4 +10,17 @@ The table gives the arrival times, in ns from `CLK` rising, along the slowest pa
 | typ_1p20V_25C | 0.290 | 0.430 | 0.550 | 0.638 |
 | slow_1p08V_125C | 0.450 | 0.653 | 0.832 | 0.978 |
 
-These figures come from make sta on commit 0ab7c48, 2026-12-19.
+## Second method
+
+The same path is simulated in ngspice at typical, on the whole block with the kit's cell netlists, the project's extracted cells and each net's wire capacitance from the flow's parasitics, after the registers have loaded A = 1, B = 0 and C = 1.
+
+| Point | OpenSTA (ns) | ngspice (ns) | difference |
+|---|---|---|---|
+| first CMP falls | 0.290 | 0.400 | +38.0% |
+| stage 1 resolves | 0.430 | 0.510 | +18.5% |
+| second CMP falls | 0.550 | 0.636 | +15.6% |
+| stage 2 resolves | 0.638 | 0.720 | +12.8% |
+
+OpenSTA is early at the first completion generator. When `BL` of the first stage rises during precharge, pair A has already resolved, so N6, N3 and N9 join `BL` to the low `BH` through the tree. The kit gate that drives `BL` then works into a resistive path: up to 59 uA flows into the pin in the simulation, which the 0.8 fF pin capacitance in Liberty does not hold. The comparison's own limit is 20%, and the miss stands in `signoff/pending` under `block:path_sim`.
+
+These figures come from make on commit 6412907, 2026-12-19.
