@@ -11,11 +11,11 @@ BLOCK_RESULTS := build/orfs/library/results/ihp-sg13g2/library/base
 KIT_LIB_DIR := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib
 RUN = $(shell git rev-parse --short HEAD 2>/dev/null || echo "an unversioned tree")$(shell git diff --quiet HEAD 2>/dev/null || echo " with uncommitted changes")
 
-.PHONY: all views extract char lib block netcheck sta pathsim signoff r4 update test tests clean
+.PHONY: all views extract char lib block netcheck sta pathsim signoff r4 unresolved update test tests clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views extract char lib block netcheck sta pathsim signoff r4
+all: views extract char lib block netcheck sta pathsim signoff r4 unresolved
 
 # Layout, GDS and LEF of every cell
 views:
@@ -86,6 +86,10 @@ signoff:
 # Characteriser against signoff's own deck at one grid point (finding R4)
 r4:
 	@$(TIME) r4 sh -c '$(foreach corner,$(CORNERS),tclsh char/r4.tcl build/signoff/sdl/report.json sdl_and2_1/$(corner)/delay/CLKB-QH/rise &&) true'
+
+# The unresolved bench's 50 ps case simulated again by a deck of our own
+unresolved:
+	@$(TIME) unresolved tclsh bench/unresolved_check.tcl build/signoff/sdl/spec/unresolved/typ_1p20V_25C/run.log build/unresolved_check
 
 # Own tests, then the whole build, then what is still open
 test:

@@ -16,7 +16,7 @@ The plan was reviewed once before any design work (findings R1 to R9), and a sec
      - ``sdl_and2_1`` evaluating with ``AH`` high and pair B empty drives both outputs high; with ``BL`` high and pair A empty, ``QL`` stays low against ``AL + BL``.
      - high
      - Every SDL input pair is resolved before ``CLKB`` falls. Signoff runs the cell with ``legal = "CLKB | ((AH ^ AL) & (BH ^ BL))"`` and ``precharge = "CLKB"``, and the Verilog model gives X on both outputs while ``CLKB`` is low and a pair is unresolved.
-     - ``signoff run --only logic,arcs`` passes for ``sdl_and2_1`` and ``sdl_cmpg_1`` at both corners, and the SDL arcs are clock arcs only. The case itself runs on the extracted cell in the ``unresolved`` bench: with ``AH`` high and pair B empty through evaluation, both outputs end at 0.92 of VDD at typical and 0.93 at slow (``signoff sim signoff/sdl.toml unresolved``, both corners).
+     - ``signoff run --only logic,arcs`` passes for ``sdl_and2_1`` and ``sdl_cmpg_1`` at both corners, and the SDL arcs are clock arcs only. The case itself runs on the extracted cell in the ``unresolved`` bench: with ``AH`` high and pair B empty through evaluation, both outputs end at 0.92 of VDD at typical and 0.93 at slow (the same run).
    * - R2
      - Characterisation and the 256-pair slices did not fit 60 minutes on 2 cores.
      - high
@@ -58,15 +58,17 @@ The plan was reviewed once before any design work (findings R1 to R9), and a sec
      - Stage 1 on a CMPG of its last input pair once ``dual_in_1`` exists.
      - Not built yet (no slice).
    * - C1
-     - ``CLKB`` of ``sdl_and2_1`` falls before pair A resolves, which neither Liberty (clock arcs only) nor the Verilog model showed. The case holds. In the ``unresolved`` bench on the extracted cell, with ``BH`` high in precharge and ``AH`` rising relative to the fall of ``CLKB``, the rail ``QL`` that must stay low peaks at these fractions of VDD (``signoff sim signoff/sdl.toml unresolved``, both corners):
+     - ``CLKB`` of ``sdl_and2_1`` falls before pair A resolves, which neither Liberty (clock arcs only) nor the Verilog model showed. The case holds. In the ``unresolved`` bench on the extracted cell, with ``BH`` high in precharge and ``AH`` rising relative to the fall of ``CLKB``, the rail ``QL`` that must stay low peaks at these fractions of VDD (the ``signoff run`` of ``make test`` at commit 7d1d3c1, both corners):
 
        ==========  =========  =======  ==========  ===========
        corner      400 ps     at the   50 ps late  200 ps late
                    early      edge
        ==========  =========  =======  ==========  ===========
-       typical     0.009      0.085    0.36        0.84
-       slow        0.009      0.033    0.18        0.53
+       typical     0.009      0.083    0.34        0.77
+       slow        0.009      0.032    0.17        0.48
        ==========  =========  =======  ==========  ===========
+
+       ``make unresolved`` simulates the 50 ps case again with a deck of its own and holds it within 10% of the bench.
      - high
      - The Verilog model gives X on both outputs while ``CLKB`` is low and any pair is empty or both-high. Liberty is to carry a setup of every SDL input to ``CLKB`` falling and a hold to ``CLKB`` rising.
      - The Verilog half is in ``cells/sdl_and2_1/sdl_and2_1.v`` and ``tests/verilog.test``. The stretch row ``unresolved_early`` keeps the bench in every ``signoff run``. The Liberty constraints are not built yet.
