@@ -58,7 +58,7 @@ The plan was reviewed once before any design work (findings R1 to R9), and a sec
      - Stage 1 on a CMPG of its last input pair once ``dual_in_1`` exists.
      - Not built yet (no slice).
    * - C1
-     - ``CLKB`` of ``sdl_and2_1`` falls before pair A resolves, which neither Liberty (clock arcs only) nor the Verilog model showed. The case holds. In the ``unresolved`` bench on the extracted cell, with ``BH`` high in precharge and ``AH`` rising relative to the fall of ``CLKB``, the rail ``QL`` that must stay low peaks at these fractions of VDD (the ``signoff run`` of ``make test`` at commit 7d1d3c1, both corners):
+     - ``CLKB`` of ``sdl_and2_1`` falls before pair A resolves, which neither Liberty (clock arcs only) nor the Verilog model showed. The case holds. In the ``unresolved`` bench on the extracted cell, with ``BH`` high in precharge and ``AH`` rising relative to the fall of ``CLKB``, the rail ``QL`` that must stay low peaks at these fractions of VDD (the ``signoff run`` of ``make test`` at commit fcb95a8, both corners):
 
        ==========  =========  =======  ==========  ===========
        corner      400 ps     at the   50 ps late  200 ps late

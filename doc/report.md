@@ -23,4 +23,4 @@ The same path is simulated in ngspice at typical, on the whole block with the ki
 
 OpenSTA is early at the first completion generator. When `BL` of the first stage rises during precharge, pair A has already resolved, so N6, N3 and N9 join `BL` to the low `BH` through the tree. The kit gate that drives `BL` then works into a resistive path: up to 59 uA flows into the pin in the simulation, which the 0.8 fF pin capacitance in Liberty does not hold. The comparison's own limit is 20%, and the miss stands in `signoff/pending` under `block:path_sim`.
 
-These figures come from make on commit 6412907, 2026-12-19.
+These figures come from make on commit fcb95a8, 2026-12-19.
