@@ -2,17 +2,13 @@
 # usage: tclsh bench/unresolved_check.tcl SIGNOFF_LOG FOLDER [LIMIT_PCT]
 set root [file normalize [file dirname [info script]]/..]
 source $root/char/measure.tcl
+source $root/scripts/spice.tcl
 
 namespace eval unresolved {}
 
 # Figures printed as "name = number" in a bench's run log
 proc unresolved::figures {path} {
-    if {![file readable $path]} {
-        error "missing bench log: $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
+    set text [views::slurp $path {bench log}]
     set figures [dict create]
     foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $text] {
         if {![string is double -strict $value]} {
@@ -39,21 +35,7 @@ proc unresolved::simulate {root folder} {
     lappend lines "vah AH 0 PWL(0 0 1.07n 0 1.11n 1.2)"
     lappend lines ".option noinit" ".control" "set wr_singlescale" "set wr_vecnames"
     lappend lines "tran 1p 3n" "wrdata ql.txt v(ql)" "quit" ".endc" ".end"
-    file delete -force $folder
-    file mkdir $folder
-    file copy $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
-    set out [open $folder/deck.sp w]
-    puts $out [join $lines \n]
-    close $out
-    set here [pwd]
-    cd $folder
-    set env(PDK) ihp-sg13g2
-    set env(OMP_NUM_THREADS) 1
-    set status [catch {exec ngspice -b deck.sp > run.log 2>@1}]
-    cd $here
-    if {$status} {
-        error "ngspice failed (see $folder/run.log)"
-    }
+    spice::run $folder [join $lines \n]\n
     set waves [measure::read_wrdata $folder/ql.txt]
     return [expr {[measure::worst [dict get $waves v(ql)]] / 1.2}]
 }

@@ -3,19 +3,13 @@
 lassign $argv out site
 set cells [lrange $argv 2 end]
 
-# Read a file whole
-proc slurp {path} {
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
-}
+source [file join [file dirname [info script]] .. scripts views.tcl]
 
 # Lines from "KEYWORD NAME" to "END NAME", the first such block of a file
 proc block {path keyword} {
     set lines {}
     set name ""
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [views::slurp $path LEF] \n] {
         if {$name eq "" && [regexp "^$keyword\\s+(\\S+)" $line -> found]} {
             set name $found
         }

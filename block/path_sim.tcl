@@ -5,6 +5,7 @@
 set root [file normalize [file dirname [info script]]/..]
 source $root/scripts/netlist.tcl
 source $root/char/measure.tcl
+source $root/scripts/spice.tcl
 
 namespace eval path_sim {
     # points of the path, the pins that STA reports at each and the nets simulated
@@ -21,12 +22,7 @@ namespace eval path_sim {
 
 # Port order of every subcircuit in a SPICE file: dict name -> ports
 proc path_sim::ports {path} {
-    if {![file readable $path]} {
-        error "missing netlist: $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
+    set text [views::slurp $path netlist]
     set found [dict create]
     foreach {line name ports} [regexp -all -inline -nocase -line {^\.subckt\s+(\S+)\s+(.*)$} $text] {
         dict set found $name [regexp -all -inline {\S+} $ports]
@@ -36,12 +32,7 @@ proc path_sim::ports {path} {
 
 # Wire capacitance of every net of a SPEF file, in farads
 proc path_sim::wire_caps {path} {
-    if {![file readable $path]} {
-        error "missing parasitics: $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
+    set text [views::slurp $path parasitics]
     if {![regexp -line {^\*C_UNIT\s+([0-9.]+)\s+(PF|FF)\s*$} $text -> scale unit]} {
         error "garbled parasitics: $path has no C_UNIT"
     }
@@ -67,12 +58,7 @@ proc path_sim::wire_caps {path} {
 # Arrival times in ns of the path points from an OpenSTA report
 proc path_sim::sta_times {path} {
     variable points
-    if {![file readable $path]} {
-        error "missing timing report: $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
+    set text [views::slurp $path {timing report}]
     set times {}
     foreach {label pins net edge} $points {
         set time ""
@@ -153,21 +139,7 @@ proc path_sim::simulate {root results folder} {
     lappend vectors i(vprobe)
     lappend lines "wrdata path.txt [join $vectors]" "quit" ".endc" ".end"
 
-    file delete -force $folder
-    file mkdir $folder
-    file copy $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
-    set out [open $folder/deck.sp w]
-    puts $out [join $lines \n]
-    close $out
-    set here [pwd]
-    cd $folder
-    set env(PDK) ihp-sg13g2
-    set env(OMP_NUM_THREADS) 1
-    set status [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
-    cd $here
-    if {$status} {
-        error "ngspice failed on the block path (see $folder/run.log)"
-    }
+    spice::run $folder [join $lines \n]\n
 
     # arrivals from CLK's rising 50% point
     set waves [measure::read_wrdata $folder/path.txt]
@@ -188,12 +160,7 @@ proc path_sim::simulate {root results folder} {
 
 # True when the pending list holds the miss
 proc path_sim::listed {pending} {
-    if {![file readable $pending]} {
-        error "missing pending list: $pending"
-    }
-    set in [open $pending]
-    set text [read $in]
-    close $in
+    set text [views::slurp $pending {pending list}]
     return [regexp -line {^block:path_sim\s+\S} $text]
 }
 

@@ -1,16 +1,12 @@
 # Write the block timing report from the OpenSTA path reports
 # usage: tclsh block/report.tcl OUT RUN COMPARE CORNER=REPORT ...
+source [file join [file dirname [info script]] .. scripts views.tcl]
 lassign $argv out run compare
 set reports [lrange $argv 3 end]
 
 # Arrival at each pin of the path, and the end, from one OpenSTA report
 proc path_times {path} {
-    if {![file readable $path]} {
-        error "missing timing report: $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
+    set text [views::slurp $path {timing report}]
     if {![regexp {([0-9.]+)\s+data arrival time} $text -> arrival]} {
         error "no data arrival time in $path"
     }
@@ -49,12 +45,7 @@ append text "Inputs have a 50 ps transition and outputs a 5 fF load.\n\n"
 append text "| Corner | first CMP falls | stage 1 resolves | second CMP falls | stage 2 resolves |\n|---|---|---|---|---|\n"
 append text [join $rows \n]\n\n
 # the second method: the same path in ngspice at typical
-if {![file readable $compare]} {
-    error "missing path simulation: $compare"
-}
-set in [open $compare]
-set result [read $in]
-close $in
+set result [views::slurp $compare {path simulation}]
 if {[catch {dict get $result rows} rows] || [catch {dict get $result limit} limit] || [catch {dict get $result peak_ua} peak]} {
     error "garbled path simulation: $compare"
 }

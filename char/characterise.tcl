@@ -3,17 +3,13 @@
 set root [file normalize [file dirname [info script]]/..]
 source $root/char/setup.tcl
 source $root/char/measure.tcl
+source $root/scripts/spice.tcl
 
 namespace eval char {}
 
 # Ports of the cell's subcircuit in the extracted netlist, in order
 proc char::netlist_ports {path cell} {
-    if {![file readable $path]} {
-        error "missing netlist: $path (run signoff extract first)"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
+    set text [views::slurp $path {netlist (from signoff extract)}]
     if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
         error "garbled netlist: $path has no .subckt $cell"
     }
@@ -328,33 +324,11 @@ proc char::characterise {root cell corner_name {netlist ""} {folder ""}} {
         }
     }
 
-    # fresh run folder with the kit's ngspice set-up, one thread
-    file delete -force $folder
-    file mkdir $folder
-    file copy $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
-    set init [open $folder/.spiceinit a]
-    puts $init "set num_threads=1"
-    close $init
-
     set runs [char::plan_runs $spec $vdd]
-    set out [open $folder/deck.sp w]
-    puts -nonewline $out [char::deck $cell $corner $spec [file normalize $netlist] $ports $runs]
-    close $out
-
     puts "char: $cell $corner_name: [llength $runs] transients"
-    set here [pwd]
-    cd $folder
-    set ::env(OMP_NUM_THREADS) 1
-    set ::env(PDK) ihp-sg13g2
-    set status [catch {exec ngspice -b deck.sp > run.log 2>@1} message]
-    cd $here
-    set log [open $folder/run.log]
-    set text [read $log]
-    close $log
-    set found [regexp -nocase -line {^.*(error|fatal).*$} $text line]
-    if {$status || $found} {
-        set detail [expr {$found ? $line : $message}]
-        error "ngspice failed for $cell at $corner_name: [string trim $detail] (see $folder/run.log)"
+    set deck [char::deck $cell $corner $spec [file normalize $netlist] $ports $runs]
+    if {[catch {spice::run $folder $deck} text]} {
+        error "ngspice failed for $cell at $corner_name: [string range $text [string length {ngspice failed: }] end]"
     }
 
     set results {}

@@ -12,12 +12,7 @@ namespace eval liberty {
 
 # Read one result file written by the characteriser
 proc liberty::read_result {path} {
-    if {![file readable $path]} {
-        error "missing characterisation result: $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
+    set text [views::slurp $path {characterisation result}]
     if {[catch {dict size $text}] || ![dict exists $text runs] || ![dict exists $text spec]} {
         error "garbled characterisation result: $path"
     }

@@ -1,17 +1,13 @@
 # Compare one Liberty delay with signoff's own simulation of the same grid point
 # usage: tclsh char/r4.tcl REPORT_JSON ITEM [LIMIT_PCT]
+source [file join [file dirname [info script]] .. scripts views.tcl]
 package require json
 
 namespace eval r4 {}
 
 # The table value and the slowest ngspice value of one arcs item, in ps
 proc r4::item_values {report name} {
-    if {![file readable $report]} {
-        error "missing signoff report: $report"
-    }
-    set in [open $report]
-    set text [read $in]
-    close $in
+    set text [views::slurp $report {signoff report}]
     if {[catch {json::json2dict $text} data]} {
         error "garbled signoff report: $report"
     }

@@ -1,4 +1,6 @@
 # Characterisation set-up: grids, corners and arc lists
+source [file join [file dirname [info script]] .. scripts views.tcl]
+
 namespace eval char {
     # Clock-arc grid (5 by 5) and input-arc grid (3 by 3): slews in ns, loads in pF
     variable clock_slews {0.02 0.05 0.1 0.2 0.4}
@@ -18,12 +20,7 @@ namespace eval char {
 
 # Corners of a signoff limits file: dict name -> {process vdd temp}
 proc char::corners {path} {
-    if {![file readable $path]} {
-        error "missing limits file: $path"
-    }
-    set in [open $path]
-    set lines [split [read $in] \n]
-    close $in
+    set lines [split [views::slurp $path {limits file}] \n]
 
     # collect key = value lines under each [[corner]] header
     set blocks {}
@@ -60,12 +57,7 @@ proc char::corners {path} {
 
 # Read a cell's arc list, a Tcl script of the commands below run in a safe interpreter
 proc char::read_arcs {path} {
-    if {![file readable $path]} {
-        error "missing arc list: $path"
-    }
-    set in [open $path]
-    set script [read $in]
-    close $in
+    set script [views::slurp $path {arc list}]
 
     set spec [dict create clock {} precharge {} functions {} clock_arcs {} input_arcs {} \
         capacitance {} leakage {} inputs {} outputs {}]

@@ -1,17 +1,14 @@
 # Compare a routed netlist with the hand-written one, fill cells aside
 # usage: tclsh scripts/netlist.tcl HAND ROUTED MODULE
+source [file join [file dirname [info script]] views.tcl]
+
 namespace eval netlist {
     variable fill {sg13g2_fill_*}
 }
 
 # Instances of one module of a structural Verilog file: dict name -> {type T pins {PIN NET ...}}
 proc netlist::load {path module} {
-    if {![file readable $path]} {
-        error "missing netlist: $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
+    set text [views::slurp $path netlist]
 
     # drop comments, then take the module's body
     regsub -all {//[^\n]*} $text {} text

@@ -2,9 +2,9 @@
 namespace eval views {}
 
 # Read a whole file, failing clearly when it is missing
-proc views::slurp {path} {
+proc views::slurp {path {what file}} {
     if {![file readable $path]} {
-        error "missing file: $path"
+        error "missing $what: $path"
     }
     set in [open $path]
     set text [read $in]
