@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before any design work (findings R1 to R9), and a second review of the plan added three cases (C1 to C3). This table tracks how each is handled in the library as it stands. "Not built yet" means the part that would carry the fix or its test does not exist, and the item stands in ``signoff/pending``.
+The plan went through one design review before any design work (findings R1 to R9), and a second reading of the plan added three cases (C1 to C3). This table tracks how each is handled in the library as it stands. "Not built yet" means the part that would carry the fix or its test does not exist, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
