@@ -3,7 +3,7 @@ module library (CLK, RST_N, A, B, C, YH, YL);
     input CLK, RST_N, A, B, C;
     output YH, YL;
 
-    wire CLKB, qa, qb, qc;
+    wire CLKB, qa, qb, qc, qa_n, qb_n, qc_n;
     wire AH, AL, BH, BL, CH, CL;
     wire CMP1, XH, XL, CMP2, ZH, ZL;
 
@@ -12,16 +12,21 @@ module library (CLK, RST_N, A, B, C, YH, YL);
     sg13g2_dfrbpq_1 reg_a (.D(A), .CLK(CLKB), .RESET_B(RST_N), .Q(qa));
     sg13g2_dfrbpq_1 reg_b (.D(B), .CLK(CLKB), .RESET_B(RST_N), .Q(qb));
     sg13g2_dfrbpq_1 reg_c (.D(C), .CLK(CLKB), .RESET_B(RST_N), .Q(qc));
+    sg13g2_inv_1 inv_a (.A(qa), .Y(qa_n));
+    sg13g2_inv_1 inv_b (.A(qb), .Y(qb_n));
+    sg13g2_inv_1 inv_c (.A(qc), .Y(qc_n));
 
-    // return-to-zero rail pairs: empty while CLK is low
+    // return-to-zero rail pairs, empty while CLK is low; every rail rises through the
+    // same gate input from CLK, so that the pairs resolve together whatever the data
     sg13g2_and2_1 rail_ah (.A(qa), .B(CLK), .X(AH));
-    sg13g2_nor2_1 rail_al (.A(qa), .B(CLKB), .Y(AL));
+    sg13g2_and2_1 rail_al (.A(qa_n), .B(CLK), .X(AL));
     sg13g2_and2_1 rail_bh (.A(qb), .B(CLK), .X(BH));
-    sg13g2_nor2_1 rail_bl (.A(qb), .B(CLKB), .Y(BL));
+    sg13g2_and2_1 rail_bl (.A(qb_n), .B(CLK), .X(BL));
     sg13g2_and2_1 rail_ch (.A(qc), .B(CLK), .X(CH));
-    sg13g2_nor2_1 rail_cl (.A(qc), .B(CLKB), .Y(CL));
+    sg13g2_and2_1 rail_cl (.A(qc_n), .B(CLK), .X(CL));
 
-    // stage 1 evaluates once pair B, the later of its pairs, has resolved
+    // stage 1 evaluates once pair B has resolved; pair A resolves with it, and the
+    // completion generator's own delay covers their skew
     sdl_cmpg_1 done_b (.QH(BH), .QL(BL), .CLK(CLK), .CMP(CMP1));
     sdl_and2_1 stage_1 (.AH(AH), .AL(AL), .BH(BH), .BL(BL), .CLKB(CMP1), .QH(XH), .QL(XL));
 

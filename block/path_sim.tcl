@@ -18,6 +18,13 @@ namespace eval path_sim {
 
     # the input pin whose current is recorded through a 0 V source
     variable probe {stage_1 BL}
+
+    # completion margins: each stage's CMP against the rails of its input pairs
+    # that rise for A = 1, B = 0, C = 1
+    variable margins {
+        {stage 1} CMP1 {AH BL}
+        {stage 2} CMP2 {XL CH}
+    }
 }
 
 # Port order of every subcircuit in a SPICE file: dict name -> ports
@@ -136,6 +143,9 @@ proc path_sim::simulate {root results folder} {
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "tran 1p 5n"
     set vectors [list v(clk)]
     foreach {label pins net edge} $points {lappend vectors v([string tolower $net])}
+    foreach {label cmp rails} $path_sim::margins {
+        foreach rail $rails {lappend vectors v([string tolower $rail])}
+    }
     lappend vectors i(vprobe)
     lappend lines "wrdata path.txt [join $vectors]" "quit" ".endc" ".end"
 
@@ -155,7 +165,17 @@ proc path_sim::simulate {root results folder} {
     set peak [measure::worst [lmap t $times i [dict get $waves i(vprobe)] {
         expr {$t >= $start ? abs($i) * 1e6 : [continue]}
     }]]
-    return [list $arrivals $peak]
+
+    # margin of each stage, in ps: its CMP falling after the last of its pairs resolved
+    set margins {}
+    foreach {label cmp rails} $path_sim::margins {
+        set last [measure::worst [lmap rail $rails {
+            measure::cross $times [dict get $waves v([string tolower $rail])] 0.6 rise $start
+        }]]
+        set fall [measure::cross $times [dict get $waves v([string tolower $cmp])] 0.6 fall $start]
+        lappend margins $label [expr {($fall - $last) * 1e12}]
+    }
+    return [list $arrivals $peak $margins]
 }
 
 # True when the pending list holds the miss
@@ -173,7 +193,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {$limit eq ""} {set limit 20}
     if {[catch {
         set sta [path_sim::sta_times $report]
-        lassign [path_sim::simulate $root $results $folder] simulated peak
+        lassign [path_sim::simulate $root $results $folder] simulated peak margins
         set listed [path_sim::listed $pending]
     } message]} {
         puts stderr "path_sim: $message"
@@ -188,9 +208,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         lappend rows [list $label $sta_time $sim_time $error]
     }
     set out [open $folder/compare.tcl w]
-    puts $out [list limit $limit rows $rows probe $path_sim::probe peak_ua $peak]
+    puts $out [list limit $limit rows $rows probe $path_sim::probe peak_ua $peak margins_ps $margins]
     close $out
     puts [format "path_sim: peak current into %s/%s %.1f uA" {*}$path_sim::probe $peak]
+    foreach {label margin} $margins {
+        puts [format "path_sim: %s completion margin %.1f ps" $label $margin]
+    }
     puts [format "path_sim: worst difference %.1f%% (limit %.0f%%)" $worst $limit]
     if {$worst <= $limit} {exit 0}
     if {$listed} {

@@ -46,20 +46,25 @@ append text "| Corner | first CMP falls | stage 1 resolves | second CMP falls | 
 append text [join $rows \n]\n\n
 # the second method: the same path in ngspice at typical
 set result [views::slurp $compare {path simulation}]
-if {[catch {dict get $result rows} rows] || [catch {dict get $result limit} limit] || [catch {dict get $result peak_ua} peak]} {
+if {[catch {dict get $result rows} rows] || [catch {dict get $result limit} limit]
+        || [catch {dict get $result peak_ua} peak] || [catch {dict get $result margins_ps} margins]} {
     error "garbled path simulation: $compare"
 }
 append text "## Second method\n\n"
-append text "The same path is simulated in ngspice at typical, on the whole block with the kit's cell netlists, the project's extracted cells and each net's wire capacitance from the flow's parasitics, after the registers have loaded A = 1, B = 0 and C = 1.\n\n"
+append text "The same path is simulated in ngspice at typical, on the whole block with the kit's cell netlists, the project's extracted cells and each net's wire capacitance from the flow's parasitics, after the registers have loaded A = 1, B = 0 and C = 1. "
+append text [format "The two methods must agree within %.0f%% at every point.\n\n" $limit]
 append text "| Point | OpenSTA (ns) | ngspice (ns) | difference |\n|---|---|---|---|\n"
 foreach row $rows {
     lassign $row label sta simulated error
     append text [format "| %s | %.3f | %.3f | %+.1f%% |\n" $label $sta $simulated $error]
 }
-append text "\nOpenSTA is early at the first completion generator. "
-append text "When \`BL\` of the first stage rises during precharge, pair A has already resolved, so N6, N3 and N9 join \`BL\` to the low \`BH\` through the tree. "
-append text [format "The kit gate that drives \`BL\` then works into a resistive path: up to %.0f uA flows into the pin in the simulation, which the 0.8 fF pin capacitance in Liberty does not hold. " $peak]
-append text [format "The comparison's own limit is %.0f%%, and the miss stands in \`signoff/pending\` under \`block:path_sim\`.\n\n" $limit]
+append text "\nIn the same simulation each stage's completion margin, from the last of its input pairs resolving to its CMP falling, is:\n\n"
+append text "| Stage | margin (ps) |\n|---|---|\n"
+foreach {label margin} $margins {
+    append text [format "| %s | %.0f |\n" $label $margin]
+}
+append text "\nWhile the first stage still precharges, its resolved pairs meet through the pass-gate tree and N3, so the rails that drive it also carry a resistive load. "
+append text [format "Up to %.0f uA flows into \`BL\` of the first stage then, a load that Liberty holds only as the pin's 0.8 fF.\n\n" $peak]
 append text "These figures come from $run.\n"
 
 file mkdir [file dirname $out]

@@ -54,13 +54,19 @@ test report-garbled-sta {the report fails on a timing report with no arrival} -b
 } -result 1
 
 test report-writes {the report holds both methods' figures} -body {
-    set compare [makeFile [list limit 20 rows {{{first CMP falls} 0.29 0.40 38.0}} probe {stage_1 BL} peak_ua 59.0] compare.tcl $scratch]
+    set compare [makeFile [list limit 20 rows {{{first CMP falls} 0.29 0.40 38.0}} probe {stage_1 BL} peak_ua 59.0 margins_ps {{stage 1} 71.4}] compare.tcl $scratch]
     exec [info nameofexecutable] $root/block/report.tcl $scratch/report.md "a test run" $compare typ=$cases/sta_path.rpt
     set in [open $scratch/report.md]
     set text [read $in]
     close $in
-    list [string match "*| typ | 0.290 | 0.430 | 0.550 | 0.640 |*" $text] [string match "*| first CMP falls | 0.290 | 0.400 | +38.0% |*" $text] [string match "*59 uA*" $text]
-} -result {1 1 1}
+    list [string match "*| typ | 0.290 | 0.430 | 0.550 | 0.640 |*" $text] [string match "*| first CMP falls | 0.290 | 0.400 | +38.0% |*" $text] \
+        [string match "*| stage 1 | 71 |*" $text] [string match "*59 uA*" $text]
+} -result {1 1 1 1}
+
+test report-no-margins {a path simulation without margins is garbled} -body {
+    set compare [makeFile [list limit 20 rows {} probe {stage_1 BL} peak_ua 59.0] old.tcl $scratch]
+    catch {exec [info nameofexecutable] $root/block/report.tcl $scratch/report.md run $compare typ=$cases/sta_path.rpt}
+} -result 1
 
 removeDirectory block
 cleanupTests

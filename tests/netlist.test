@@ -40,6 +40,6 @@ test netlist-no-module {a netlist without the module fails} -body {
 
 test netlist-block {the library block's hand netlist reads} -body {
     dict size [netlist::load $root/block/library.v library]
-} -result 16
+} -result 19
 
 cleanupTests

@@ -28,7 +28,7 @@ A state is a list of pins and levels, for example `{AH 1 AL 0 BH 1 BL 0}`.
 | Side states | Every listed state is run, and each table entry is the slowest state at that point. |
 | Load | The grid load on the outputs that move, 1 fF on the others. |
 | Energy | Charge from VDD over 1.9 ns after the edge, less the settled supply power of the new state over the same time, less C·VDD² where the output rises. |
-| Pin capacitance | Charge into the pin over its edge and the following 100 ps, over VDD, averaged over rise and fall; the clock pin's over its measured edges. |
+| Pin capacitance | Charge into the pin over its edge and the following 100 ps, over VDD, averaged over rise and fall. For the clock pin the charge is taken over 1.9 ns after each measured edge, averaged over the grid. |
 | Leakage | Power from every source at the DC operating point of each listed state. |
 
 Each deck runs in its own folder, `build/char/NAME/CORNER/`, with one ngspice thread. A missing or garbled netlist or arc list, an ngspice error or a measurement that finds no crossing stops the run with an error, and no Liberty is written.
