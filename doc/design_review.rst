@@ -36,7 +36,7 @@ The plan went through one design review before any design work (findings R1 to R
      - ``CMP2`` taken from ``C4`` does not mark completion, because a kill at bit 3 sets ``C4`` before ``C3``.
      - medium
      - Each sum XOR on its own CMPG, and ``CMP1`` on the stage-1 pair that resolves last.
-     - Not built yet (rows ``slice_sdl_margin`` and ``slice_sdl_wrong_rail`` are pending).
+     - The library block clocks each of its two stages by a CMPG on an input pair; its path simulation (``make pathsim`` at commit d6aaab0, typical) gives completion margins of 71 ps and 128 ps. The slice rows ``slice_sdl_margin`` and ``slice_sdl_wrong_rail`` are pending.
    * - R6
      - Planted layout faults never reached the checked GDS, and the generator's defaults gave N3 two poly contacts.
      - medium
@@ -55,8 +55,8 @@ The plan went through one design review before any design work (findings R1 to R
    * - R9
      - Stage 1 raced its own inputs when ``dual_in_1`` outputs rose in routing order.
      - medium
-     - Stage 1 on a CMPG of its last input pair once ``dual_in_1`` exists.
-     - Not built yet (no slice).
+     - Stage 1 on a CMPG of its last input pair once ``dual_in_1`` exists. In the library block every rail rises through the same kit gate input from ``CLK``, so that both pairs of a stage resolve together whatever the data.
+     - The slice bench with one operand 60 ps ahead at the fast corner is not built yet (no slice).
    * - C1
      - ``CLKB`` of ``sdl_and2_1`` falls before pair A resolves, which neither Liberty (clock arcs only) nor the Verilog model showed. The case holds. In the ``unresolved`` bench on the extracted cell, with ``BH`` high in precharge and ``AH`` rising relative to the fall of ``CLKB``, the rail ``QL`` that must stay low peaks at these fractions of VDD (the ``signoff run`` of ``make test`` at commit fcb95a8, both corners):
 

@@ -7,20 +7,27 @@ The table gives the arrival times, in ns from `CLK` rising, along the slowest pa
 
 | Corner | first CMP falls | stage 1 resolves | second CMP falls | stage 2 resolves |
 |---|---|---|---|---|
-| typ_1p20V_25C | 0.290 | 0.430 | 0.550 | 0.638 |
-| slow_1p08V_125C | 0.450 | 0.653 | 0.832 | 0.978 |
+| typ_1p20V_25C | 0.167 | 0.312 | 0.433 | 0.518 |
+| slow_1p08V_125C | 0.262 | 0.472 | 0.655 | 0.794 |
 
 ## Second method
 
-The same path is simulated in ngspice at typical, on the whole block with the kit's cell netlists, the project's extracted cells and each net's wire capacitance from the flow's parasitics, after the registers have loaded A = 1, B = 0 and C = 1.
+The same path is simulated in ngspice at typical, on the whole block with the kit's cell netlists, the project's extracted cells and each net's wire capacitance from the flow's parasitics, after the registers have loaded A = 1, B = 0 and C = 1. The two methods must agree within 20% at every point.
 
 | Point | OpenSTA (ns) | ngspice (ns) | difference |
 |---|---|---|---|
-| first CMP falls | 0.290 | 0.400 | +38.0% |
-| stage 1 resolves | 0.430 | 0.510 | +18.5% |
-| second CMP falls | 0.550 | 0.636 | +15.6% |
-| stage 2 resolves | 0.638 | 0.720 | +12.8% |
+| first CMP falls | 0.167 | 0.163 | -2.3% |
+| stage 1 resolves | 0.312 | 0.270 | -13.5% |
+| second CMP falls | 0.433 | 0.398 | -8.3% |
+| stage 2 resolves | 0.518 | 0.480 | -7.3% |
 
-OpenSTA is early at the first completion generator. When `BL` of the first stage rises during precharge, pair A has already resolved, so N6, N3 and N9 join `BL` to the low `BH` through the tree. The kit gate that drives `BL` then works into a resistive path: up to 59 uA flows into the pin in the simulation, which the 0.8 fF pin capacitance in Liberty does not hold. The comparison's own limit is 20%, and the miss stands in `signoff/pending` under `block:path_sim`.
+In the same simulation each stage's completion margin, from the last of its input pairs resolving to its CMP falling, is:
 
-These figures come from make on commit fcb95a8, 2026-12-19.
+| Stage | margin (ps) |
+|---|---|
+| stage 1 | 71 |
+| stage 2 | 128 |
+
+While the first stage still precharges, its resolved pairs meet through the pass-gate tree and N3, so the rails that drive it also carry a resistive load. Up to 20 uA flows into `BL` of the first stage then, a load that Liberty holds only as the pin's 0.8 fF.
+
+These figures come from make on commit d6aaab0, 2026-12-19.
