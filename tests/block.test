@@ -3,20 +3,20 @@ source [file join [file dirname [info script]] common.tcl]
 source $root/block/path_sim.tcl
 
 test spef-caps {wire capacitance of each net, in farads, by its mapped name} -body {
-    set caps [path_sim::wire_caps $cases/wires.spef]
+    set caps [path_sim::wire_caps $cases/wires_spef.txt]
     list [format %.2e [dict get $caps A]] [format %.2e [dict get $caps n1]]
 } -result {1.50e-15 2.00e-15}
 
 test spef-missing {a missing parasitics file fails} -body {
-    path_sim::wire_caps $cases/no_such.spef
+    path_sim::wire_caps $cases/no_such_spef.txt
 } -returnCodes error -match glob -result {missing parasitics*}
 
 test spef-no-unit {parasitics without a capacitance unit fail} -body {
-    path_sim::wire_caps $cases/wires_no_unit.spef
+    path_sim::wire_caps $cases/wires_no_unit_spef.txt
 } -returnCodes error -match glob -result {*no C_UNIT}
 
 test spef-garbled {a garbled capacitance fails} -body {
-    path_sim::wire_caps $cases/wires_garbled.spef
+    path_sim::wire_caps $cases/wires_garbled_spef.txt
 } -returnCodes error -match glob -result {*has capacitance*}
 
 test sta-times {arrivals at the four points of the path} -body {
@@ -50,7 +50,7 @@ test report-missing-compare {the report fails without the path simulation} -body
 } -result 1
 
 test report-garbled-sta {the report fails on a timing report with no arrival} -body {
-    catch {exec [info nameofexecutable] $root/block/report.tcl $scratch/report.md run $cases/result_garbled.tcl typ=$cases/wires.spef} message
+    catch {exec [info nameofexecutable] $root/block/report.tcl $scratch/report.md run $cases/result_garbled.tcl typ=$cases/wires_spef.txt} message
 } -result 1
 
 test report-writes {the report holds both methods' figures} -body {
