@@ -36,4 +36,4 @@ The test command is `make test`. Only a last line of `SIGNOFF PASS` from `signof
 | `block/` | the library block: hand-written netlist, flow configuration, power grid, tracks and timing scripts |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | tcltest files, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the template guide, the design review table and the run-time budget |
+| `doc/` | the template and characterisation guides, the design review table, the block timing report and the run-time budget |
