@@ -33,7 +33,7 @@ The lower NMOS band starts at 0.48 um, not at the tap spacing, because an NMOS g
 
 ## Pins
 
-Every pin is a Metal1 shape that covers at least one crossing of a vertical line x = 0.24 + 0.48 k with a horizontal line y = 0.42 j, so that the router's tracks reach it. Other metal of the cell is covered by OBS in the LEF.
+Every pin is a Metal1 shape that covers at least one crossing of a vertical line x = 0.24 + 0.48 k with a horizontal line y = 0.42 j, so that the router's tracks reach it, and that crossing must keep 0.21 um of Metal2 clearance for the router's via. Other metal of the cell is covered by OBS in the LEF. A cell may use Metal2 and Metal3 inside (`sdl_and2_1` joins its internal nodes on Metal3 to keep Metal2 clear above its input pins). Magic also writes the GatPoly shapes of each pin's net into the LEF port, and the router uses only the metal.
 
 ## Taps
 
