@@ -25,19 +25,20 @@ proc unresolved::figures {path} {
 # Peak of QL as a fraction of VDD, from a deck of our own with AH 50 ps after CLKB falls
 proc unresolved::simulate {root folder} {
     global env
+    set vdd 1.2
     set lines [list "* unresolved pair A, 50 ps late, second simulation"]
     lappend lines ".lib $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
     lappend lines ".include $root/build/extracted/sdl_and2_1.spice" ".temp 25"
     lappend lines "xdut AH AL BH BL CLKB QH QL VDD 0 sdl_and2_1"
-    lappend lines "vdd VDD 0 1.2" "cqh QH 0 5f" "cql QL 0 5f"
-    lappend lines "vclkb CLKB 0 PWL(0 1.2 1n 1.2 1.04n 0)"
-    lappend lines "vbh BH 0 PWL(0 0 0.2n 0 0.24n 1.2)" "vbl BL 0 0" "val AL 0 0"
-    lappend lines "vah AH 0 PWL(0 0 1.07n 0 1.11n 1.2)"
+    lappend lines "vdd VDD 0 $vdd" "cqh QH 0 5f" "cql QL 0 5f"
+    lappend lines "vclkb CLKB 0 PWL(0 $vdd 1n $vdd 1.04n 0)"
+    lappend lines "vbh BH 0 PWL(0 0 0.2n 0 0.24n $vdd)" "vbl BL 0 0" "val AL 0 0"
+    lappend lines "vah AH 0 PWL(0 0 1.07n 0 1.11n $vdd)"
     lappend lines ".option noinit" ".control" "set wr_singlescale" "set wr_vecnames"
     lappend lines "tran 1p 3n" "wrdata ql.txt v(ql)" "quit" ".endc" ".end"
     spice::run $folder [join $lines \n]\n
     set waves [measure::read_wrdata $folder/ql.txt]
-    return [expr {[measure::worst [dict get $waves v(ql)]] / 1.2}]
+    return [expr {[measure::worst [dict get $waves v(ql)]] / $vdd}]
 }
 
 # Percentage by which the second simulation departs from the bench

@@ -178,6 +178,13 @@ proc path_sim::simulate {root results folder} {
     return [list $arrivals $peak $margins]
 }
 
+# Exit code for a set of differences in percent: 0 inside the limit or a listed miss, 3 past it
+proc path_sim::verdict {errors limit listed} {
+    set worst [measure::worst [lmap error $errors {expr {abs($error)}}]]
+    if {$worst <= $limit || $listed} {return 0}
+    return 3
+}
+
 # True when the pending list holds the miss
 proc path_sim::listed {pending} {
     set text [views::slurp $pending {pending list}]
@@ -199,11 +206,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "path_sim: $message"
         exit 1
     }
-    set worst 0
+    set errors {}
     set rows {}
     foreach {label pins net edge} $path_sim::points sta_time $sta sim_time $simulated {
         set error [path_sim::error_pct $sta_time $sim_time]
-        set worst [expr {max($worst, abs($error))}]
+        lappend errors $error
         puts [format "path_sim: %-18s OpenSTA %.3f ns, ngspice %.3f ns, %+.1f%%" $label $sta_time $sim_time $error]
         lappend rows [list $label $sta_time $sim_time $error]
     }
@@ -214,11 +221,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     foreach {label margin} $margins {
         puts [format "path_sim: %s completion margin %.1f ps" $label $margin]
     }
+    set worst [measure::worst [lmap error $errors {expr {abs($error)}}]]
     puts [format "path_sim: worst difference %.1f%% (limit %.0f%%)" $worst $limit]
-    if {$worst <= $limit} {exit 0}
-    if {$listed} {
+    if {$worst > $limit && $listed} {
         puts "path_sim: past the limit, a listed miss (block:path_sim in $pending)"
-        exit 0
     }
-    exit 3
+    exit [path_sim::verdict $errors $limit $listed]
 }

@@ -280,7 +280,7 @@ proc char::analyse {spec vdd run waves} {
             set inwave [dict get $waves v($input)]
             set start [measure::at $times $wave $edge]
             set out_dir [expr {$start > $vdd / 2 ? "fall" : "rise"}]
-            set window [expr {0.9 * $phase}]
+            set window [expr {0.95 * $phase}]
             set leak [expr {-$vdd * [measure::mean $times $supply [expr {$edge - 0.25 * $phase}] [expr {$edge - 0.05 * $phase}]]}]
             set energy [expr {-$vdd * [measure::integrate $times $supply $edge [expr {$edge + $window}]] - $leak * $window}]
             if {$out_dir eq "rise"} {

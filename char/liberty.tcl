@@ -48,8 +48,8 @@ proc liberty::field {output edge field measured} {
     return [dict get $measured $output ${edge}_$field]
 }
 
-# A measured field of an input-arc run, empty for other arcs
-proc liberty::input_field {input output field run_filter measured} {
+# A measured field of an input-arc run
+proc liberty::value {field measured} {
     return [dict get $measured $field]
 }
 
@@ -195,9 +195,9 @@ proc liberty::cell {root result} {
             }
             set slews $char::input_slews
             set loads $char::input_loads
-            set delay [liberty::table $arc_runs input $slews $loads [list liberty::input_field $input $output delay {}]]
-            set tran [liberty::table $arc_runs input $slews $loads [list liberty::input_field $input $output slew {}]]
-            set power [liberty::table $arc_runs input $slews $loads [list liberty::input_field $input $output energy {}]]
+            set delay [liberty::table $arc_runs input $slews $loads {liberty::value delay}]
+            set tran [liberty::table $arc_runs input $slews $loads {liberty::value slew}]
+            set power [liberty::table $arc_runs input $slews $loads {liberty::value energy}]
             set sense [expr {$dirs eq "rise" ? "positive_unate" : "negative_unate"}]
             append text "      timing () {\n        related_pin : \"$input\";\n        timing_sense : $sense;\n        timing_type : combinational;\n"
             append text [liberty::group cell_$dirs delay_3x3 $delay 1e9 $slews $loads]
@@ -206,7 +206,7 @@ proc liberty::cell {root result} {
             append text "      internal_power () {\n        related_pin : \"$input\";\n"
             append text [liberty::group ${dirs}_power energy_3x3 $power 1e12 $slews $loads]
             append text "      }\n"
-            set value [format %.4f [expr {[lindex $delay 1 1] * 1e9}]]
+            set value [format %.4f [expr {[lindex $delay $si $li] * 1e9}]]
             lappend specify [list $input $output $value $value]
         }
         append text "    }\n"
@@ -307,7 +307,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set specify [liberty::write $root [lindex $argv 0] $cells]
         if {[string match typ* [lindex $argv 0]]} {
             lassign $liberty::specify_point si li
-            set point "slew [lindex $char::clock_slews $si] ns and load [lindex $char::clock_loads $li] pF (input arcs: slew [lindex $char::input_slews 1] ns, load [lindex $char::input_loads 1] pF)"
+            set point "slew [lindex $char::clock_slews $si] ns and load [lindex $char::clock_loads $li] pF (input arcs: slew [lindex $char::input_slews $si] ns, load [lindex $char::input_loads $li] pF)"
             dict for {cell paths} $specify {
                 liberty::write_specify $root $cell $paths $point
             }

@@ -35,6 +35,14 @@ test error-garbled {a garbled or zero arrival fails} -body {
     list [catch {path_sim::error_pct 0 0.5}] [catch {path_sim::error_pct 0.5 fast}]
 } -result {1 1}
 
+test verdict-past {1% past the limit fails, in either order and either sign} -body {
+    list [path_sim::verdict {5 -21} 20 0] [path_sim::verdict {-21 5} 20 0] [path_sim::verdict {20 -20} 20 0]
+} -result {3 3 0}
+
+test verdict-listed {a listed miss passes} -body {
+    path_sim::verdict {38 5} 20 1
+} -result 0
+
 test listed-miss {the miss counts as listed only under its own key} -body {
     list [path_sim::listed $cases/pending_listed] [path_sim::listed $cases/pending_unlisted]
 } -result {1 0}
