@@ -80,6 +80,20 @@ proc path_sim::sta_times {path} {
     return $times
 }
 
+# Completion margins in ps from an OpenSTA report: each CMPG's CMP against the rail it monitors
+proc path_sim::sta_margins {path} {
+    set text [views::slurp $path {timing report}]
+    set margins {}
+    foreach {label cmpg} {{stage 1} done_b {stage 2} done_x} {
+        if {![regexp "(\[0-9.\]+)\\s+\\^\\s+$cmpg/Q\[HL\]\\s" $text -> rail]
+                || ![regexp "(\[0-9.\]+)\\s+v\\s+$cmpg/CMP\\s" $text -> cmp]} {
+            error "$path: the path does not pass through $cmpg"
+        }
+        lappend margins $label [expr {($cmp - $rail) * 1000.0}]
+    }
+    return $margins
+}
+
 # Percentage by which the simulation departs from STA, failing on a garbled pair
 proc path_sim::error_pct {sta simulated} {
     foreach value [list $sta $simulated] {
@@ -200,6 +214,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {$limit eq ""} {set limit 20}
     if {[catch {
         set sta [path_sim::sta_times $report]
+        set sta_margins [path_sim::sta_margins $report]
         lassign [path_sim::simulate $root $results $folder] simulated peak margins
         set listed [path_sim::listed $pending]
     } message]} {
@@ -214,13 +229,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts [format "path_sim: %-18s OpenSTA %.3f ns, ngspice %.3f ns, %+.1f%%" $label $sta_time $sim_time $error]
         lappend rows [list $label $sta_time $sim_time $error]
     }
-    set out [open $folder/compare.tcl w]
-    puts $out [list limit $limit rows $rows probe $path_sim::probe peak_ua $peak margins_ps $margins]
-    close $out
     puts [format "path_sim: peak current into %s/%s %.1f uA" {*}$path_sim::probe $peak]
-    foreach {label margin} $margins {
-        puts [format "path_sim: %s completion margin %.1f ps" $label $margin]
+    set margin_rows {}
+    foreach {label margin} $margins {label sta_margin} $sta_margins {
+        set error [path_sim::error_pct $sta_margin $margin]
+        lappend errors $error
+        lappend margin_rows [list $label $sta_margin $margin $error]
+        puts [format "path_sim: %s completion margin: OpenSTA %.1f ps, ngspice %.1f ps, %+.1f%%" $label $sta_margin $margin $error]
     }
+    set out [open $folder/compare.tcl w]
+    puts $out [list limit $limit rows $rows probe $path_sim::probe peak_ua $peak margins $margin_rows]
+    close $out
     set worst [measure::worst [lmap error $errors {expr {abs($error)}}]]
     puts [format "path_sim: worst difference %.1f%% (limit %.0f%%)" $worst $limit]
     if {$worst > $limit && $listed} {

@@ -47,7 +47,7 @@ append text [join $rows \n]\n\n
 # the second method: the same path in ngspice at typical
 set result [views::slurp $compare {path simulation}]
 if {[catch {dict get $result rows} rows] || [catch {dict get $result limit} limit]
-        || [catch {dict get $result peak_ua} peak] || [catch {dict get $result margins_ps} margins]} {
+        || [catch {dict get $result peak_ua} peak] || [catch {dict get $result margins} margins]} {
     error "garbled path simulation: $compare"
 }
 append text "## Second method\n\n"
@@ -58,10 +58,12 @@ foreach row $rows {
     lassign $row label sta simulated error
     append text [format "| %s | %.3f | %.3f | %+.1f%% |\n" $label $sta $simulated $error]
 }
-append text "\nIn the same simulation each stage's completion margin, from the last of its input pairs resolving to its CMP falling, is:\n\n"
-append text "| Stage | margin (ps) |\n|---|---|\n"
-foreach {label margin} $margins {
-    append text [format "| %s | %.0f |\n" $label $margin]
+append text "\nEach stage's completion margin runs from its input pairs resolving to its CMP falling. "
+append text "The simulation takes the last of the stage's pairs, and OpenSTA the rail that the stage's CMPG monitors on the path above.\n\n"
+append text "| Stage | OpenSTA (ps) | ngspice (ps) | difference |\n|---|---|---|---|\n"
+foreach row $margins {
+    lassign $row label sta simulated error
+    append text [format "| %s | %.0f | %.0f | %+.1f%% |\n" $label $sta $simulated $error]
 }
 append text "\nWhile the first stage still precharges, its resolved pairs meet through the pass-gate tree and N3, so the rails that drive it also carry a resistive load. "
 append text [format "Up to %.0f uA flows into \`BL\` of the first stage then, a load that Liberty holds only as the pin's 0.8 fF.\n\n" $peak]

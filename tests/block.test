@@ -27,6 +27,16 @@ test sta-short {a path that misses a point fails} -body {
     path_sim::sta_times $cases/sta_path_short.rpt
 } -returnCodes error -match glob -result {*passes none of done_x/CMP}
 
+test sta-margins {margins from each CMPG's monitored rail to its CMP, in ps} -body {
+    lmap value [path_sim::sta_margins $cases/sta_path_margins.rpt] {
+        expr {[string is double $value] ? [format %.1f $value] : $value}
+    }
+} -result {{stage 1} 72.5 {stage 2} 121.1}
+
+test sta-margins-short {a path that misses a CMPG fails} -body {
+    path_sim::sta_margins $cases/sta_path.rpt
+} -returnCodes error -match glob -result {*does not pass through done_b}
+
 test error-sense {a later simulation is positive and an earlier one negative} -body {
     list [format %.1f [path_sim::error_pct 0.5 0.6]] [format %.1f [path_sim::error_pct 0.6 0.5]]
 } -result {20.0 -16.7}
@@ -62,13 +72,13 @@ test report-garbled-sta {the report fails on a timing report with no arrival} -b
 } -result 1
 
 test report-writes {the report holds both methods' figures} -body {
-    set compare [makeFile [list limit 20 rows {{{first CMP falls} 0.29 0.40 38.0}} probe {stage_1 BL} peak_ua 59.0 margins_ps {{stage 1} 71.4}] compare.tcl $scratch]
+    set compare [makeFile [list limit 20 rows {{{first CMP falls} 0.29 0.40 38.0}} probe {stage_1 BL} peak_ua 59.0 margins {{{stage 1} 72.5 71.4 -1.5}}] compare.tcl $scratch]
     exec [info nameofexecutable] $root/block/report.tcl $scratch/report.md "a test run" $compare typ=$cases/sta_path.rpt
     set in [open $scratch/report.md]
     set text [read $in]
     close $in
     list [string match "*| typ | 0.290 | 0.430 | 0.550 | 0.640 |*" $text] [string match "*| first CMP falls | 0.290 | 0.400 | +38.0% |*" $text] \
-        [string match "*| stage 1 | 71 |*" $text] [string match "*59 uA*" $text]
+        [string match "*| stage 1 | 72 | 71 | -1.5% |*" $text] [string match "*59 uA*" $text]
 } -result {1 1 1 1}
 
 test report-no-margins {a path simulation without margins is garbled} -body {
