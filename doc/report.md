@@ -21,13 +21,13 @@ The same path is simulated in ngspice at typical, on the whole block with the ki
 | second CMP falls | 0.433 | 0.398 | -8.3% |
 | stage 2 resolves | 0.518 | 0.480 | -7.3% |
 
-In the same simulation each stage's completion margin, from the last of its input pairs resolving to its CMP falling, is:
+Each stage's completion margin runs from its input pairs resolving to its CMP falling. The simulation takes the last of the stage's pairs, and OpenSTA the rail that the stage's CMPG monitors on the path above.
 
-| Stage | margin (ps) |
-|---|---|
-| stage 1 | 71 |
-| stage 2 | 128 |
+| Stage | OpenSTA (ps) | ngspice (ps) | difference |
+|---|---|---|---|
+| stage 1 | 72 | 71 | -1.5% |
+| stage 2 | 121 | 128 | +5.7% |
 
 While the first stage still precharges, its resolved pairs meet through the pass-gate tree and N3, so the rails that drive it also carry a resistive load. Up to 20 uA flows into `BL` of the first stage then, a load that Liberty holds only as the pin's 0.8 fF.
 
-These figures come from make on commit d6aaab0, 2026-12-19.
+These figures come from make on commit 81249ec, 2026-12-19.
