@@ -11,8 +11,13 @@ namespace eval sdl {
 #        0.84 um here because P1 is in series and only one output rises per cycle)
 #  P3 P4 cross-coupled restorers; kept near minimum so that the pass-gate tree
 #        overrides them while the internal nodes split
-#  N1 N5 precharge pull-downs of QH and QL; they set the fall delay from CLKB rising
-#  N2 N4 output inverter pull-downs; they only hold a low output, so near minimum
+#  N1 N5 precharge pull-downs of QH and QL; they set the fall delay from CLKB rising, and
+#        share one diffusion each with N2 or N4, so they take the same width
+#  N2 N4 output inverter pull-downs; they hold the low rail against the precharge current
+#        of two fanout gates, which flows from the high rail through their trees and N3.
+#        At 0.30 um the low rail rose to 0.124 of VDD (typical) and 0.151 (slow) with two
+#        sdl_and2_1 loads; 0.64 um holds it at 0.063 to 0.076 at typical, slow and fast
+#        (bench/two_loads.sp), inside the 0.1 of VDD that a rail which must stay low may take
 #  N3    equaliser between nqh and nql; minimum, its charge injection sits on both nodes
 #  N6-N9 pass-gate tree; 0.64 um matches the kit's series NMOS in sg13g2_and2_1 and
 #        gives two contacts per diffusion
@@ -22,10 +27,10 @@ dict set sdl::sizing sdl_and2_1 {
     P5 {w 0.84 nf 1}
     P3 {w 0.30 nf 1}
     P4 {w 0.30 nf 1}
-    N1 {w 0.42 nf 1}
-    N5 {w 0.42 nf 1}
-    N2 {w 0.30 nf 1}
-    N4 {w 0.30 nf 1}
+    N1 {w 0.64 nf 1}
+    N5 {w 0.64 nf 1}
+    N2 {w 0.64 nf 1}
+    N4 {w 0.64 nf 1}
     N3 {w 0.30 nf 1}
     N6 {w 0.64 nf 1}
     N7 {w 0.64 nf 1}
@@ -52,7 +57,8 @@ proc sdl::pair {cell first second} {
 # sdl_cmpg_1
 #  P1   precharge of CMP, which drives the next stage's CLKB (about 6 fF per SDL gate)
 #  N1 N2  evaluate devices on QH and QL; they set the fall of CMP with the footer
-#  N3   footer, wider than one branch because both branches share it
+#  N3   footer, which shares one diffusion with N1 and N2 and so takes their width;
+#       only one branch conducts in an evaluation
 #  P2   keeper; minimum, so that one branch and the footer override it with margin
 #  P3 N4  keeper inverter; minimum, it drives only the keeper gate
 dict set sdl::sizing sdl_cmpg_1 {
@@ -61,6 +67,6 @@ dict set sdl::sizing sdl_cmpg_1 {
     P3 {w 0.30 nf 1}
     N1 {w 0.64 nf 1}
     N2 {w 0.64 nf 1}
-    N3 {w 0.84 nf 1}
+    N3 {w 0.64 nf 1}
     N4 {w 0.30 nf 1}
 }

@@ -71,3 +71,16 @@ proc sdl::abstract {} {
     property LEFsite DoubleSite
     property LEFsymmetry "X Y"
 }
+
+# Via1 of the kit's size at (x, y): Magic's 0.20 um via box holds the 0.19 cut, and
+# Metal1 and Metal2 run 0.29 um along h or v, as the router's own vias
+proc sdl::via1 {x y m1 m2} {
+    foreach {layer dir short} [list metal1 $m1 0.105 metal2 $m2 0.10] {
+        if {$dir eq "h"} {
+            sdl::rect $layer [expr {$x - 0.145}] [expr {$y - $short}] [expr {$x + 0.145}] [expr {$y + $short}]
+        } else {
+            sdl::rect $layer [expr {$x - $short}] [expr {$y - 0.145}] [expr {$x + $short}] [expr {$y + 0.145}]
+        }
+    }
+    sdl::rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+}

@@ -7,12 +7,12 @@ MP3 nqh nql vdd_v VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MP4 nql nqh vdd_v VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 * output inverters
 MP2 QH nqh vdd_v VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
-MN2 QH nqh VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MN2 QH nqh VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
 MP5 QL nql vdd_v VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
-MN4 QL nql VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MN4 QL nql VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
 * precharge pull-downs and equaliser
-MN1 QH CLKB VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
-MN5 QL CLKB VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN1 QH CLKB VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
+MN5 QL CLKB VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
 MN3 nqh CLKB nql VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 * pass-gate tree
 MN6 nqh AH BL VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1

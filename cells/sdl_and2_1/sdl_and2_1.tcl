@@ -1,159 +1,143 @@
 # SDL AND2 layout
 proc sdl_and2_1 {} {
     set cell sdl_and2_1
-    sdl::template 4.80
+    sdl::template 4.32
 
-    # lower half: output stage
-    set n2 [sdl::fet n2 nmos [sdl::finger $cell N2] 1 0.30 0.48]
-    set n15 [sdl::fet n15 nmos [sdl::pair $cell N1 N5] 2 1.35 0.48]
-    set n4 [sdl::fet n4 nmos [sdl::finger $cell N4] 1 2.91 0.48]
-    set wp [sdl::finger $cell P2]
-    set p2 [sdl::fet p2 pmos $wp 1 0.30 [expr {3.06 - $wp}]]
-    set p1 [sdl::fet p1 pmos [sdl::finger $cell P1] 2 1.35 [expr {3.06 - [sdl::finger $cell P1]}]]
-    set p5 [sdl::fet p5 pmos [sdl::finger $cell P5] 1 2.91 [expr {3.06 - [sdl::finger $cell P5]}]]
-    set plow [dict get $p2 y1]
+    # lower NMOS: QH | N1 | VSS | N2 | QH, N3 in the middle, and the mirror for QL
+    sdl::fet nl nmos [sdl::pair $cell N1 N2] 2 0.225 0.80
+    sdl::fet n3 nmos [sdl::finger $cell N3] 1 1.755 1.14
+    sdl::fet nr nmos [sdl::pair $cell N4 N5] 2 2.775 0.80
 
-    # upper half: cross-coupled pair, pass-gate tree and equaliser
-    set p34 [sdl::fet p34 pmos [sdl::pair $cell P3 P4] 2 0.75 4.60]
-    set n76 [sdl::fet n76 nmos [sdl::pair $cell N7 N6] 2 0.30 6.12]
-    set n89 [sdl::fet n89 nmos [sdl::pair $cell N8 N9] 2 1.86 6.12]
-    # N3 keeps its one generator contact, so that the gate hangs on it alone
-    set n3 [sdl::fet n3 nmos [sdl::finger $cell N3] 1 3.42 6.12 0 1]
+    # lower PMOS: VDD | P1 | vdd_v | P2 | QH and the mirror, on the same gate lines
+    sdl::fet pl pmos [sdl::pair $cell P1 P2] 2 0.225 2.22
+    sdl::fet pr pmos [sdl::pair $cell P5 P1] 2 2.775 2.22
 
-    # VSS taps of the pull-downs
-    sdl::vwire metal1 0.45 0 0.71
-    sdl::vwire metal1 2.01 0 0.83
-    sdl::vwire metal1 3.57 0 0.71
-
-    # QH: N2, N1 and P2 drains
-    sdl::vwire metal1 0.96 0.55 2.99
-    sdl::rect metal1 1.09 0.55 1.63 1.00
-    # QL: N4, N5 and P5 drains
-    sdl::vwire metal1 3.06 0.55 2.99
-    sdl::rect metal1 2.39 0.55 2.93 1.00
-
-    # nqh and nql gates of the output inverters, contacted beside the drains
-    foreach {gate pad} {0.705 0.45 3.315 3.57} {
-        sdl::rect poly [expr {$gate - 0.065}] 0.78 [expr {$gate + 0.065}] $plow
-        sdl::rect poly [expr {min($gate, $pad) - 0.065}] 1.815 [expr {max($gate, $pad) + 0.065}] 2.115
-        sdl::pcont $pad 1.965
-        sdl::via $pad 1.965
-        sdl::rect metal1 [expr {$pad - 0.145}] 1.78 [expr {$pad + 0.145}] 2.11
+    # gate lines through the gap
+    foreach x {0.63 1.14 3.18 3.69} {
+        sdl::vwire poly $x 1.62 2.04 0.13
     }
 
-    # CLKB gates of N1, N5 and P1, one contact on a poly bar
-    foreach gate {1.755 2.265} {
-        sdl::rect poly [expr {$gate - 0.065}] 0.90 [expr {$gate + 0.065}] $plow
+    # CLKB: bar under the NMOS joins N1, N5 and N3
+    sdl::rect poly 0.565 0.22 3.755 0.35
+    sdl::vwire poly 0.63 0.22 0.62 0.13
+    sdl::vwire poly 3.69 0.22 0.62 0.13
+    sdl::vwire poly 2.16 0.22 0.96 0.13
+    sdl::pcont 2.16 0.50
+    sdl::rect metal1 1.97 0.42 2.35 0.98
+
+    # CLKB: N3's gate up to a second pin above the equaliser
+    sdl::vwire poly 2.16 1.62 2.355 0.13
+    sdl::pcont 2.16 2.355
+    sdl::rect metal1 2.055 2.275 2.265 2.99
+
+    # VSS taps of the two middle NMOS columns
+    sdl::vwire metal1 0.885 0 0.90
+    sdl::vwire metal1 3.435 0 0.90
+
+    # QH: outer column widened onto the x = 0.24 track, linked to the inner one
+    sdl::rect metal1 0.145 0.70 0.505 1.71
+    sdl::rect metal1 0.145 1.55 1.355 1.71
+    sdl::rect metal1 1.195 1.30 1.355 2.36
+    sdl::rect metal1 1.195 1.30 1.525 1.46
+    sdl::rect metal1 1.195 2.29 1.525 2.45
+    # QL: mirror
+    sdl::rect metal1 3.815 0.70 4.175 1.71
+    sdl::rect metal1 2.965 1.55 4.175 1.71
+    sdl::rect metal1 2.965 1.30 3.125 2.36
+    sdl::rect metal1 2.795 1.30 3.125 1.46
+    sdl::rect metal1 2.795 2.29 3.125 2.45
+
+    # nqh: N2 and P2 gate branch to a contact beside N3, and the strap via
+    sdl::rect poly 1.075 1.92 1.70 2.05
+    sdl::pcont 1.68 1.99
+    sdl::rect metal1 1.535 1.885 1.825 2.095
+    sdl::rect metal1 1.775 1.21 2.035 2.095
+    sdl::via1 1.68 1.99 h v
+    # nql: mirror
+    sdl::rect poly 2.62 1.92 3.245 2.05
+    sdl::pcont 2.64 1.99
+    sdl::rect metal1 2.495 1.885 2.785 2.095
+    sdl::rect metal1 2.285 1.21 2.545 2.095
+    sdl::via1 2.64 1.99 h v
+
+    # VDD: outer PMOS columns up to the rail
+    sdl::vwire metal1 0.375 2.29 3.56
+    sdl::vwire metal1 3.945 2.29 3.56
+
+    # vdd_v: middle PMOS columns joined over the devices, and the strap via
+    sdl::vwire metal1 0.885 2.29 3.33
+    sdl::vwire metal1 3.435 2.29 3.33
+    sdl::rect metal1 0.755 3.17 3.565 3.33
+    sdl::via1 2.16 3.275 h v
+
+    # upper NMOS: AL | N7 | nqh | N6 | BL and the mirror, over the lower diffusions
+    sdl::fet ntl nmos [sdl::pair $cell N7 N6] 2 0.225 6.21
+    sdl::fet ntr nmos [sdl::pair $cell N9 N8] 2 2.775 6.21
+
+    # restorers under the tree: nqh | P3 | vdd_v and vdd_v | P4 | nql
+    sdl::fet p3 pmos [sdl::finger $cell P3] 1 0.735 4.26
+    sdl::fet p4 pmos [sdl::finger $cell P4] 1 2.775 4.26
+
+    # vdd_v: restorer sources joined between the devices, and the strap via
+    sdl::rect metal1 1.265 4.33 3.055 4.49
+    sdl::via1 2.16 4.41 h v
+
+    # nqh and nql columns from the tree down to the restorers
+    sdl::vwire metal1 0.885 4.33 6.78
+    sdl::vwire metal1 3.435 4.33 6.78
+
+    # Cross the restorer gates on two poly runs, P4's to nqh under P3's to nql. Both
+    # nodes leave their columns on one Metal1 row, and each has a stub up to the
+    # upper run, so that the two nodes see the same wiring
+    sdl::rect poly 1.53 4.63 3.245 4.76
+    sdl::pcont 1.68 4.78
+    sdl::via1 1.68 4.78 h v
+    sdl::vwire poly 1.14 4.74 5.24 0.13
+    sdl::rect poly 1.075 5.11 2.79 5.24
+    sdl::pcont 2.64 5.175
+    sdl::via1 2.64 5.175 h v
+    sdl::rect metal1 0.755 4.675 1.825 4.885
+    sdl::rect metal1 1.535 4.675 1.825 5.28
+    sdl::rect metal1 2.495 4.675 3.565 4.885
+    sdl::rect metal1 2.495 4.675 2.785 5.28
+
+    # AL: N7 and N8 gates on a bar over the tree, contacted above the outer column
+    foreach x {0.63 3.69} {
+        sdl::vwire poly $x 7.03 7.34 0.13
     }
-    sdl::rect poly 1.69 1.30 2.33 1.60
-    sdl::pcont 2.01 1.45
-    sdl::rect metal1 1.865 1.22 2.745 1.60
-    sdl::via 2.60 1.445
+    sdl::rect poly 0.225 7.21 3.755 7.34
+    sdl::rect poly 0.225 6.92 0.695 7.22
+    sdl::pcont 0.375 7.07
+    sdl::rect metal1 0.14 5.25 0.505 7.15
 
-    # CLKB runs up the right side to N3
-    sdl::rect metal2 2.455 1.30 4.55 1.59
-    sdl::rect metal2 4.26 1.30 4.55 5.79
-
-    # vdd_v track over the lower PMOS
-    foreach x {0.45 1.50 2.52 3.57} {
-        sdl::vwire metal1 $x [expr {$plow + 0.07}] 3.34
+    # AH: N6 and N9 gates on a bar under the tree, contacted below the outer column
+    foreach x {1.14 3.18} {
+        sdl::vwire poly $x 5.72 6.03 0.13
     }
-    sdl::rect metal1 0.32 3.17 3.70 3.34
-    sdl::via 1.415 3.195
-    # P1 source to VDD, jumped over the track
-    sdl::via 2.01 2.845
-    sdl::via 2.01 3.78
-    sdl::rect metal2 1.865 2.70 2.155 3.925
+    sdl::rect poly 1.075 5.72 4.20 5.85
+    sdl::pcont 4.05 5.765
+    sdl::rect metal1 3.815 5.60 4.18 7.15
 
-    # vdd_v up to the cross-coupled pair
-    sdl::rect metal2 1.27 3.05 1.56 4.89
-    sdl::via 1.415 4.745
-    sdl::rect metal1 1.23 4.60 1.60 4.89
+    # BL and BH: inner tree columns widened onto the x = 1.68 and 2.64 tracks
+    sdl::rect metal1 1.265 6.19 1.825 6.83
+    sdl::rect metal1 2.495 6.19 3.055 6.83
 
-    # nqh strap from the lower pad to the upper half
-    sdl::rect metal2 0.305 1.82 0.595 7.16
-
-    # P3/P4: nqh drain and P4 gate
-    sdl::rect metal1 0.305 4.60 1.03 4.89
-    sdl::via 0.45 4.745
-    sdl::rect metal1 0.77 4.25 1.03 4.89
-    sdl::rect poly 1.60 4.18 1.73 4.60
-    sdl::pcont 1.665 4.33
-    sdl::rect metal1 0.77 4.25 1.795 4.41
-
-    # P3/P4: nql drain and P3 gate
-    sdl::rect metal1 1.79 4.60 3.715 4.89
-    sdl::rect poly 1.09 4.90 1.22 5.18
-    sdl::pcont 1.155 5.18
-    sdl::rect metal1 1.025 5.10 3.715 5.26
-    sdl::rect metal1 3.425 4.60 3.715 5.26
-    sdl::via 3.57 4.745
-
-    # nql strap from the lower pad to the cross-coupled pair
-    sdl::rect metal2 3.425 1.82 3.715 4.89
-
-    # AL: N7 source, N7 and N8 gates, on a bar under the tree
-    foreach gate {0.705 2.265} {
-        sdl::rect poly [expr {$gate - 0.065}] 5.90 [expr {$gate + 0.065}] 6.12
-        sdl::pcont $gate 5.90
-        sdl::rect metal1 [expr {$gate - 0.13}] 5.44 [expr {$gate + 0.13}] 5.98
-    }
-    sdl::rect metal1 0.32 5.44 0.58 6.69
-    sdl::rect metal1 0.32 5.44 2.395 5.60
-
-    # AH: N6 and N9 gates and N8 source, on a bar over the tree
-    foreach gate {1.215 2.775} {
-        sdl::rect poly [expr {$gate - 0.065}] 6.76 [expr {$gate + 0.065}] 6.98
-        sdl::pcont $gate 6.98
-    }
-    sdl::rect metal1 1.085 6.90 2.905 7.12
-    sdl::rect metal1 1.88 6.19 2.14 7.12
-
-    # lift the bar onto the 7.14 um track over one short stretch only, because a
-    # run of more than 1 um beside the VSS rail must keep 0.22 um (M1.e)
-    sdl::rect metal1 1.535 7.12 1.825 7.16
-
-    # BL source, widened onto the pin grid; BH source, taken down into the channel
-    sdl::rect metal1 1.34 6.19 1.69 6.69
-    sdl::rect metal1 2.90 5.78 3.16 6.69
-
-    # nqh: tree and equaliser joined on Metal3 over the top, so that Metal2 stays
-    # clear above the input pins
-    sdl::via 0.96 6.335
-    sdl::via 4.08 6.335
-    sdl::rect metal2 0.815 6.19 1.105 7.16
-    sdl::rect metal2 3.935 6.19 4.225 7.16
-    sdl::rect metal2 0.305 6.87 1.105 7.16
-    sdl::via2 0.96 7.015
-    sdl::via2 4.08 7.015
-    sdl::rect metal3 0.815 6.87 4.225 7.16
-
-    # nql: tree and equaliser joined on Metal3, and dropped to the cross-coupled pair
-    sdl::via 2.52 6.335
-    sdl::via 3.57 6.335
-    sdl::rect metal1 3.425 6.19 3.715 6.52
-    sdl::rect metal1 3.935 6.19 4.225 6.52
-    sdl::rect metal2 3.425 6.19 3.715 6.69
-    sdl::via2 2.52 6.335
-    sdl::via2 3.57 6.335
-    sdl::rect metal3 2.375 6.19 3.715 6.48
-    sdl::rect metal2 2.375 4.60 2.665 6.48
-    sdl::via 2.52 4.745
-
-    # CLKB onto N3's gate contact
-    sdl::rect metal1 3.695 5.50 4.55 5.98
-    sdl::via 4.405 5.645
+    # straps between the halves
+    sdl::vwire metal2 1.68 1.845 5.32 0.20
+    sdl::vwire metal2 2.16 3.13 4.555 0.20
+    sdl::vwire metal2 2.64 1.845 5.32 0.20
 
     # ports
-    sdl::pin AH 1.535 6.90 1.825 7.16 input signal
-    sdl::pin AL 0.32 5.44 2.395 5.60 input signal
-    sdl::pin BH 2.90 5.78 3.16 6.69 input signal
-    sdl::pin BL 1.34 6.19 1.69 6.69 input signal
-    sdl::pin CLKB 1.865 1.22 2.745 1.60 input clock
-    sdl::pin QH 1.09 0.55 1.63 1.00 output signal
-    sdl::pin QL 2.39 0.55 2.93 1.00 output signal
-    sdl::pin VDD 0 3.56 4.80 4.00 inout power
-    sdl::pin VSS 0 -0.22 4.80 0.22 inout ground
-    sdl::pin VSS 0 7.34 4.80 7.78 inout ground
+    sdl::pin CLKB 1.97 0.42 2.35 0.98 input clock
+    sdl::pin CLKB 2.055 2.275 2.265 2.99 input clock
+    sdl::pin AH 3.815 5.60 4.18 7.15 input signal
+    sdl::pin AL 0.14 5.25 0.505 7.15 input signal
+    sdl::pin BH 2.495 6.19 3.055 6.83 input signal
+    sdl::pin BL 1.265 6.19 1.825 6.83 input signal
+    sdl::pin QH 0.145 0.70 0.505 1.71 output signal
+    sdl::pin QL 3.815 0.70 4.175 1.71 output signal
+    sdl::pin VDD 0 3.56 4.32 4.00 inout power
+    sdl::pin VSS 0 -0.22 4.32 0.22 inout ground
+    sdl::pin VSS 0 7.34 4.32 7.78 inout ground
     sdl::abstract
 }
