@@ -2,6 +2,7 @@
 export PDK := ihp-sg13g2
 MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := sdl_and2_1 sdl_cmpg_1
+PAIRED := sdl_and2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 JOBS ?= 2
 TIME := tclsh scripts/timed.tcl
@@ -9,13 +10,14 @@ CHAR_SOURCES := char/characterise.tcl char/setup.tcl char/measure.tcl scripts/sp
 RESULTS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),build/char/$(cell)/$(corner)/result.tcl))
 BLOCK_RESULTS := build/orfs/library/results/ihp-sg13g2/library/base
 KIT_LIB_DIR := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib
+KIT_GDS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 RUN = $(shell git rev-parse --short HEAD 2>/dev/null || echo "an unversioned tree")$(shell git diff --quiet HEAD 2>/dev/null || echo " with uncommitted changes")
 
-.PHONY: all views extract char lib block netcheck sta pathsim signoff r4 unresolved update test tests clean
+.PHONY: all views access extract balance offset density char lib block netcheck sta pathsim orient signoff r4 unresolved fast update test tests clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views extract char lib block netcheck sta pathsim signoff r4 unresolved
+all: views access extract balance offset density char lib block netcheck sta pathsim orient signoff r4 unresolved fast
 
 # Layout, GDS and LEF of every cell
 views:
@@ -29,9 +31,25 @@ build/gds/%.gds: cells/$$*/$$*.tcl cells/build.tcl cells/sizing.tcl tech/templat
 		|| { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/run/magic-$*/magic.log; exit 1; }
 
+# Pin access and the Metal2 budget of every abstract just written
+access:
+	@$(TIME) access tclsh scripts/access.tcl $(CELLS:%=build/lef/%.lef)
+
 # Extracted netlists, the very ones that signoff simulates
 extract:
 	@$(TIME) extract signoff extract signoff/sdl.toml $(CELLS)
+
+# Capacitance balance of the equalised node pairs; a failure passes only while listed
+balance:
+	@$(TIME) balance sh -c '$(foreach cell,$(PAIRED),{ tclsh scripts/balance.tcl build/extracted/$(cell).spice $(cell) || tclsh scripts/listed.tcl signoff/pending plan:balance:$(cell); } &&) true'
+
+# Offset between the equalised nodes at the end of the CLKB fall, typical corner
+offset:
+	@$(TIME) offset sh -c '$(foreach cell,$(PAIRED),tclsh scripts/offset.tcl build/extracted/$(cell).spice build/offset/$(cell) &&) true'
+
+# Transistor width per area beside the kit's cells
+density:
+	@$(TIME) density sh -c '$(PYTHON_EXE) scripts/density.py $(foreach cell,$(CELLS),build/gds/$(cell).gds $(cell)) $(KIT_GDS) sg13g2_and2_1 sg13g2_xor2_1 sg13g2_a22oi_1 sg13g2_o21ai_1 | tee build/density.md'
 
 # Characterisation: one ngspice deck a cell and corner, each in its own folder
 char:
@@ -79,6 +97,10 @@ update:
 	@cp build/lib/*.lib lib/
 	@cp build/sta/report.md doc/report.md
 
+# S and FS placements beside the cells and kit rows, under the kit's DRC deck
+orient: $(CELLS:%=build/gds/%.gds)
+	@$(TIME) orient $(PYTHON_EXE) scripts/orientations.py --threads $(JOBS) build/orient $(CELLS:%=build/gds/%.gds)
+
 # The project's sign-off; only a last line of SIGNOFF PASS is signed off
 signoff:
 	@$(TIME) signoff signoff run signoff/sdl.toml
@@ -90,6 +112,10 @@ r4:
 # The unresolved bench's 50 ps case simulated again by a deck of our own
 unresolved:
 	@$(TIME) unresolved tclsh bench/unresolved_check.tcl build/signoff/sdl/spec/unresolved/typ_1p20V_25C/run.log build/unresolved_check
+
+# The two-load bench at the fast corner, which signoff does not run
+fast:
+	@$(TIME) fast tclsh bench/corner_sim.tcl bench/two_loads.sp ff 1.32 -40 build/fast/two_loads
 
 # Own tests, then the whole build, then what is still open
 test:

@@ -69,7 +69,7 @@ proc sdl::template {width} {
         }
     }
 
-    # pSD goes in as mask hints; later paint clears them, so sdl::abstract sets them last
+    # Set pSD last in sdl::abstract, because later paint clears it
     set hints {}
     foreach {y1 y2 reach} $implants {
         lappend hints [expr {-$reach}] $y1 [expr {$width + $reach}] $y2

@@ -1,6 +1,9 @@
 # SDL AND2 layout
 proc sdl_and2_1 {} {
     set cell sdl_and2_1
+
+    # Draw nine sites, so that the centre lies on the x = 2.16 track and the cell can
+    # mirror nqh onto nql about the vdd_v strap
     sdl::template 4.32
 
     # lower NMOS: QH | N1 | VSS | N2 | QH, N3 in the middle, and the mirror for QL
@@ -128,12 +131,12 @@ proc sdl_and2_1 {} {
     sdl::vwire metal2 2.64 1.845 5.32 0.20
 
     # ports
-    sdl::pin CLKB 1.97 0.42 2.35 0.98 input clock
-    sdl::pin CLKB 2.055 2.275 2.265 2.99 input clock
     sdl::pin AH 3.815 5.60 4.18 7.15 input signal
     sdl::pin AL 0.14 5.25 0.505 7.15 input signal
     sdl::pin BH 2.495 6.19 3.055 6.83 input signal
     sdl::pin BL 1.265 6.19 1.825 6.83 input signal
+    sdl::pin CLKB 1.97 0.42 2.35 0.98 input clock
+    sdl::pin CLKB 2.055 2.275 2.265 2.99 input clock
     sdl::pin QH 0.145 0.70 0.505 1.71 output signal
     sdl::pin QL 3.815 0.70 4.175 1.71 output signal
     sdl::pin VDD 0 3.56 4.32 4.00 inout power

@@ -7,8 +7,8 @@ The table gives the arrival times, in ns from `CLK` rising, along the slowest pa
 
 | Corner | first CMP falls | stage 1 resolves | second CMP falls | stage 2 resolves |
 |---|---|---|---|---|
-| typ_1p20V_25C | 0.167 | 0.312 | 0.433 | 0.518 |
-| slow_1p08V_125C | 0.262 | 0.472 | 0.655 | 0.794 |
+| typ_1p20V_25C | 0.184 | 0.330 | 0.462 | 0.568 |
+| slow_1p08V_125C | 0.291 | 0.505 | 0.707 | 0.883 |
 
 ## Second method
 
@@ -16,18 +16,18 @@ The same path is simulated in ngspice at typical, on the whole block with the ki
 
 | Point | OpenSTA (ns) | ngspice (ns) | difference |
 |---|---|---|---|
-| first CMP falls | 0.167 | 0.163 | -2.3% |
-| stage 1 resolves | 0.312 | 0.270 | -13.5% |
-| second CMP falls | 0.433 | 0.398 | -8.3% |
-| stage 2 resolves | 0.518 | 0.480 | -7.3% |
+| first CMP falls | 0.184 | 0.184 | -0.3% |
+| stage 1 resolves | 0.330 | 0.292 | -11.5% |
+| second CMP falls | 0.462 | 0.437 | -5.6% |
+| stage 2 resolves | 0.568 | 0.535 | -5.8% |
 
 Each stage's completion margin runs from its input pairs resolving to its CMP falling. The simulation takes the last of the stage's pairs, and OpenSTA the rail that the stage's CMPG monitors on the path above.
 
 | Stage | OpenSTA (ps) | ngspice (ps) | difference |
 |---|---|---|---|
-| stage 1 | 72 | 71 | -1.5% |
-| stage 2 | 121 | 128 | +5.7% |
+| stage 1 | 89 | 92 | +3.2% |
+| stage 2 | 132 | 145 | +9.6% |
 
-While the first stage still precharges, its resolved pairs meet through the pass-gate tree and N3, so the rails that drive it also carry a resistive load. Up to 20 uA flows into `BL` of the first stage then, a load that Liberty holds only as the pin's 0.8 fF.
+While the first stage still precharges, its resolved pairs meet through the pass-gate tree and N3, so the rails that drive it also carry a resistive load. Up to 29 uA flows into `BL` of the first stage then, a load that Liberty holds only as the pin's 0.8 fF.
 
-These figures come from make on commit 81249ec, 2026-12-19.
+These figures come from make on commit a06620c with uncommitted changes, 2026-12-20.
