@@ -4,12 +4,12 @@ This library holds dual-rail pseudo-dynamic (SDL) cells for the IHP SG13G2 proce
 
 ## Cells
 
-| Cell | Style | Function | Clock | Area (um2) |
-|---|---|---|---|---|
-| `sdl_and2_1` | SDL | `QH = !CLKB·AH·BH`, `QL = !CLKB·(AL + BL)` | `CLKB` | 36.29 |
-| `sdl_cmpg_1` | completion generator | `CMP = !(CLK·(QH + QL))` | `CLK` | 21.77 |
+| Cell | Style | Function | Clock | Sites | Area (um2) |
+|---|---|---|---|---|---|
+| `sdl_and2_1` | SDL | `QH = !CLKB·AH·BH`, `QL = !CLKB·(AL + BL)` | `CLKB` | 9 | 32.66 |
+| `sdl_cmpg_1` | completion generator | `CMP = !(CLK·(QH + QL))` | `CLK` | 5 | 18.14 |
 
-Both are clean in the kit's DRC, LVS and abutment, characterised at `typ_1p20V_25C` and `slow_1p08V_125C` (`lib/`), and placed and routed beside kit cells in the library block, whose timing is in `doc/report.md`. Every other cell, slice, bench and view of the plan is listed in `signoff/pending` until it exists. The template is described in `doc/template.md` and the characteriser in `doc/characterisation.md`.
+Both are clean in the kit's DRC, LVS and abutment in all four orientations, give every pin two on-grid access points and keep at least half their Metal2 tracks free, and are characterised at `typ_1p20V_25C` and `slow_1p08V_125C` (`lib/`). They are placed and routed beside kit cells in the library block at a placement density of 0.70, whose timing is in `doc/report.md`. Every other cell, slice, bench and view of the plan is listed in `signoff/pending` until it exists. The template is described in `doc/template.md` and the characteriser in `doc/characterisation.md`.
 
 ## Use
 
@@ -17,9 +17,12 @@ You need the tools of this machine on `PATH` (Magic 8.3, ngspice, Netgen, KLayou
 
 | Command | What it does |
 |---|---|
-| `make` | draws every cell, extracts it with `signoff extract`, characterises it at both corners, writes Liberty and the Verilog specify blocks under `build/`, places and routes the library block, checks its netlist and times it, runs `signoff run signoff/sdl.toml`, then compares one Liberty delay with signoff's own deck |
+| `make` | draws every cell and checks its abstract, extracts it with `signoff extract` and checks its node balance, characterises it at both corners, writes Liberty and the Verilog specify blocks under `build/`, places and routes the library block, checks its netlist and times it, checks S and FS placements, runs `signoff run signoff/sdl.toml`, then compares one Liberty delay with signoff's own deck and runs the benches that signoff does not |
 | `make test` | runs the project's own tests (`tests/all.tcl`), then `make`, then prints `signoff/pending` and the wall time of each step |
 | `make build/gds/NAME.gds` | draws one cell |
+| `make access`, `make balance`, `make offset`, `make density` | check pin access and the Metal2 budget, the balance of the equalised nodes and the offset it leaves, and measure transistor width per area beside kit cells |
+| `make orient` | places every cell in N, FN, S and FS beside itself and kit cells and runs the kit's DRC deck on the array |
+| `make fast` | runs the two-load bench at the fast corner (1.32 V, -40 C), which signoff does not cover |
 | `make update` | copies the rebuilt LEF, Liberty, Verilog and block report over the committed files |
 
 The test command is `make test`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, each with its reason.

@@ -2,7 +2,7 @@
 
 Every cell of the library is 7.56 um tall, two of the kit's 3.78 um rows, mirrored about a shared VDD rail. It sits on its own site, `DoubleSite` in `tech/site.lef` (CLASS CORE, SYMMETRY X Y, SIZE 0.48 BY 7.56), and its width is a whole number of 0.48 um sites. The rails, well and implants match the kit's rows, so a kit cell abuts a double-height cell above, below and beside it, and a placer can put the double-height cell on any pair of kit rows whose outer rails are VSS.
 
-`tech/template.tcl` draws the template. Call `sdl::template WIDTH` first in a cell's layout procedure and `sdl::abstract` last.
+`tech/template.tcl` draws the template. Call `sdl::template WIDTH` first in a cell's layout procedure and `sdl::abstract` last. `tech/draw.tcl` places the kit's transistors (`sdl::fet`), poly contacts and the Via1 of the router's own size (`sdl::via1`).
 
 ## Rails, well and implants
 
@@ -22,21 +22,64 @@ Both VSS rails are pins of the same port. The cell does not join them, so a bloc
 
 ## Device bands
 
-| Band | Devices | Activ y range (um) |
-|---|---|---|
-| lower NMOS | NMOS | 0.48 to 1.44 |
-| lower PMOS | PMOS | 2.06 to 3.42 |
-| upper PMOS | PMOS | 4.14 to 5.50 |
-| upper NMOS | NMOS | 6.12 to 7.08 |
+| Band | Devices | Activ y range (um) | Rule that sets the limit |
+|---|---|---|---|
+| lower NMOS | NMOS | 0.48 to 1.44 | pSD.j below, NWell above |
+| lower PMOS | PMOS | 2.06 to 3.30 | pSD.i: a PMOS gate stays 0.30 um inside its pSD strip |
+| upper PMOS | PMOS | 4.26 to 5.50 | pSD.i, as above |
+| upper NMOS | NMOS | 6.12 to 7.08 | NWell below, pSD.j above |
 
-The lower NMOS band starts at 0.48 um, not at the tap spacing, because an NMOS gate must stay 0.30 um from the pSD of the ptap strip (rule pSD.j). The same rule ends the upper band at 7.08 um.
+The NMOS bands keep their gates 0.30 um from the pSD of the ptap strips (pSD.j). Poly may run between a band and the tap strip, as the CLKB bar of `sdl_and2_1` does, as long as it keeps 0.07 um from both Activ shapes (Gat.d) and 0.18 um from the gate end caps (Gat.b).
+
+## Edges
+
+Activ and Metal2 keep 0.105 um and GatPoly and Metal1 keep 0.09 um from the left and right cell edges, half their spacing rules, as the kit's cells do. Two cells placed side by side in any orientation then meet every spacing rule without a gap.
 
 ## Pins
 
-Every pin is a Metal1 shape that covers at least one crossing of a vertical line x = 0.24 + 0.48 k with a horizontal line y = 0.42 j, so that the router's tracks reach it, and that crossing must keep 0.21 um of Metal2 clearance for the router's via. Other metal of the cell is covered by OBS in the LEF. A cell may use Metal2 and Metal3 inside (`sdl_and2_1` joins its internal nodes on Metal3 to keep Metal2 clear above its input pins). Magic also writes the GatPoly shapes of each pin's net into the LEF port, and the router uses only the metal.
+Every signal pin offers at least two points on the router's grid (x = 0.24 + 0.48 k, y = 0.42 j) where a Via1 of the kit's size fits. At such a point the 0.19 um cut lies inside the pin's Metal1, the via's Metal1 rectangle (0.29 by 0.21 um, either way round) keeps 0.18 um from every other net's Metal1 and from the rails, and its Metal2 rectangle (0.29 by 0.20 um) keeps 0.21 um from every Metal2 shape of the cell. A point at y = 0.42 is therefore lost next to a rail, because the pad would sit 0.095 um from it. A pin may be made of several labelled Metal1 shapes, and `sdl_and2_1` gives CLKB one above and one below the equaliser.
+
+Other metal of the cell is covered by OBS in the LEF. Magic also writes the GatPoly shapes of each pin's net into the LEF port, and the router uses only the metal.
+
+## Metal2
+
+At least half of a cell's Metal2 tracks (x = 0.24 + 0.48 k) stay free over the full height, and every Metal2 shape of the cell is centred on a track. A strap blocks only its own track, because a 0.20 um strap on a track leaves 0.28 um to a wire on the next one. The straps cross the VDD rail between the halves, and no other layer can. Keep Metal3 out of the cells.
+
+`scripts/access.tcl` reads a LEF and checks the pin points, the free tracks and the straps. `make access` runs it on every abstract just built, and `tests/access.test` runs it on the committed ones.
+
+## Supply connections
+
+Every connection to VDD or VSS has at least two cuts. A PMOS or NMOS source column of 0.64 um or more has two diffusion contacts, and no supply goes through a Via1 jumper.
+
+## Equalised node pairs
+
+The two nodes of a pair that N3 shorts during precharge (`nqh` and `nql`) are drawn alike. Their extracted capacitances to `CLKB`, `vdd_v`, VDD and VSS, their couplings to the outputs and inputs taken as mirror pairs (`QH` with `QL`, `AL` with `AH`, `BL` with `BH`), and their totals agree within 10% or 20 aF, whichever is larger. `cells/pairs.tcl` names each cell's pairs and mirror map, and `make balance` checks the extracted netlist with `scripts/balance.tcl`.
+
+The easiest way to meet the rule is a cell that is a mirror image about a Metal2 track. An odd number of sites puts the centre on a track, so `sdl_and2_1` is 9 sites with its lower and upper halves mirrored about x = 2.16 and the straps `nqh`, `vdd_v` and `nql` on 1.68, 2.16 and 2.64. Magic couples each wire edge only to its nearest facing edge, at about 41 aF/um divided by the spacing on Metal2 and 29 on Metal1, so a strap must never run beside one node's strap only. Where the tree is not symmetric, the cell balances it with wire: in `sdl_and2_1` the AL pin shape runs 0.35 um further down than the AH one, because the AH bar under the tree lies over the `nql` poly run. `make offset` simulates the offset that an imbalance leaves at the end of the CLKB fall.
+
+## Orientations and rows
+
+The template is symmetric about y = 3.78, so a cell may be placed N, FN, S or FS. A `DoubleSite` row must start on a kit row of orientation R0 (VSS at the bottom), because only then do the outer rails of the two kit rows that it covers meet the cell's VSS rails.
+
+Signoff's abutment array places the double-height cells in N and FN only. `make orient` runs `scripts/orientations.py`, which places every cell in all four orientations beside itself, beside the other cells and beside `sg13g2_fill_1`, `sg13g2_inv_1` and `sg13g2_dfrbpq_1`, and under and over kit rows, and runs the kit's KLayout DRC deck on that array.
 
 ## Taps
 
 Every cell carries its own ntap1 and ptap1 strips under its rails, so a block needs no tap cells. Magic's device menu has no generator for ntap1 and ptap1, so the template paints them from the tech file's diffusion types. The plan named the `ntap` and `ptap` types, but Magic writes nBuLay over any well that holds an `ntap` and a Substrate marker over a `ptap`, and the nBuLay broke the kit's NBL rules where a kit cell abuts. The template therefore paints the plain well and substrate contacts, `nsd`/`nsc` and `psd`/`psc`, which give exactly the kit's Activ, pSD and Cont. Signoff treats the taps as wires in LVS either way.
 
-Magic has no paint type for pSD alone, so the four pSD strips are written as the cell's `MASKHINTS_PSD` property. Paint that follows clears the hints, so `sdl::abstract` sets them after the rest of the cell is drawn.
+Magic has no paint type for pSD alone, so the four pSD strips are written as the cell's `MASKHINTS_PSD` property. Set them last in `sdl::abstract`, because later paint clears them.
+
+## Density
+
+Transistor width per um² of cell area, measured by `make density` (`scripts/density.py`, which sums each gate's width from the GDS) on the cells built at commit 63f6c24 and on the kit's cells:
+
+| Cell | Gates | NMOS W (um) | PMOS W (um) | Total W (um) | Area (um2) | W per area (um/um2) |
+|---|---:|---:|---:|---:|---:|---:|
+| sdl_and2_1 | 15 | 5.420 | 3.960 | 9.380 | 32.659 | 0.2872 |
+| sdl_cmpg_1 | 7 | 2.220 | 1.440 | 3.660 | 18.144 | 0.2017 |
+| sg13g2_and2_1 | 6 | 2.020 | 2.800 | 4.820 | 9.072 | 0.5313 |
+| sg13g2_xor2_1 | 10 | 3.320 | 5.360 | 8.680 | 14.515 | 0.5980 |
+| sg13g2_a22oi_1 | 8 | 2.960 | 4.480 | 7.440 | 10.886 | 0.6834 |
+| sg13g2_o21ai_1 | 6 | 2.220 | 3.360 | 5.580 | 9.072 | 0.6151 |
+
+The SDL cells carry about half the kit's density. `sdl_and2_1` spends its upper PMOS band on the two 0.30 um restorers alone, and both cells keep wide pin shapes and free Metal2 tracks that a static cell of the kit does not need.
