@@ -115,7 +115,7 @@ unresolved:
 
 # The two-load bench at the fast corner, which signoff does not run
 fast:
-	@$(TIME) fast tclsh bench/corner_sim.tcl bench/two_loads.sp ff 1.32 -40 build/fast/two_loads
+	@$(TIME) fast tclsh bench/corner_sim.tcl -max low_rail_peak=0.1 bench/two_loads.sp ff 1.32 -40 build/fast/two_loads
 
 # Own tests, then the whole build, then what is still open
 test:

@@ -90,6 +90,24 @@ proc corner::require {figures promised} {
     }
 }
 
+# Figures over their maximum: limits is a list of name and maximum, and a limit
+# whose figure the run did not print fails
+proc corner::over {figures limits} {
+    set over {}
+    foreach {name limit} $limits {
+        if {![string is double -strict $limit]} {
+            error "garbled limit for $name: $limit"
+        }
+        if {![dict exists $figures $name]} {
+            error "no figure $name to hold to its limit"
+        }
+        if {[dict get $figures $name] > $limit} {
+            lappend over "$name = [dict get $figures $name] is over its limit of $limit"
+        }
+    }
+    return $over
+}
+
 # Deck with the corner's models, temperature, supply and cells ahead of the bench's body
 proc corner::wrapper {text process vdd temp netlists} {
     global env
@@ -160,8 +178,18 @@ proc corner::simulate {root deck process vdd temp folder netlists} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    # take any -max NAME=LIMIT options first
+    set limits {}
+    while {[lindex $argv 0] eq "-max"} {
+        if {![regexp {^(\w+)=(.+)$} [lindex $argv 1] -> name limit]} {
+            puts stderr "corner_sim: garbled -max [lindex $argv 1]"
+            exit 2
+        }
+        lappend limits $name $limit
+        set argv [lrange $argv 2 end]
+    }
     if {[llength $argv] < 5} {
-        puts stderr "usage: tclsh bench/corner_sim.tcl DECK PROCESS VDD TEMP FOLDER \[NETLIST ...\]"
+        puts stderr "usage: tclsh bench/corner_sim.tcl \[-max NAME=LIMIT ...\] DECK PROCESS VDD TEMP FOLDER \[NETLIST ...\]"
         exit 2
     }
     set netlists [lassign $argv deck process vdd temp folder]
@@ -173,4 +201,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     dict for {name value} $figures {
         puts "$name = $value"
     }
+
+    # hold the figures to their limits
+    if {[catch {corner::over $figures $limits} over]} {
+        puts stderr "corner_sim: $over"
+        exit 1
+    }
+    foreach line $over {
+        puts stderr "corner_sim: $line"
+    }
+    exit [expr {[llength $over] > 0}]
 }

@@ -89,7 +89,8 @@ proc liberty::cell {root result} {
     set runs [dict get $result runs]
     set clock [dict get $spec clock]
     set precharge [dict get $spec precharge]
-    set macro [views::lef_macro $root/cells/$cell/$cell.lef $cell]
+    # take the area from the abstract just built, so that Liberty follows the layout
+    set macro [views::lef_macro $root/build/lef/$cell.lef $cell]
     set area [format %.4f [expr {[dict get $macro width] * [dict get $macro height]}]]
     set specify {}
     lassign $liberty::specify_point si li

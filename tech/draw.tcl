@@ -84,3 +84,22 @@ proc sdl::via1 {x y m1 m2} {
     }
     sdl::rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
 }
+
+# NMOS with first metal only over its contact columns; the caller adds the enclosure
+# that Cont needs on two opposite sides
+proc sdl::narrow {name w nf ax ay} {
+    box ${ax}um [expr {$ay - 0.18}]um ${ax}um [expr {$ay - 0.18}]um
+    magic::gencell sg13g2::sg13_lv_nmos $name w $w l 0.13 nf $nf m 1 \
+        topc 0 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0 metal_surround 0
+}
+
+# Single-finger NMOS turned 90 degrees; (x, y) is the lower-left corner of its
+# outline, gate poly from x to x + 0.66 at y + 0.34, Activ from x + 0.18
+proc sdl::turned {name w x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::sg13_lv_nmos $name w $w l 0.13 nf 1 m 1 \
+        topc 0 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0
+    select cell $name
+    rotate 90
+    select clear
+}

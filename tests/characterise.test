@@ -212,8 +212,12 @@ proc input_arc_result {} {
     dict create cell sdl_and2_1 corner typ_1p20V_25C vdd 1.2 spec $spec runs $runs
 }
 
+# Give the scratch root the cell's abstract, which the Liberty writer reads from build/lef
+file mkdir $scratch/build/lef
+file copy -force $root/cells/sdl_and2_1/sdl_and2_1.lef $scratch/build/lef/
+
 test liberty-input-arc {a cell with an input arc gets its input timing group} -body {
-    lindex [liberty::cell $root [input_arc_result]] 0
+    lindex [liberty::cell $scratch [input_arc_result]] 0
 } -match glob -result {*related_pin : "AH";*cell_rise (delay_3x3)*}
 
 cd $root

@@ -128,4 +128,20 @@ test run-two-loads {the two-load bench's totals are the worst of its cases} -bod
         [expr {[dict get $figures delay_ql_b_high] > [dict get $figures delay_qh_b_empty]}]
 } -result {6 1 1 1 1 1 1}
 
+test limit-just-over {a figure just over its maximum is reported} -body {
+    corner::over {low_rail_peak 0.1001} {low_rail_peak 0.1}
+} -result {{low_rail_peak = 0.1001 is over its limit of 0.1}}
+
+test limit-at {a figure at its maximum passes} -body {
+    corner::over {low_rail_peak 0.1 other 2} {low_rail_peak 0.1}
+} -result {}
+
+test limit-missing {a limit whose figure was not printed fails} -body {
+    corner::over {other 0.05} {low_rail_peak 0.1}
+} -returnCodes error -match glob -result {no figure low_rail_peak*}
+
+test limit-garbled {a garbled limit fails} -body {
+    corner::over {low_rail_peak 0.05} {low_rail_peak 0.1x}
+} -returnCodes error -match glob -result {garbled limit*}
+
 cleanupTests

@@ -42,6 +42,8 @@ test and2-sizing {sdl_and2_1 is as wide as its sizing entries, within 1%} -body 
     dict for {device entry} [dict get $sdl::sizing sdl_and2_1] {
         set sized [expr {$sized + [dict get $entry w]}]
     }
+    # draw the cell first, because the tests run ahead of the build
+    exec make -C $root --no-print-directory build/gds/sdl_and2_1.gds >@stdout 2>@stderr
     set drawn [dict get [density $root/build/gds/sdl_and2_1.gds sdl_and2_1] sdl_and2_1 total]
     puts [format "sdl_and2_1: %s um drawn, %.3f um sized" $drawn $sized]
     expr {abs($drawn - $sized) <= 0.01 * $sized}
