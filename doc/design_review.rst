@@ -100,22 +100,22 @@ A second review read the landed ``sdl_and2_1`` and ``sdl_cmpg_1`` as a library d
    * - F5
      - ``sdl_and2_1`` held 0.23 um of transistor width per um² in 10 sites and ``sdl_cmpg_1`` 0.18 in 6, against 0.53 to 0.68 in the kit's cells of similar count.
      - medium
-     - ``sdl_cmpg_1`` is redrawn in 5 sites (2.40 um) with N1, N2 and the footer N3 on one diffusion. ``sdl_and2_1`` is redrawn in 9 sites (4.32 um), with lower and upper halves mirrored about the centre track. It is not 8 sites: at 3.84 um the lower NMOS band holds the two output diffusions (1.32 um each) and N3 only with N3 turned on its side between them, and the CLKB pin is then left with Metal1 only between the QH and QL columns. With those columns at x 1.35 and 2.49, M1.b (0.18 um from their 0.26 um pads) leaves x 1.66 to 2.18, which holds no Via1 pad on a track (1.68 needs 1.585 to 1.775 and 2.16 needs 2.065 to 2.255). Nine sites also put the centre on a track, which the balance of F6 needs. The price of 5 sites for ``sdl_cmpg_1`` is a footer of 0.64 um instead of 0.84: at the middle of the grid (0.1 ns, 8 fF, typical) QH rising to CMP falling takes 131.8 ps against 117.5 ps before.
-     - ``make density`` gives 0.287 um/um² for ``sdl_and2_1`` and 0.202 for ``sdl_cmpg_1`` (table in ``doc/template.md``); signoff's ``lef`` and ``rebuilt`` hold the new sizes.
+     - ``sdl_cmpg_1`` is redrawn in 5 sites (2.40 um) with N1, N2 and the footer N3 on one diffusion. ``sdl_and2_1`` is redrawn in 8 sites (3.84 um): each output has its own lower NMOS diffusion (VSS, N1, QH, N2, VSS), the equaliser N3 lies on its side between them, and the lower NMOS columns carry first metal only over their contacts, so that Via1 pads fit on the 1.68 and 2.16 tracks beside them. The price of 5 sites for ``sdl_cmpg_1`` is a footer of 0.64 um instead of 0.84: at the middle of the grid (0.1 ns, 8 fF, typical) QH rising to CMP falling takes 131.8 ps against 117.5 ps before.
+     - ``make density`` gives 0.323 um/um² for ``sdl_and2_1`` and 0.202 for ``sdl_cmpg_1`` (table in ``doc/template.md``, make on commit be2a4f6); signoff's ``lef`` and ``rebuilt`` hold the new sizes.
    * - F6
      - ``CLKB`` coupled 95 aF onto ``nqh`` and 393 aF onto ``nql``, and ``nqh`` saw 713 aF to VSS against 300 aF, which left 60 mV between the nodes at the end of the ``CLKB`` fall.
      - high
-     - The two halves are mirror images about the ``vdd_v`` strap, ``nqh`` and ``nql`` run on the straps beside it, and the one place where the AND tree is not symmetric (the AH bar over the ``nql`` poly run of the restorers) is balanced by a longer AL pin shape.
-     - ``make balance`` (``scripts/balance.tcl``, tests in ``tests/balance.test``) holds every mirror pair and the totals within 10% or 20 aF: CLKB 110.4 against 107.4 aF, totals 2221 against 2236 aF. ``make offset`` simulates 0.3 mV at the end of the ``CLKB`` fall, against 59.9 mV on the old layout (make on commit 63f6c24).
+     - The cell is a mirror image about x = 1.92, with straps ``vdd_v``, ``nqh``, ``nql`` and ``vdd_v`` on 0.72, 1.68, 2.16 and 3.12, so that each node has a ``vdd_v`` strap on its outer side and the other node on its inner side. The one place where the AND tree is not symmetric (the AH bar over the ``nql`` poly run of the restorers) is balanced by a longer AL pin shape.
+     - ``make balance`` (``scripts/balance.tcl``, tests in ``tests/balance.test``) holds every mirror pair and the totals within 10% or 20 aF: CLKB 71.0 against 80.5 aF, VSS 340.4 against 372.8 aF, totals 2819 against 2853 aF. ``make offset`` simulates 1.7 mV at the end of the ``CLKB`` fall, against 59.9 mV on the old layout (make on commit be2a4f6).
    * - F7
      - The router's access points for ``AH``, ``AL``, ``BL`` and ``CLKB`` lay off the track grid, and ``AH``'s only crossing put the Via1 pad 0.095 um from the VSS rail.
      - high
-     - Every signal pin of both cells has at least two on-grid points where a Via1 of the kit's size is clean (``CLKB`` has one shape above and one below the equaliser).
+     - Every signal pin of both cells has at least two on-grid points where a Via1 of the kit's size is clean (``CLKB`` of ``sdl_and2_1`` has one shape beside each outer gate line).
      - ``make access`` on the built abstracts and ``tests/access.test`` on the committed ones (``scripts/access.tcl``, with cases just past each spacing and a pin with one point). The library block is placed at density 0.70 and signoff's ``routed`` passes.
    * - F8
      - All 10 Metal2 tracks over ``sdl_and2_1`` were blocked over most of the height, and straps between tracks cost two each.
      - medium
-     - ``sdl_and2_1`` keeps 6 of its 9 tracks free (straps on 1.68, 2.16 and 2.64) and ``sdl_cmpg_1`` 4 of 5 (one CMP strap on 0.72); every strap is centred on a track and no cell uses Metal3.
+     - ``sdl_and2_1`` keeps 4 of its 8 tracks free (straps on 0.72, 1.68, 2.16 and 3.12) and ``sdl_cmpg_1`` 4 of 5 (one CMP strap on 0.72); every strap is centred on a track and no cell uses Metal3.
      - The same check and the routed block at density 0.70.
    * - F9
      - Signoff's abutment array holds the double-height cells in N and FN only, while the placer also uses S and FS (the library block has a DoubleSite row of orientation FS).
@@ -125,8 +125,8 @@ A second review read the landed ``sdl_and2_1`` and ``sdl_cmpg_1`` as a library d
    * - G1
      - With two precharging ``sdl_and2_1`` loads on one pair, the 0.30 um pull-downs N2 and N4 let the low rail sit at 0.12 to 0.14 of VDD.
      - high
-     - N2 and N4 are 0.64 um, and N1 and N5, which share their diffusions, likewise. At the middle of the Liberty grid (0.1 ns, 8 fF, typical) CLKB falling to QH rising takes 118.0 ps against 114.6 ps before, and CLKB rising to QH falling 80.8 ps against 96.9 ps (Liberty of b5e9c65 against 63f6c24).
-     - ``bench/two_loads.sp`` under ``signoff run`` (row ``two_loads_low_rail``, at most 0.1 of VDD): 0.063 of VDD at typical and 0.071 at slow; ``make fast`` runs it at 1.32 V and -40 C: 0.073 (all from make on commit 63f6c24).
+     - N2 and N4 are 0.64 um, and N1 and N5, which share their diffusions, likewise. At the middle of the Liberty grid (0.1 ns, 8 fF, typical) CLKB falling to QH rising takes 115.0 ps against 114.6 ps before, and CLKB rising to QH falling 79.8 ps against 96.9 ps (Liberty of b5e9c65 against be2a4f6).
+     - ``bench/two_loads.sp`` under ``signoff run`` (row ``two_loads_low_rail``, at most 0.1 of VDD): 0.063 of VDD at typical and 0.074 at slow; ``make fast`` runs it at 1.32 V and -40 C and holds it to 0.1: 0.073 (all from make on commit be2a4f6).
    * - G4
      - The first balance rule compared the same net on both nodes, which the AND tree cannot meet.
      - medium

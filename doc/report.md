@@ -7,8 +7,8 @@ The table gives the arrival times, in ns from `CLK` rising, along the slowest pa
 
 | Corner | first CMP falls | stage 1 resolves | second CMP falls | stage 2 resolves |
 |---|---|---|---|---|
-| typ_1p20V_25C | 0.184 | 0.330 | 0.462 | 0.568 |
-| slow_1p08V_125C | 0.291 | 0.505 | 0.707 | 0.883 |
+| typ_1p20V_25C | 0.177 | 0.321 | 0.451 | 0.550 |
+| slow_1p08V_125C | 0.282 | 0.491 | 0.689 | 0.853 |
 
 ## Second method
 
@@ -16,18 +16,18 @@ The same path is simulated in ngspice at typical, on the whole block with the ki
 
 | Point | OpenSTA (ns) | ngspice (ns) | difference |
 |---|---|---|---|
-| first CMP falls | 0.184 | 0.184 | -0.3% |
-| stage 1 resolves | 0.330 | 0.292 | -11.5% |
-| second CMP falls | 0.462 | 0.437 | -5.6% |
-| stage 2 resolves | 0.568 | 0.535 | -5.8% |
+| first CMP falls | 0.177 | 0.179 | +0.9% |
+| stage 1 resolves | 0.321 | 0.285 | -11.3% |
+| second CMP falls | 0.451 | 0.426 | -5.6% |
+| stage 2 resolves | 0.550 | 0.521 | -5.3% |
 
 Each stage's completion margin runs from its input pairs resolving to its CMP falling. The simulation takes the last of the stage's pairs, and OpenSTA the rail that the stage's CMPG monitors on the path above.
 
 | Stage | OpenSTA (ps) | ngspice (ps) | difference |
 |---|---|---|---|
-| stage 1 | 89 | 92 | +3.2% |
-| stage 2 | 132 | 145 | +9.6% |
+| stage 1 | 86 | 88 | +1.8% |
+| stage 2 | 130 | 141 | +8.9% |
 
-While the first stage still precharges, its resolved pairs meet through the pass-gate tree and N3, so the rails that drive it also carry a resistive load. Up to 29 uA flows into `BL` of the first stage then, a load that Liberty holds only as the pin's 0.8 fF.
+While the first stage still precharges, its resolved pairs meet through the pass-gate tree and N3, so the rails that drive it also carry a resistive load. Up to 28 uA flows into `BL` of the first stage then, a load that Liberty holds only as the pin's 0.8 fF.
 
-These figures come from make on commit a06620c with uncommitted changes, 2026-12-20.
+These figures come from make on commit d9c08f8 with uncommitted changes, 2026-12-20.

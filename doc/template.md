@@ -37,7 +37,7 @@ Activ and Metal2 keep 0.105 um and GatPoly and Metal1 keep 0.09 um from the left
 
 ## Pins
 
-Every signal pin offers at least two points on the router's grid (x = 0.24 + 0.48 k, y = 0.42 j) where a Via1 of the kit's size fits. At such a point the 0.19 um cut lies inside the pin's Metal1, the via's Metal1 rectangle (0.29 by 0.21 um, either way round) keeps 0.18 um from every other net's Metal1 and from the rails, and its Metal2 rectangle (0.29 by 0.20 um) keeps 0.21 um from every Metal2 shape of the cell. A point at y = 0.42 is therefore lost next to a rail, because the pad would sit 0.095 um from it. A pin may be made of several labelled Metal1 shapes, and `sdl_and2_1` gives CLKB one above and one below the equaliser.
+Every signal pin offers at least two points on the router's grid (x = 0.24 + 0.48 k, y = 0.42 j) where a Via1 of the kit's size fits. At such a point the 0.19 um cut lies inside the pin's Metal1, the via's Metal1 rectangle (0.29 by 0.21 um, either way round) keeps 0.18 um from every other net's Metal1 and from the rails, and its Metal2 rectangle (0.29 by 0.20 um) keeps 0.21 um from every Metal2 shape of the cell. A point at y = 0.42 is therefore lost next to a rail, because the pad would sit 0.095 um from it. A pin may be made of several labelled Metal1 shapes, and `sdl_and2_1` gives CLKB one beside each outer gate line, with one point each.
 
 Other metal of the cell is covered by OBS in the LEF. Magic also writes the GatPoly shapes of each pin's net into the LEF port, and the router uses only the metal.
 
@@ -55,7 +55,9 @@ Every connection to VDD or VSS has at least two cuts. A PMOS or NMOS source colu
 
 The two nodes of a pair that N3 shorts during precharge (`nqh` and `nql`) are drawn alike. Their extracted capacitances to `CLKB`, `vdd_v`, VDD and VSS, their couplings to the outputs and inputs taken as mirror pairs (`QH` with `QL`, `AL` with `AH`, `BL` with `BH`), and their totals agree within 10% or 20 aF, whichever is larger. `cells/pairs.tcl` names each cell's pairs and mirror map, and `make balance` checks the extracted netlist with `scripts/balance.tcl`.
 
-The easiest way to meet the rule is a cell that is a mirror image about a Metal2 track. An odd number of sites puts the centre on a track, so `sdl_and2_1` is 9 sites with its lower and upper halves mirrored about x = 2.16 and the straps `nqh`, `vdd_v` and `nql` on 1.68, 2.16 and 2.64. Magic couples each wire edge only to its nearest facing edge, at about 41 aF/um divided by the spacing on Metal2 and 29 on Metal1, so a strap must never run beside one node's strap only. Where the tree is not symmetric, the cell balances it with wire: in `sdl_and2_1` the AL pin shape runs 0.35 um further down than the AH one, because the AH bar under the tree lies over the `nql` poly run. `make offset` simulates the offset that an imbalance leaves at the end of the CLKB fall.
+The way to meet the rule is a frame that is a mirror image of itself, with straps placed so that each node's neighbours match. Magic couples each wire edge only to its nearest facing edge, at about 41 aF/um divided by the spacing on Metal2 and 29 on Metal1, so a strap must never run beside one node's strap only. `sdl_and2_1` mirrors about x = 1.92 and runs four straps, `vdd_v`, `nqh`, `nql` and `vdd_v` on 0.72, 1.68, 2.16 and 3.12, so that each node faces a `vdd_v` strap on its outer side and the other node on its inner side. The equaliser N3 lies on its side between the two output diffusions, with `nqh` on its upper contact and `nql` on its lower one, and its gate drops to the CLKB bar on both sides.
+
+Where the tree is not symmetric, the cell balances it with wire. In `sdl_and2_1` the AH bar under the tree lies over the `nql` poly run of the restorers, so the AL pin shape runs 0.50 um further down beside the `nqh` column than the AH one does beside `nql`. `make offset` simulates the offset that an imbalance leaves at the end of the CLKB fall.
 
 ## Orientations and rows
 
@@ -71,15 +73,15 @@ Magic has no paint type for pSD alone, so the four pSD strips are written as the
 
 ## Density
 
-Transistor width per um² of cell area, measured by `make density` (`scripts/density.py`, which sums each gate's width from the GDS) on the cells built at commit 63f6c24 and on the kit's cells:
+Transistor width per um² of cell area, measured by `make density` (`scripts/density.py`, which sums each gate's width from the GDS) on the cells built at commit be2a4f6 and on the kit's cells:
 
 | Cell | Gates | NMOS W (um) | PMOS W (um) | Total W (um) | Area (um2) | W per area (um/um2) |
 |---|---:|---:|---:|---:|---:|---:|
-| sdl_and2_1 | 15 | 5.420 | 3.960 | 9.380 | 32.659 | 0.2872 |
+| sdl_and2_1 | 15 | 5.420 | 3.960 | 9.380 | 29.030 | 0.3231 |
 | sdl_cmpg_1 | 7 | 2.220 | 1.440 | 3.660 | 18.144 | 0.2017 |
 | sg13g2_and2_1 | 6 | 2.020 | 2.800 | 4.820 | 9.072 | 0.5313 |
 | sg13g2_xor2_1 | 10 | 3.320 | 5.360 | 8.680 | 14.515 | 0.5980 |
 | sg13g2_a22oi_1 | 8 | 2.960 | 4.480 | 7.440 | 10.886 | 0.6834 |
 | sg13g2_o21ai_1 | 6 | 2.220 | 3.360 | 5.580 | 9.072 | 0.6151 |
 
-The SDL cells carry about half the kit's density. `sdl_and2_1` spends its upper PMOS band on the two 0.30 um restorers alone, and both cells keep wide pin shapes and free Metal2 tracks that a static cell of the kit does not need.
+The SDL cells carry about half the kit's density. `sdl_and2_1` spends its upper PMOS band on the two 0.30 um restorers alone, and both cells keep pin shapes on the track grid and free Metal2 tracks that a static cell of the kit does not need.
