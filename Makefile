@@ -49,7 +49,7 @@ offset:
 
 # Transistor width per area beside the kit's cells
 density:
-	@$(TIME) density sh -c '$(PYTHON_EXE) scripts/density.py $(foreach cell,$(CELLS),build/gds/$(cell).gds $(cell)) $(KIT_GDS) sg13g2_and2_1 sg13g2_xor2_1 sg13g2_a22oi_1 sg13g2_o21ai_1 | tee build/density.md'
+	@$(TIME) density sh -c '$(PYTHON_EXE) scripts/density.py $(foreach cell,$(CELLS),build/gds/$(cell).gds $(cell)) $(KIT_GDS) sg13g2_and2_1 sg13g2_xor2_1 sg13g2_a22oi_1 sg13g2_o21ai_1 > build/density.md && cat build/density.md'
 
 # Characterisation: one ngspice deck a cell and corner, each in its own folder
 char:

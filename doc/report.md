@@ -30,4 +30,4 @@ Each stage's completion margin runs from its input pairs resolving to its CMP fa
 
 While the first stage still precharges, its resolved pairs meet through the pass-gate tree and N3, so the rails that drive it also carry a resistive load. Up to 28 uA flows into `BL` of the first stage then, a load that Liberty holds only as the pin's 0.8 fF.
 
-These figures come from make on commit d9c08f8 with uncommitted changes, 2026-12-20.
+These figures come from make on commit 7cb2a88, 2026-12-20.
