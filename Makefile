@@ -13,11 +13,16 @@ KIT_LIB_DIR := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib
 KIT_GDS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 RUN = $(shell git rev-parse --short HEAD 2>/dev/null || echo "an unversioned tree")$(shell git diff --quiet HEAD 2>/dev/null || echo " with uncommitted changes")
 
-.PHONY: all views access extract balance offset density char lib block netcheck sta pathsim orient signoff r4 unresolved fast update test tests clean
+.PHONY: all times views access extract balance offset density char lib block netcheck sta pathsim orient signoff unresolved fast update test tests clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views access extract balance offset density char lib block netcheck sta pathsim orient signoff r4 unresolved fast
+all: times views access extract balance offset density char lib block netcheck sta pathsim orient signoff unresolved fast
+
+# Start the step log afresh, unless make test has already begun it
+times:
+	@mkdir -p build
+	@$(if $(KEEP_TIMES),true,rm -f build/times.txt)
 
 # Layout, GDS and LEF of every cell
 views:
@@ -37,7 +42,10 @@ access:
 
 # Extracted netlists, the very ones that signoff simulates
 extract:
-	@$(TIME) extract signoff extract signoff/sdl.toml $(CELLS)
+	@$(TIME) extract $(MAKE) --no-print-directory $(CELLS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds cells/%/%.cdl signoff/sdl.toml
+	@signoff extract signoff/sdl.toml $*
 
 # Capacitance balance of the equalised node pairs; a failure passes only while listed
 balance:
@@ -45,7 +53,12 @@ balance:
 
 # Offset between the equalised nodes at the end of the CLKB fall, typical corner
 offset:
-	@$(TIME) offset sh -c '$(foreach cell,$(PAIRED),tclsh scripts/offset.tcl build/extracted/$(cell).spice build/offset/$(cell) &&) true'
+	@$(TIME) offset $(MAKE) --no-print-directory $(PAIRED:%=build/offset/%.txt)
+
+build/offset/%.txt: build/extracted/%.spice scripts/offset.tcl
+	@tclsh scripts/offset.tcl $< build/offset/$* > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+	@cat $@
 
 # Transistor width per area beside the kit's cells
 density:
@@ -60,7 +73,10 @@ build/char/%/result.tcl: build/extracted/$$(firstword $$(subst /, ,$$*)).spice c
 
 # Liberty of every corner, and the Verilog models with their specify blocks
 lib:
-	@$(TIME) lib sh -c '$(foreach corner,$(CORNERS),tclsh char/liberty.tcl $(corner) $(CELLS) &&) true'
+	@$(TIME) lib $(MAKE) --no-print-directory $(CORNERS:%=build/lib/sdl_%.lib)
+
+build/lib/sdl_%.lib: $(RESULTS) char/liberty.tcl $(CELLS:%=build/lef/%.lef) $(CELLS:%=cells/%/%.v)
+	@tclsh char/liberty.tcl $* $(CELLS)
 
 # The library block through OpenROAD-flow-scripts; its make must not see ours
 block:
@@ -83,13 +99,21 @@ netcheck:
 
 # OpenSTA on the routed block at each corner
 sta:
+	@$(TIME) sta $(MAKE) --no-print-directory $(CORNERS:%=build/sta/%.rpt)
+
+build/sta/%.rpt: build/block/flow.done block/sta.tcl block/library/sta.sdc $(CORNERS:%=lib/sdl_%.lib)
 	@mkdir -p build/sta
-	@$(TIME) sta sh -c '$(foreach corner,$(CORNERS),CORNER=$(corner) KIT_LIB=$(KIT_LIB_DIR)/sg13g2_stdcell_$(corner).lib RESULTS=$(BLOCK_RESULTS) sta -no_splash -exit block/sta.tcl >build/sta/$(corner).rpt 2>&1 &&) true'
+	@CORNER=$* KIT_LIB=$(KIT_LIB_DIR)/sg13g2_stdcell_$*.lib RESULTS=$(BLOCK_RESULTS) sta -no_splash -exit block/sta.tcl >$@.tmp 2>&1 \
+		|| { tail -20 $@.tmp; exit 1; }
+	@mv $@.tmp $@
 
 # The same path in ngspice as a second method, and the block report
 pathsim:
-	@$(TIME) pathsim sh -c 'tclsh block/path_sim.tcl $(BLOCK_RESULTS) build/sta/typ_1p20V_25C.rpt build/sta/path_sim signoff/pending && \
-		tclsh block/report.tcl build/sta/report.md "make on commit $(RUN), $(shell date -u +%Y-%m-%d)" build/sta/path_sim/compare.tcl $(foreach corner,$(CORNERS),$(corner)=build/sta/$(corner).rpt)'
+	@$(TIME) pathsim $(MAKE) --no-print-directory build/sta/report.md
+
+build/sta/report.md: $(CORNERS:%=build/sta/%.rpt) $(CELLS:%=build/extracted/%.spice) block/path_sim.tcl block/report.tcl signoff/pending
+	@tclsh block/path_sim.tcl $(BLOCK_RESULTS) build/sta/typ_1p20V_25C.rpt build/sta/path_sim signoff/pending
+	@tclsh block/report.tcl $@ "make on commit $(RUN), $(shell date -u +%Y-%m-%d)" build/sta/path_sim/compare.tcl $(foreach corner,$(CORNERS),$(corner)=build/sta/$(corner).rpt)
 
 # Copy rebuilt LEF, Liberty, Verilog and the block report over the committed files
 update:
@@ -98,16 +122,16 @@ update:
 	@cp build/sta/report.md doc/report.md
 
 # S and FS placements beside the cells and kit rows, under the kit's DRC deck
-orient: $(CELLS:%=build/gds/%.gds)
-	@$(TIME) orient $(PYTHON_EXE) scripts/orientations.py --threads $(JOBS) build/orient $(CELLS:%=build/gds/%.gds)
+orient:
+	@$(TIME) orient $(MAKE) --no-print-directory build/orient/done
+
+build/orient/done: $(CELLS:%=build/gds/%.gds) scripts/orientations.py
+	@$(PYTHON_EXE) scripts/orientations.py --threads $(JOBS) build/orient $(CELLS:%=build/gds/%.gds)
+	@touch $@
 
 # The project's sign-off; only a last line of SIGNOFF PASS is signed off
 signoff:
 	@$(TIME) signoff signoff run signoff/sdl.toml
-
-# Characteriser against signoff's own deck at one grid point (finding R4)
-r4:
-	@$(TIME) r4 sh -c '$(foreach corner,$(CORNERS),tclsh char/r4.tcl build/signoff/sdl/report.json sdl_and2_1/$(corner)/delay/CLKB-QH/rise &&) true'
 
 # The unresolved bench's 50 ps case simulated again by a deck of our own
 unresolved:
@@ -115,13 +139,20 @@ unresolved:
 
 # The two-load bench at the fast corner, which signoff does not run
 fast:
-	@$(TIME) fast tclsh bench/corner_sim.tcl -max low_rail_peak=0.1 bench/two_loads.sp ff 1.32 -40 build/fast/two_loads
+	@$(TIME) fast $(MAKE) --no-print-directory build/fast/two_loads.txt
+
+build/fast/two_loads.txt: build/extracted/sdl_and2_1.spice bench/two_loads.sp bench/corner_sim.tcl
+	@tclsh bench/corner_sim.tcl -max low_rail_peak=0.1 bench/two_loads.sp ff 1.32 -40 build/fast/two_loads > $@.tmp \
+		|| { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+	@cat $@
 
 # Own tests, then the whole build, then what is still open
 test:
 	@mkdir -p build
+	@rm -f build/times.txt
 	@$(TIME) tests bash -c 'set -o pipefail; tclsh tests/all.tcl | tee build/tests.txt'
-	@$(MAKE) --no-print-directory all
+	@$(MAKE) --no-print-directory all KEEP_TIMES=1
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@echo "== wall time of each step"

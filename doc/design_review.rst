@@ -31,7 +31,7 @@ The plan went through one design review before any design work (findings R1 to R
      - SDL clock arcs depend on when the inputs arrive, so the arcs check would pass by luck.
      - high
      - Clock arcs start from inputs settled in precharge, in the three histories that signoff's own decks use (a full cycle, straight from the DC state, and 2 ns after the last pair resolved), and each table takes the slowest.
-     - ``make r4`` holds the Liberty delay of ``CLKB`` falling to ``QH`` rising of ``sdl_and2_1`` within 1% of signoff's simulation of the same grid point, at both corners; ``tests/r4.test`` covers the comparison.
+     - Signoff's ``arcs`` check simulates each Liberty table again at one grid point and at any sharp bend, from the same three histories, and holds it within 5% or 2 ps at both corners. The project's own comparison of two numbers from signoff's report was removed (finding F4).
    * - R5
      - ``CMP2`` taken from ``C4`` does not mark completion, because a kill at bit 3 sets ``C4`` before ``C3``.
      - medium

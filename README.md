@@ -13,17 +13,18 @@ Both are clean in the kit's DRC, LVS and abutment in all four orientations, give
 
 ## Use
 
-You need the tools of this machine on `PATH` (Magic 8.3, ngspice, Netgen, KLayout, OpenROAD and OpenSTA, Yosys, Icarus Verilog), the kit under `$PDK_ROOT/ihp-sg13g2`, OpenROAD-flow-scripts in `$FLOW_HOME`, and the `signoff` command, which is the project's sign-off tool.
+You need the tools of the chip machines on `PATH` (Magic 8.3, ngspice, Netgen, KLayout, OpenROAD and OpenSTA, Yosys, Icarus Verilog) and the `signoff` command, which is the project's sign-off tool and comes installed on those machines. The machines also set `PDK_ROOT` (the kit lies in `$PDK_ROOT/ihp-sg13g2`), `FLOW_HOME` (OpenROAD-flow-scripts) and `PYTHON_EXE` (a Python with KLayout's module). `.ci/run` falls back to the folders where the machines keep them and installs the Debian packages that the project uses.
 
 | Command | What it does |
 |---|---|
-| `make` | draws every cell and checks its abstract, extracts it with `signoff extract` and checks its node balance, characterises it at both corners, writes Liberty and the Verilog specify blocks under `build/`, places and routes the library block, checks its netlist and times it, checks S and FS placements, runs `signoff run signoff/sdl.toml`, then compares one Liberty delay with signoff's own deck and runs the benches that signoff does not |
+| `make` | draws every cell and checks its abstract, extracts it with `signoff extract` and checks its node balance, characterises it at both corners, writes Liberty and the Verilog specify blocks under `build/`, places and routes the library block, checks its netlist and times it, checks S and FS placements, runs `signoff run signoff/sdl.toml`, then runs the second simulations and benches that signoff does not. A second `make` with nothing changed runs only the cheap checks and `signoff run` again |
 | `make test` | runs the project's own tests (`tests/all.tcl`), then `make`, then prints `signoff/pending` and the wall time of each step |
+| `make tests` | runs only the project's own tests, in a few seconds apart from the orientation check's planted DRC runs |
 | `make build/gds/NAME.gds` | draws one cell |
 | `make access`, `make balance`, `make offset`, `make density` | check pin access and the Metal2 budget, the balance of the equalised nodes and the offset it leaves, and measure transistor width per area beside kit cells |
 | `make orient` | places every cell in N, FN, S and FS beside itself and kit cells and runs the kit's DRC deck on the array |
 | `make fast` | runs the two-load bench at the fast corner (1.32 V, -40 C), which signoff does not cover |
-| `make update` | copies the rebuilt LEF, Liberty, Verilog and block report over the committed files |
+| `make update` | copies the rebuilt LEF, Liberty, Verilog and block report over the committed files. Run it after a change to a layout, a schematic, the characteriser or the block, then `make` again, because the block and signoff read the committed views and signoff holds them equal to the rebuilt ones |
 
 The test command is `make test`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, each with its reason.
 
@@ -33,10 +34,11 @@ The test command is `make test`. Only a last line of `SIGNOFF PASS` from `signof
 |---|---|
 | `tech/` | the site (`site.lef`), the template and the drawing helpers |
 | `cells/` | one folder a cell (schematic, layout procedure, LEF, Verilog, arc list), `sizing.tcl` and the Magic build script |
-| `char/` | the characteriser, the Liberty writer and the R4 comparison |
+| `char/` | the characteriser and the Liberty writer |
 | `lib/` | the Liberty of each corner, generated |
-| `bench/` | ngspice benches that signoff runs |
+| `bench/` | ngspice benches that signoff runs, and the scripts that run them again or at the fast corner |
 | `block/` | the library block: hand-written netlist, flow configuration, power grid, tracks and timing scripts |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | tcltest files, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `scripts/` | shared readers, the ngspice runner and the checks of abstracts, node balance, orientations and density |
 | `doc/` | the template and characterisation guides, the design review table, the block timing report and the run-time budget |
