@@ -44,7 +44,7 @@ access:
 extract:
 	@$(TIME) extract $(MAKE) --no-print-directory $(CELLS:%=build/extracted/%.spice)
 
-build/extracted/%.spice: build/gds/%.gds cells/%/%.cdl signoff/sdl.toml
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/sdl.toml
 	@signoff extract signoff/sdl.toml $*
 
 # Capacitance balance of the equalised node pairs; a failure passes only while listed

@@ -18,7 +18,11 @@ namespace eval sdl {
 #        At 0.30 um the low rail rose to 0.124 of VDD (typical) and 0.151 (slow) with two
 #        sdl_and2_1 loads; 0.64 um holds it at 0.063 to 0.076 at typical, slow and fast
 #        (bench/two_loads.sp), inside the 0.1 of VDD that a rail which must stay low may take
-#  N3    equaliser between nqh and nql; minimum, its charge injection sits on both nodes
+#  N3    equaliser between nqh and nql; at 0.30 um the nodes meet within 10 mV 178 to 182 ps
+#        after CLKB rises, and a resolved pair passes 61.0 uA at typical. 0.15 um meets as soon
+#        for 51.7 uA, 0.60 um meets 50 ps sooner for 86.5 uA and 0.28 fF more on CLKB
+#        (bench/n3_sweep.tcl). 0.30 um is kept, because 0.15 would redraw the cell and has
+#        been run at typical only
 #  N6-N9 pass-gate tree; 0.64 um matches the kit's series NMOS in sg13g2_and2_1 and
 #        gives two contacts per diffusion
 dict set sdl::sizing sdl_and2_1 {
