@@ -56,6 +56,7 @@ offset:
 	@$(TIME) offset $(MAKE) --no-print-directory $(PAIRED:%=build/offset/%.txt)
 
 build/offset/%.txt: build/extracted/%.spice scripts/offset.tcl
+	@mkdir -p $(@D)
 	@tclsh scripts/offset.tcl $< build/offset/$* > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
 	@cat $@
@@ -111,7 +112,7 @@ build/sta/%.rpt: build/block/flow.done block/sta.tcl block/library/sta.sdc $(COR
 pathsim:
 	@$(TIME) pathsim $(MAKE) --no-print-directory build/sta/report.md
 
-build/sta/report.md: $(CORNERS:%=build/sta/%.rpt) $(CELLS:%=build/extracted/%.spice) block/path_sim.tcl block/report.tcl signoff/pending
+build/sta/report.md: $(CORNERS:%=build/sta/%.rpt) $(CELLS:%=build/extracted/%.spice) block/path_sim.tcl block/report.tcl signoff/pending lib/sdl_typ_1p20V_25C.lib
 	@tclsh block/path_sim.tcl $(BLOCK_RESULTS) build/sta/typ_1p20V_25C.rpt build/sta/path_sim signoff/pending
 	@tclsh block/report.tcl $@ "make on commit $(RUN), $(shell date -u +%Y-%m-%d)" build/sta/path_sim/compare.tcl $(foreach corner,$(CORNERS),$(corner)=build/sta/$(corner).rpt)
 
@@ -133,15 +134,16 @@ build/orient/done: $(CELLS:%=build/gds/%.gds) scripts/orientations.py
 signoff:
 	@$(TIME) signoff signoff run signoff/sdl.toml
 
-# The unresolved bench's 50 ps case simulated again by a deck of our own
+# The unresolved bench's 50 ps case by a second method, at each corner
 unresolved:
-	@$(TIME) unresolved tclsh bench/unresolved_check.tcl build/signoff/sdl/spec/unresolved/typ_1p20V_25C/run.log build/unresolved_check
+	@$(TIME) unresolved sh -c '$(foreach corner,$(CORNERS),tclsh bench/unresolved_check.tcl build/signoff/sdl/spec/unresolved/$(corner)/run.log build/unresolved_check/$(corner) &&) true'
 
 # The two-load bench at the fast corner, which signoff does not run
 fast:
 	@$(TIME) fast $(MAKE) --no-print-directory build/fast/two_loads.txt
 
 build/fast/two_loads.txt: build/extracted/sdl_and2_1.spice bench/two_loads.sp bench/corner_sim.tcl
+	@mkdir -p $(@D)
 	@tclsh bench/corner_sim.tcl -max low_rail_peak=0.1 bench/two_loads.sp ff 1.32 -40 build/fast/two_loads > $@.tmp \
 		|| { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@

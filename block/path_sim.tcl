@@ -8,16 +8,30 @@ source $root/char/measure.tcl
 source $root/scripts/spice.tcl
 
 namespace eval path_sim {
-    # points of the path, the pins that STA reports at each and the nets simulated
+    # points of the path: the pins that STA may report there, the rails whose rise
+    # picks the cycle that the point is measured in, and the edge
     variable points {
-        {first CMP falls} {done_b/CMP} CMP1 fall
-        {stage 1 resolves} {stage_1/QH stage_1/QL} XL rise
-        {second CMP falls} {done_x/CMP} CMP2 fall
-        {stage 2 resolves} {stage_2/QH stage_2/QL} ZL rise
+        {first CMP falls}  {done_b/CMP}            {done_b/QH done_b/QL}   fall
+        {stage 1 resolves} {stage_1/QH stage_1/QL} {stage_1/QH stage_1/QL} rise
+        {second CMP falls} {done_x/CMP}            {done_x/QH done_x/QL}   fall
+        {stage 2 resolves} {stage_2/QH stage_2/QL} {stage_2/QH stage_2/QL} rise
+    }
+
+    # register inputs of each cycle; between them every rail of the path rises once
+    variable vectors {
+        {A 1 B 0 C 1}
+        {A 1 B 1 C 1}
     }
 
     # the input pin whose current is recorded through a 0 V source
     variable probe {stage_1 BL}
+
+    # precharge pin and outputs of the probed cell, for its copy held in precharge
+    variable precharge CLKB
+    variable outputs {QH QL}
+
+    # corner of the simulation, whose Liberty the report reads
+    variable corner typ_1p20V_25C
 
     # completion margins: each stage's CMP against the rails of its input pairs
     # that rise for A = 1, B = 0, C = 1
@@ -62,22 +76,43 @@ proc path_sim::wire_caps {path} {
     return $caps
 }
 
-# Arrival times in ns of the path points from an OpenSTA report
-proc path_sim::sta_times {path} {
+# The one pin of a list that a report's path passes, and its arrival in ns
+proc path_sim::passed {text pins path} {
+    set hits {}
+    foreach pin $pins {
+        if {[regexp "(\[0-9.\]+)\\s+\[v^\]\\s+[string map {/ \\/} $pin]\\s" $text -> time]} {
+            lappend hits [list $pin $time]
+        }
+    }
+    if {[llength $hits] == 0} {
+        error "$path: the path passes none of $pins"
+    }
+    if {[llength $hits] > 1} {
+        error "$path: the path passes [join [lmap hit $hits {lindex $hit 0}] { and }]"
+    }
+    return [lindex $hits 0]
+}
+
+# Arrival in ns, pin and rail of each path point from an OpenSTA report
+proc path_sim::sta_path {path} {
     variable points
     set text [views::slurp $path {timing report}]
-    set times {}
-    foreach {label pins net edge} $points {
-        set time ""
-        foreach pin $pins {
-            if {[regexp "(\[0-9.\]+)\\s+\[v^\]\\s+[string map {/ \\/} $pin]\\s" $text -> time]} break
-        }
-        if {$time eq ""} {
-            error "$path: the path passes none of $pins"
-        }
-        lappend times $time
+    set found {}
+    foreach {label pins rails edge} $points {
+        lassign [path_sim::passed $text $pins $path] pin time
+        set rail [lindex [path_sim::passed $text $rails $path] 0]
+        lappend found [list $time $pin $rail]
     }
-    return $times
+    return $found
+}
+
+# Net on an instance pin of the block, such as stage_1/QL
+proc path_sim::net {instances pin} {
+    lassign [split $pin /] name port
+    if {![dict exists $instances $name pins $port]} {
+        error "the block has no pin $pin"
+    }
+    return [dict get $instances $name pins $port]
 }
 
 # Completion margins in ps from an OpenSTA report: each CMPG's CMP against the rail it monitors
@@ -104,10 +139,100 @@ proc path_sim::error_pct {sta simulated} {
     return [expr {100.0 * ($simulated - $sta) / $sta}]
 }
 
-# Write and run the deck; returns the simulated arrival times in ns and the probe's peak in uA
-proc path_sim::simulate {root results folder} {
+# Waveform of a net in the simulation's waves
+proc path_sim::wave {waves net} {
+    set name [string tolower v($net)]
+    if {![dict exists $waves $name]} {
+        error "no waveform of $net"
+    }
+    return [dict get $waves $name]
+}
+
+# CLK's rising 50% point of each cycle and the next falling one, or the end of the run
+proc path_sim::cycles {times clk half} {
+    set cycles {}
+    set after 0
+    while {![catch {measure::cross $times $clk $half rise $after} rise]} {
+        if {[catch {measure::cross $times $clk $half fall $rise} end]} {
+            set end [lindex $times end]
+        }
+        lappend cycles [list $rise $end]
+        set after $end
+    }
+    if {[llength $cycles] == 0} {
+        error "CLK never rises"
+    }
+    return $cycles
+}
+
+# First cycle in which every one of the waveforms rises through half the supply
+proc path_sim::rising_cycle {times waves cycles half} {
+    foreach cycle $cycles {
+        lassign $cycle from to
+        set risen 1
+        foreach values $waves {
+            if {[catch {measure::cross $times $values $half rise $from} at] || $at >= $to} {
+                set risen 0
+                break
+            }
+        }
+        if {$risen} {return $cycle}
+    }
+    error "no cycle in which all of them rise"
+}
+
+# Time in ns from a cycle's CLK rise to an edge inside the cycle
+proc path_sim::arrival {times values cycle edge half} {
+    lassign $cycle from to
+    set at [measure::cross $times $values $half $edge $from]
+    if {$at >= $to} {
+        error "no $edge inside the cycle from $from to $to s"
+    }
+    return [expr {($at - $from) * 1e9}]
+}
+
+# Mean current in uA over 500 ps that end 100 ps before the cycle does, failing unless it has settled
+proc path_sim::settled {times values cycle} {
+    lassign $cycle from to
+    set start [expr {$to - 600e-12}]
+    set middle [expr {$to - 350e-12}]
+    set stop [expr {$to - 100e-12}]
+    if {$start <= $from} {
+        error "the cycle from $from to $to s is too short to settle"
+    }
+    set first [expr {[measure::mean $times $values $start $middle] * 1e6}]
+    set second [expr {[measure::mean $times $values $middle $stop] * 1e6}]
+    if {abs($second - $first) > 0.02 * max(abs($first), abs($second)) + 1e-3} {
+        error [format "current still moves from %.3f to %.3f uA at the end of the cycle" $first $second]
+    }
+    return [expr {($first + $second) / 2.0}]
+}
+
+# Source of a register input that takes each cycle's value before CLK falls
+proc path_sim::input_source {name values falls vdd} {
+    set level [expr {[lindex $values 0] * $vdd}]
+    set corners [list 0 $level]
+    foreach value [lrange $values 1 end] fall [lrange $falls 1 end] {
+        set next [expr {$value * $vdd}]
+        set change [expr {$fall - 0.8e-9}]
+        lappend corners [format %.6gn [expr {$change * 1e9}]] $level [format %.6gn [expr {($change + 50e-12) * 1e9}]] $next
+        set level $next
+    }
+    return "v[string tolower $name] $name 0 PWL([join $corners])"
+}
+
+# Write and run the deck; returns the arrivals in ns, the probe's peak and settled overlap
+# currents in uA, and the completion margins in ps
+proc path_sim::simulate {root results folder sta} {
     variable points
+    variable vectors
+    variable probe
+    variable precharge
+    variable outputs
+    variable margins
     global env
+    set vdd 1.2
+    set half [expr {$vdd / 2.0}]
     set kit $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
     set ports [path_sim::ports $kit]
     foreach cell {sdl_and2_1 sdl_cmpg_1} {
@@ -116,17 +241,42 @@ proc path_sim::simulate {root results folder} {
     set instances [netlist::load $root/block/library.v library]
     set caps [path_sim::wire_caps $results/6_final.spef]
 
+    # nets of the pins and rails that STA reports
+    set point_nets {}
+    foreach point $sta {
+        lassign $point time pin rail
+        lappend point_nets [path_sim::net $instances $pin] [path_sim::net $instances $rail]
+    }
+
     set lines [list "* library block path at typical, second method beside OpenSTA"]
     lappend lines ".lib $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
     lappend lines ".include $kit"
     foreach cell {sdl_and2_1 sdl_cmpg_1} {lappend lines ".include $root/build/extracted/$cell.spice"}
-    lappend lines ".temp 25" "vvdd VDD 0 1.2" "vvss VSS 0 0"
+    lappend lines ".temp 25" "vvdd VDD 0 $vdd" "vvss VSS 0 0"
 
-    # reset, load A=1 B=0 C=1 as CLK falls at 1 ns, evaluate as CLK rises at 3 ns (50 ps edges)
-    lappend lines "vrst RST_N 0 PWL(0 0 0.5n 0 0.5833n 1.2)"
-    lappend lines "vclk CLK 0 PWL(0 1.2 1n 1.2 1.0833n 0 3n 0 3.0833n 1.2)"
-    lappend lines "va A 0 1.2" "vb B 0 0" "vc C 0 1.2"
-    lassign $path_sim::probe probe_instance probe_pin
+    # reset, then one cycle a vector: CLK falls to load it and rises 1.5 ns later to evaluate
+    set falls {}
+    set clock [list 0 $vdd]
+    for {set cycle 0} {$cycle < [llength $vectors]} {incr cycle} {
+        set fall [expr {1e-9 + 3e-9 * $cycle}]
+        set rise [expr {$fall + 1.5e-9}]
+        lappend falls $fall
+        foreach {at level} [list $fall $vdd [expr {$fall + 83.3e-12}] 0 $rise 0 [expr {$rise + 83.3e-12}] $vdd] {
+            lappend clock [format %.6gn [expr {$at * 1e9}]] $level
+        }
+    }
+    set stop [expr {[lindex $falls end] + 2.5e-9}]
+    lappend lines "vrst RST_N 0 PWL(0 0 0.5n 0 0.5833n $vdd)" "vclk CLK 0 PWL([join $clock])"
+    foreach name {A B C} {
+        lappend lines [path_sim::input_source $name [lmap vector $vectors {dict get $vector $name}] $falls $vdd]
+    }
+
+    # the block, with the probed pin fed through a 0 V source
+    lassign $probe probe_instance probe_pin
+    if {![dict exists $instances $probe_instance]} {
+        error "the block has no instance $probe_instance"
+    }
+    set probe_net [path_sim::net $instances $probe_instance/$probe_pin]
     dict for {name instance} $instances {
         set type [dict get $instance type]
         if {![dict exists $ports $type]} {
@@ -137,9 +287,8 @@ proc path_sim::simulate {root results folder} {
             if {$port in {VDD VSS}} {
                 lappend nodes $port
             } elseif {$name eq $probe_instance && $port eq $probe_pin} {
-                set net [dict get $instance pins $port]
-                lappend nodes ${net}_probe
-                lappend lines "vprobe $net ${net}_probe 0"
+                lappend nodes ${probe_net}_probe
+                lappend lines "vprobe $probe_net ${probe_net}_probe 0"
             } elseif {[dict exists $instance pins $port]} {
                 lappend nodes [dict get $instance pins $port]
             } else {
@@ -153,43 +302,71 @@ proc path_sim::simulate {root results folder} {
         lappend lines "cwire_$net $net 0 $cap"
     }
     lappend lines "cload_yh YH 0 5f" "cload_yl YL 0 5f"
-    lappend lines ".option noinit klu method=gear reltol=1e-3"
-    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "tran 1p 5n"
-    set vectors [list v(clk)]
-    foreach {label pins net edge} $points {lappend vectors v([string tolower $net])}
-    foreach {label cmp rails} $path_sim::margins {
-        foreach rail $rails {lappend vectors v([string tolower $rail])}
+
+    # Copy the probed cell with its precharge pin tied high, its inputs driven by
+    # controlled sources that follow the block's rails. Its probe current is the
+    # overlap current settled, which the block's own stage never reaches because its
+    # CMP falls within about 100 ps, and the sources keep that copy's load off the rails.
+    set type [dict get $instances $probe_instance type]
+    set nodes {}
+    foreach port [dict get $ports $type] {
+        if {$port in {VDD VSS}} {
+            lappend nodes $port
+        } elseif {$port eq $precharge} {
+            lappend nodes VDD
+        } elseif {$port in $outputs} {
+            lappend nodes overlap_$port
+            lappend lines "coverlap_$port overlap_$port 0 5f"
+        } else {
+            set net [path_sim::net $instances $probe_instance/$port]
+            lappend nodes overlap_$port
+            if {$port eq $probe_pin} {
+                lappend lines "eoverlap_$port overlap_${port}_source 0 $net 0 1" "voverlap overlap_${port}_source overlap_$port 0"
+            } else {
+                lappend lines "eoverlap_$port overlap_$port 0 $net 0 1"
+            }
+        }
     }
-    lappend vectors i(vprobe)
-    lappend lines "wrdata path.txt [join $vectors]" "quit" ".endc" ".end"
+    lappend lines "xoverlap [join $nodes] $type"
+
+    lappend lines ".option noinit klu method=gear reltol=1e-3"
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" [format "tran 1p %.4gn" [expr {$stop * 1e9}]]
+    set nets [list CLK {*}$point_nets $probe_net]
+    foreach {label cmp rails} $margins {lappend nets $cmp {*}$rails}
+    set vectors_out [lsort -unique [lmap net $nets {string tolower v($net)}]]
+    lappend lines "wrdata path.txt [join $vectors_out] i(vprobe) i(voverlap)" "quit" ".endc" ".end"
 
     spice::run $folder [join $lines \n]\n
 
-    # arrivals from CLK's rising 50% point
     set waves [measure::read_wrdata $folder/path.txt]
     set times [dict get $waves time]
-    set start [measure::cross $times [dict get $waves v(clk)] 0.6 rise 2.5e-9]
+    set cycles [path_sim::cycles $times [path_sim::wave $waves CLK] $half]
+
+    # each point in the cycle in which the rail that STA passes there rises
     set arrivals {}
-    foreach {label pins net edge} $points {
-        set at [measure::cross $times [dict get $waves v([string tolower $net])] 0.6 $edge $start]
-        lappend arrivals [expr {($at - $start) * 1e9}]
+    foreach {label pins rails edge} $points {net rail} $point_nets {
+        set cycle [path_sim::rising_cycle $times [list [path_sim::wave $waves $rail]] $cycles $half]
+        lappend arrivals [path_sim::arrival $times [path_sim::wave $waves $net] $cycle $edge $half]
     }
 
-    # largest current into the probed pin after the edge, in uA
+    # largest current into the probed pin and the copy's settled one, in the cycle its rail rises
+    set cycle [path_sim::rising_cycle $times [list [path_sim::wave $waves $probe_net]] $cycles $half]
+    lassign $cycle from to
     set peak [measure::worst [lmap t $times i [dict get $waves i(vprobe)] {
-        expr {$t >= $start ? abs($i) * 1e6 : [continue]}
+        expr {$t >= $from && $t < $to ? abs($i) * 1e6 : [continue]}
     }]]
+    set settled [path_sim::settled $times [dict get $waves i(voverlap)] $cycle]
 
     # margin of each stage, in ps: its CMP falling after the last of its pairs resolved
-    set margins {}
-    foreach {label cmp rails} $path_sim::margins {
-        set last [measure::worst [lmap rail $rails {
-            measure::cross $times [dict get $waves v([string tolower $rail])] 0.6 rise $start
-        }]]
-        set fall [measure::cross $times [dict get $waves v([string tolower $cmp])] 0.6 fall $start]
-        lappend margins $label [expr {($fall - $last) * 1e12}]
+    set margin_values {}
+    foreach {label cmp rails} $margins {
+        set rail_waves [lmap rail $rails {path_sim::wave $waves $rail}]
+        set cycle [path_sim::rising_cycle $times $rail_waves $cycles $half]
+        set last [measure::worst [lmap values $rail_waves {path_sim::arrival $times $values $cycle rise $half}]]
+        set fall [path_sim::arrival $times [path_sim::wave $waves $cmp] $cycle fall $half]
+        lappend margin_values $label [expr {($fall - $last) * 1e3}]
     }
-    return [list $arrivals $peak $margins]
+    return [list $arrivals $peak $settled $margin_values]
 }
 
 # Exit code for a set of differences in percent: 0 inside the limit or a listed miss, 3 past it
@@ -213,23 +390,29 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     lassign $argv results report folder pending limit
     if {$limit eq ""} {set limit 20}
     if {[catch {
-        set sta [path_sim::sta_times $report]
+        set sta [path_sim::sta_path $report]
         set sta_margins [path_sim::sta_margins $report]
-        lassign [path_sim::simulate $root $results $folder] simulated peak margins
+        foreach point $sta {
+            puts "path_sim: OpenSTA passes [lindex $point 1] at [lindex $point 0] ns, measured in the cycle where [lindex $point 2] rises"
+        }
+        lassign [path_sim::simulate $root $results $folder $sta] simulated peak settled margins
         set listed [path_sim::listed $pending]
+        set instances [netlist::load $root/block/library.v library]
+        set probe_cell [dict get $instances [lindex $path_sim::probe 0] type]
     } message]} {
         puts stderr "path_sim: $message"
         exit 1
     }
     set errors {}
     set rows {}
-    foreach {label pins net edge} $path_sim::points sta_time $sta sim_time $simulated {
+    foreach {label pins rails edge} $path_sim::points point $sta sim_time $simulated {
+        lassign $point sta_time pin rail
         set error [path_sim::error_pct $sta_time $sim_time]
         lappend errors $error
-        puts [format "path_sim: %-18s OpenSTA %.3f ns, ngspice %.3f ns, %+.1f%%" $label $sta_time $sim_time $error]
-        lappend rows [list $label $sta_time $sim_time $error]
+        puts [format "path_sim: %-18s %-11s OpenSTA %.3f ns, ngspice %.3f ns, %+.1f%%" $label $pin $sta_time $sim_time $error]
+        lappend rows [list $label $sta_time $sim_time $error $rail]
     }
-    puts [format "path_sim: peak current into %s/%s %.1f uA" {*}$path_sim::probe $peak]
+    puts [format "path_sim: current into %s/%s peaks at %.1f uA, and settles at %.1f uA in a copy held in precharge" {*}$path_sim::probe $peak $settled]
     set margin_rows {}
     foreach {label margin} $margins {label sta_margin} $sta_margins {
         set error [path_sim::error_pct $sta_margin $margin]
@@ -238,7 +421,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts [format "path_sim: %s completion margin: OpenSTA %.1f ps, ngspice %.1f ps, %+.1f%%" $label $sta_margin $margin $error]
     }
     set out [open $folder/compare.tcl w]
-    puts $out [list limit $limit rows $rows probe $path_sim::probe peak_ua $peak margins $margin_rows]
+    puts $out [list limit $limit corner $path_sim::corner cycles [lmap vector $path_sim::vectors {list {*}$vector}] rows $rows \
+        probe $path_sim::probe probe_cell $probe_cell peak_ua $peak settled_ua $settled margins $margin_rows]
     close $out
     set worst [measure::worst [lmap error $errors {expr {abs($error)}}]]
     puts [format "path_sim: worst difference %.1f%% (limit %.0f%%)" $worst $limit]
