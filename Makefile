@@ -13,11 +13,11 @@ KIT_LIB_DIR := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib
 KIT_GDS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 RUN = $(shell git rev-parse --short HEAD 2>/dev/null || echo "an unversioned tree")$(shell git diff --quiet HEAD 2>/dev/null || echo " with uncommitted changes")
 
-.PHONY: all times views access extract balance offset density char lib block netcheck sta pathsim orient signoff unresolved fast update test tests clean
+.PHONY: all times views access extract balance offset density char lib second block netcheck sta pathsim orient signoff unresolved fast update test tests clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: times views access extract balance offset density char lib block netcheck sta pathsim orient signoff unresolved fast
+all: times views access extract balance offset density char lib second block netcheck sta pathsim orient signoff unresolved fast
 
 # Start the step log afresh, unless make test has already begun it
 times:
@@ -76,8 +76,18 @@ build/char/%/result.tcl: build/extracted/$$(firstword $$(subst /, ,$$*)).spice c
 lib:
 	@$(TIME) lib $(MAKE) --no-print-directory $(CORNERS:%=build/lib/sdl_%.lib)
 
-build/lib/sdl_%.lib: $(RESULTS) char/liberty.tcl $(CELLS:%=build/lef/%.lef) $(CELLS:%=cells/%/%.v)
+build/lib/sdl_%.lib: $(RESULTS) char/liberty.tcl $(CELLS:%=build/lef/%.lef) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
 	@tclsh char/liberty.tcl $* $(CELLS)
+
+# Second methods for energy, overlap current and pin capacitance, one point each
+second:
+	@$(TIME) second $(MAKE) --no-print-directory build/second/compare.txt
+
+build/second/compare.txt: build/lib/sdl_typ_1p20V_25C.lib $(RESULTS) char/second.tcl $(CHAR_SOURCES)
+	@mkdir -p $(@D)
+	@tclsh char/second.tcl build/second > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+	@cat $@
 
 # The library block through OpenROAD-flow-scripts; its make must not see ours
 block:

@@ -1,15 +1,21 @@
 # Waveform measurements for the characteriser
 namespace eval measure {}
 
-# Read an ngspice wrdata file (wr_singlescale, wr_vecnames): dict name -> list
-proc measure::read_wrdata {path} {
+# Whether a word is a finite number; Tcl takes NaN and Inf as doubles
+proc measure::finite {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
+}
+
+# Read an ngspice wrdata file (wr_singlescale, wr_vecnames): dict name -> list;
+# a DC sweep's file has the scale v-sweep instead of time
+proc measure::read_wrdata {path {scale time}} {
     if {![file readable $path]} {
         error "missing waveform file: $path"
     }
     set in [open $path]
     set header [gets $in]
     set names [regexp -all -inline {\S+} $header]
-    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
+    if {[lindex $names 0] ne $scale || [llength $names] < 2} {
         close $in
         error "garbled waveform header in $path: $header"
     }
@@ -24,7 +30,8 @@ proc measure::read_wrdata {path} {
         }
         for {set i 0} {$i < $count} {incr i} {
             set value [lindex $words $i]
-            if {![string is double -strict $value]} {
+            # Tcl takes NaN and Inf as doubles, and only they hold an n
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
                 close $in
                 error "garbled value '$value' in $path"
             }
@@ -36,7 +43,7 @@ proc measure::read_wrdata {path} {
     foreach name $names column $columns {
         dict set waves [string tolower $name] $column
     }
-    if {[llength [dict get $waves time]] < 2} {
+    if {[llength [dict get $waves $scale]] < 2} {
         error "waveform file $path holds fewer than two points"
     }
     return $waves
@@ -144,7 +151,7 @@ proc measure::worst {values} {
     }
     set worst {}
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![measure::finite $value]} {
             error "garbled value to compare: $value"
         }
         if {$worst eq "" || $value > $worst} {set worst $value}

@@ -12,6 +12,15 @@ namespace eval char {
     variable phase 2e-9
     variable prep_slew 50e-12
 
+    # Energy window after each edge, in phases
+    variable energy_window 0.95
+
+    # Charge into an input pin is taken over its edge and this long after it
+    variable pin_span 100e-12
+
+    # Input current above this is overlap current rather than leakage (A)
+    variable overlap_floor 1e-6
+
     # Thresholds in percent of VDD
     variable delay_pct 50
     variable slew_lower_pct 20
@@ -60,9 +69,9 @@ proc char::read_arcs {path} {
     set script [views::slurp $path {arc list}]
 
     set spec [dict create clock {} precharge {} functions {} clock_arcs {} input_arcs {} \
-        capacitance {} leakage {} inputs {} outputs {}]
+        capacitance {} leakage {} overlap {} pairs {} inputs {} outputs {}]
     set sandbox [interp create -safe]
-    foreach command {clock inputs outputs function clockarc inputarc capacitance leakage} {
+    foreach command {clock inputs outputs function clockarc inputarc capacitance leakage overlap pair} {
         $sandbox alias $command char::arc_command $command
     }
     variable reading $spec
@@ -82,6 +91,25 @@ proc char::read_arcs {path} {
     }
     if {[llength [dict get $spec leakage]] != 3} {
         error "$path: leakage needs exactly three states"
+    }
+
+    # operating points and pin toggles run with the clock held, so their states name it
+    set clock [dict get $spec clock]
+    set states [concat [dict get $spec leakage] [dict get $spec overlap] [dict values [dict get $spec capacitance]]]
+    foreach state $states {
+        if {![dict exists $state $clock]} {
+            error "$path: state '$state' does not give the clock $clock a level"
+        }
+    }
+    foreach state [dict get $spec overlap] {
+        if {[dict get $state $clock] != [dict get $spec precharge]} {
+            error "$path: overlap state '$state' does not precharge"
+        }
+    }
+    foreach pair [dict get $spec pairs] {
+        foreach pin $pair {
+            if {$pin ni [dict get $spec inputs]} {error "$path: pair pin $pin is no input"}
+        }
     }
     return $spec
 }
@@ -121,10 +149,14 @@ proc char::arc_command {command args} {
             char::check_state [lindex $args 1]
             dict set reading capacitance [lindex $args 0] [lindex $args 1]
         }
-        leakage {
-            if {[llength $args] != 1} {error "usage: leakage STATE"}
+        leakage - overlap {
+            if {[llength $args] != 1} {error "usage: $command STATE"}
             char::check_state [lindex $args 0]
-            dict lappend reading leakage [lindex $args 0]
+            dict lappend reading $command [lindex $args 0]
+        }
+        pair {
+            if {[llength $args] != 2} {error "usage: pair HIGH_RAIL LOW_RAIL"}
+            dict lappend reading pairs $args
         }
     }
     return
@@ -138,4 +170,37 @@ proc char::check_state {state} {
     foreach {pin level} $state {
         if {$level ni {0 1}} {error "state '$state' gives $pin the level $level"}
     }
+}
+
+# Precharge states with every pair empty, high or low, all pairs empty left out
+proc char::pair_states {spec} {
+    set states [list [list [dict get $spec clock] [dict get $spec precharge]]]
+    foreach pair [dict get $spec pairs] {
+        lassign $pair high low
+        set grown {}
+        foreach state $states {
+            foreach levels {{0 0} {1 0} {0 1}} {
+                lappend grown [concat $state [list $high [lindex $levels 0] $low [lindex $levels 1]]]
+            }
+        }
+        set states $grown
+    }
+    return [lrange $states 1 end]
+}
+
+# Whether a list of states holds one equal to the given state
+proc char::holds_state {states state} {
+    foreach other $states {
+        if {[char::same_state $state $other]} {return 1}
+    }
+    return 0
+}
+
+# Whether two states set the same pins to the same levels
+proc char::same_state {a b} {
+    if {[dict size $a] != [dict size $b]} {return 0}
+    dict for {pin level} $a {
+        if {![dict exists $b $pin] || [dict get $b $pin] != $level} {return 0}
+    }
+    return 1
 }

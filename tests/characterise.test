@@ -190,12 +190,12 @@ test write-no-result {Liberty is not written without a result} -body {
 proc input_arc_result {} {
     set spec [dict create clock CLKB precharge 1 inputs AH outputs QH functions {QH {!CLKB & AH}} \
         clock_arcs {QH {{AH 1}}} input_arcs {{AH QH} {{AH 0}}} capacitance {AH {CLKB 1}} \
-        leakage {{CLKB 1 AH 0} {CLKB 0 AH 1} {CLKB 0 AH 0}}]
+        leakage {{CLKB 1 AH 0} {CLKB 0 AH 1} {CLKB 0 AH 0}} overlap {} pairs {}]
     set runs {}
     foreach state [dict get $spec leakage] {
         lappend runs [dict create kind leakage state $state measured {power 1e-11}]
     }
-    lappend runs [dict create kind capacitance pin AH measured {rise_cap 1e-15 fall_cap 1e-15}]
+    lappend runs [dict create kind capacitance pin AH measured {rise_cap 1e-15 fall_cap 1e-15 dc_current 0}]
     set edges {eval_dir rise eval_delay 50e-12 eval_slew 40e-12 eval_energy 1e-15
         pre_dir fall pre_delay 30e-12 pre_slew 20e-12 pre_energy 1e-15}
     foreach slew $char::clock_slews {

@@ -15,8 +15,10 @@ Each cell has a short arc list, `cells/NAME/NAME.arcs`, read as a script of thes
 | `inputarc INPUT OUTPUT STATE ...` | an input that rises during evaluation and moves the output |
 | `capacitance PIN STATE` | the state in which the pin is toggled to measure its capacitance |
 | `leakage STATE` | one of exactly three leakage states |
+| `pair HIGH LOW` | the two rails of a dual-rail input |
+| `overlap STATE` | a precharge state in which current flows through the cell from one input rail to another |
 
-A state is a list of pins and levels, for example `{AH 1 AL 0 BH 1 BL 0}`.
+A state is a list of pins and levels, for example `{AH 1 AL 0 BH 1 BL 0}`. Leakage, overlap and capacitance states give the clock its level, and an overlap state gives it the precharge level.
 
 ## What is measured
 
@@ -27,12 +29,62 @@ A state is a list of pins and levels, for example `{AH 1 AL 0 BH 1 BL 0}`.
 | Delay and transition | 50% to 50%, and 20% to 80%, of VDD; inputs are straight ramps whose full swing takes the slew divided by 0.6. |
 | Side states | Every listed state is run, and each table entry is the slowest state at that point. |
 | Load | The grid load on the outputs that move, 1 fF on the others. |
-| Energy | Charge from VDD over 1.9 ns after the edge, less the settled supply power of the new state over the same time, less C·VDD² where the output rises. |
-| Pin capacitance | Charge into the pin over its edge and the following 100 ps, over VDD, averaged over rise and fall. For the clock pin the charge is taken over 1.9 ns after each measured edge, averaged over the grid. |
-| Leakage | Power from every source at the DC operating point of each listed state. |
+| Energy | Charge from VDD over 1.9 ns after the edge, times VDD, less the VDD power of the new state over the same time. Where the output rises, the charge that its load takes over the window, times VDD, is also taken out, which is C·VDD² once the output has settled. The power of the new state comes from its DC operating point. |
+| Pin capacitance | Charge into the pin over its edge and the following 100 ps, over VDD, averaged over rise and fall. Before the current is integrated, the DC current that the pin draws at the same voltage is taken out of it, from a DC sweep of the pin in the same state. |
+| Clock pin capacitance | Charge into the clock pin over 1.9 ns after each measured edge, less the clock pin's current at the operating point of the new state, over VDD, averaged over both edges and the grid. |
+| Leakage | Power from every source at the DC operating point of each listed leakage and overlap state, the input drivers included. This is also signoff's definition. `cell_leakage_power` is the mean of the leakage states alone. |
+| Overlap | Current that the input pins held high drive into the cell at the DC operating point of each overlap state, and the power from every source in that state in fJ/ps. |
 
-Each deck runs in its own folder, `build/char/NAME/CORNER/`, with one ngspice thread. A missing or garbled netlist or arc list, an ngspice error or a measurement that finds no crossing stops the run with an error, and no Liberty is written.
+Energy and capacitance do not depend on the window while the cell is settled, because the current that stands in the new state is taken out. Some nodes do not settle within a phase. After a precharge edge, vdd_v of sdl_and2_1 and nf of sdl_cmpg_1 creep up below threshold, and VDD still supplies some 30 nA 2 ns after the edge. The precharge energy therefore grows by about 0.05 fJ from a 1 ns window to the 1.9 ns one, and the energy that these nodes draw after 1.9 ns is not in Liberty. At the slow corner with a 0.4 ns slew and 50 fF, QH of sdl_and2_1 reaches only 1.04 V 1.8 ns after CLKB falls, so the load's charge is taken from the output's swing over the window and not from C·VDD².
 
-## The R4 comparison
+## Overlap current
 
-`make r4` reads signoff's report and holds the Liberty delay of `CLKB` falling to `QH` rising of `sdl_and2_1` within 1% of signoff's own simulation of the same grid point at both corners. It fails when the report lacks the item or cannot be read.
+In sdl_and2_1 the equaliser N3 conducts while CLKB is high. When pair A is resolved low, or resolved high with pair B resolved, current flows from the high rail through the pass gates and N3 into the low rail. It flows from the input drivers, not from the cell's VDD, so it is in the leakage of those states but not in any energy.
+
+You list these states with `overlap` in the arc list. The characteriser also runs every other precharge state of the pairs, each pair empty, high or low. It stops with an error when a listed overlap state draws less than 1 µA from its inputs, or when a leakage state or another precharge state of the pairs draws more.
+
+Each run writes `build/char/NAME/CORNER/overlap.tcl` beside `result.tcl` for the datasheets. It is a script of these commands, which `char::read_overlap` reads back:
+
+| Line | Meaning |
+|---|---|
+| `cell NAME`, `corner CORNER`, `vdd VOLTS` | what the table belongs to |
+| `overlap STATE AMPERES FJ_PER_PS` | an overlap state, its current from the high input pins and its power from every source |
+| `dcpin PIN STATE AMPERES` | a pin that draws at least 1 µA DC when high in its capacitance state, and that current |
+
+A cell without overlap states or such pins has only its `cell`, `corner` and `vdd` lines. A pin that draws DC current is also named in a comment above its cell in Liberty.
+
+## Second methods
+
+`char/second.tcl FOLDER` checks the typical Liberty and overlap tables at one point each with decks of its own, and fails when a figure lies outside its bound either way. It writes the comparison to `FOLDER/compare.tcl`.
+
+| Figure | Second method | Bound |
+|---|---|---|
+| sdl_and2_1 QH `rise_power` and `fall_power` from CLKB, at 50 ps and 3 fF | Its own cycle, the charge from VDD by ngspice's `meas`, the standing power and the output's level from operating points of both states | 1.05 |
+| sdl_cmpg_1 CMP power from QH, at 100 ps and 8 fF | Its own deck of the input rising during evaluation, as above | 1.05 |
+| sdl_and2_1 overlap current of its first overlap state | The average input current 2 ns after the high pins rose during precharge | 1.02 |
+| sdl_and2_1 AL capacitance | The small-signal capacitance at 100 MHz, averaged over nine pin voltages from 0 to VDD | 1.3 |
+
+The rise and fall powers are compared separately, so that a swapped edge fails. The AC average of AL lies about 10% above the transient figure, because the precharged internal nodes are nearly floating and do not follow the DC sweep while the pin moves.
+
+## Equaliser size
+
+N3 shorts `nqh` to `nql` while CLKB is high. A wider N3 brings the two nodes together sooner, but it also passes more overlap current from a resolved input pair into the driving gate's low rail, and it loads CLKB. `bench/n3_sweep.tcl FOLDER` changes only N3's `w` and `l` in `build/extracted/sdl_and2_1.spice` and runs one deck for each size with typical models at 1.2 V and 25 C. The drawn diffusion areas stay those of the 0.30 um device.
+
+The overlap current is taken at the DC operating point with CLKB high, pair A resolved low and every input driven by an ideal source. The equalising time runs from CLKB's 50% rise until `|v(nqh) - v(nql)|` stays under 10 mV, after an evaluation that left `nql` high (AH and BH high) or `nqh` high (AH and BL high), with the pairs empty during precharge as in a chain and 2 fF on each output. A level is the mean of the two nodes. The CLKB column is the charge from the clock source over its rising edge and the following 100 ps, over VDD.
+
+| N3 w (um) | N3 l (um) | Overlap current (uA) | Time to 10 mV, `nql` high (ps) | Time to 10 mV, `nqh` high (ps) | Level at 0.5, 1 and 2 ns, `nql` high (V) | Level at 0.5, 1 and 2 ns, `nqh` high (V) | CLKB charge over VDD (fF) |
+|---|---|---|---|---|---|---|---|
+| 0.15 | 0.13 | 51.7 | 182 | 177 | 0.390, 0.389, 0.388 | 0.380, 0.380, 0.379 | 5.31 |
+| 0.30 | 0.13 | 61.0 | 182 | 178 | 0.417, 0.416, 0.415 | 0.409, 0.409, 0.408 | 5.46 |
+| 0.60 | 0.13 | 86.5 | 130 | 127 | 0.468, 0.466, 0.465 | 0.462, 0.461, 0.459 | 5.74 |
+| 0.30 | 0.26 | 55.3 | 178 | 175 | 0.429, 0.429, 0.428 | 0.421, 0.420, 0.419 | 5.64 |
+
+From 0.15 to 0.30 um the equalising time stays between 177 and 182 ps, so N3 does not set it in that range, while the overlap current rises by 18%. At 0.60 um the nodes meet about 50 ps sooner, but the overlap current is 42% higher than at 0.30 um. Doubling the length takes 9% off the current for 0.18 fF more on CLKB. The settled level rises with N3's width from 0.38 to 0.47 V, and it drifts by at most 3.1 mV from 0.5 to 2 ns. N7, wired as a diode, takes most of the voltage of the path, but its current climbs steeply as `nqh` falls, so N3's width still moves the overlap current.
+
+N3 stays at 0.30 by 0.13 um. Every size equalises within 0.2 ns, a tenth of the 2 ns precharge phase of the clock arcs. The 50 ps that 0.60 um gains is not worth 25 uA more on the driving gate's pull-down and 0.28 fF more on CLKB. At 0.15 um the overlap current would fall by 9 uA (15%) at the same equalising time, but that change would redraw the cell and has been run at the typical corner only.
+
+The table comes from `tclsh bench/n3_sweep.tcl` on the netlist extracted at commit be2a4f6.
+
+## Failures
+
+Each deck runs in its own folder, `build/char/NAME/CORNER/`, with one ngspice thread. A missing or garbled netlist, arc list, waveform or operating point, an ngspice error or a measurement that finds no crossing stops the run with an error, and no Liberty is written.
