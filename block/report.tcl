@@ -129,6 +129,18 @@ proc block_report {root run compare reports} {
         lassign $row label sta simulated error
         append text [format "| %s | %.0f | %.0f | %+.1f%% |\n" $label $sta $simulated $error]
     }
+
+    # name every figure past the limit, which only a listed miss lets through
+    set past {}
+    foreach row [concat $rows $margins] {
+        lassign $row label sta simulated error
+        if {abs($error) > $limit} {
+            lappend past [format "%s (%+.1f%%)" $label $error]
+        }
+    }
+    if {[llength $past]} {
+        append text "\nPast the limit: [join $past {, }]. The miss stands in \`signoff/pending\` as \`block:path_sim\`, with its cause.\n"
+    }
     append text "\nWhile the first stage still precharges, its resolved pairs meet through the pass-gate tree and N3, so the rails that drive it also carry a resistive load. "
     append text [format "The current into \`%s\` of the first stage peaks at %.0f uA in the path, where the stage's CMP falls within its completion margin. " $probe_pin $peak_ua]
     append text [format "A copy of the stage held in precharge on the same rails settles at %.0f uA, the overlap current that flows for as long as the CMP stays high. " $settled_ua]

@@ -16,7 +16,7 @@ The plan went through one design review before any design work (findings R1 to R
      - ``sdl_and2_1`` evaluating with ``AH`` high and pair B empty drives both outputs high; with ``BL`` high and pair A empty, ``QL`` stays low against ``AL + BL``.
      - high
      - Every SDL input pair is resolved before ``CLKB`` falls. Signoff runs the cell with ``legal = "CLKB | ((AH ^ AL) & (BH ^ BL))"`` and ``precharge = "CLKB"``, and the Verilog model gives X on both outputs while ``CLKB`` is low and a pair is unresolved.
-     - ``signoff run --only logic,arcs`` passes for ``sdl_and2_1`` and ``sdl_cmpg_1`` at both corners, and the SDL arcs are clock arcs only. The case itself runs on the extracted cell in the ``unresolved`` bench: with ``AH`` high and pair B empty through evaluation, both outputs end at 0.92 of VDD at typical and 0.93 at slow (the same run).
+     - ``signoff run --only logic,arcs`` passes for ``sdl_and2_1`` and ``sdl_cmpg_1`` at both corners, and the SDL arcs are clock arcs only. The case itself runs on the extracted cell in the ``unresolved`` bench: with ``AH`` high and pair B empty through evaluation, both outputs end at 0.92 of VDD at typical and 0.93 at slow (make on commit 9b30adf).
    * - R2
      - Characterisation and the 256-pair slices did not fit 60 minutes on 2 cores.
      - high
@@ -36,7 +36,7 @@ The plan went through one design review before any design work (findings R1 to R
      - ``CMP2`` taken from ``C4`` does not mark completion, because a kill at bit 3 sets ``C4`` before ``C3``.
      - medium
      - Each sum XOR on its own CMPG, and ``CMP1`` on the stage-1 pair that resolves last.
-     - The library block clocks each of its two stages by a CMPG on an input pair; its path simulation (``make pathsim`` at commit d6aaab0, typical) gives completion margins of 71 ps and 128 ps. The slice rows ``slice_sdl_margin`` and ``slice_sdl_wrong_rail`` are pending.
+     - The library block clocks each of its two stages by a CMPG on an input pair; its path simulation (make on commit 9b30adf, typical) gives completion margins of 88 ps and 141 ps. The slice rows ``slice_sdl_margin`` and ``slice_sdl_wrong_rail`` are pending.
    * - R6
      - Planted layout faults never reached the checked GDS, and the generator's defaults gave N3 two poly contacts.
      - medium
@@ -58,17 +58,17 @@ The plan went through one design review before any design work (findings R1 to R
      - Stage 1 on a CMPG of its last input pair once ``dual_in_1`` exists. In the library block every rail rises through the same kit gate input from ``CLK``, so that both pairs of a stage resolve together whatever the data.
      - The slice bench with one operand 60 ps ahead at the fast corner is not built yet (no slice).
    * - C1
-     - ``CLKB`` of ``sdl_and2_1`` falls before pair A resolves, which neither Liberty (clock arcs only) nor the Verilog model showed. The case holds. In the ``unresolved`` bench on the extracted cell, with ``BH`` high in precharge and ``AH`` rising relative to the fall of ``CLKB``, the rail ``QL`` that must stay low peaks at these fractions of VDD (the ``signoff run`` of ``make test`` at commit fcb95a8, both corners):
+     - ``CLKB`` of ``sdl_and2_1`` falls before pair A resolves, which neither Liberty (clock arcs only) nor the Verilog model showed. The case holds. In the ``unresolved`` bench on the extracted cell, with ``BH`` high in precharge and ``AH`` rising at a time measured from the 50% point of the ``CLKB`` fall to its own 50% point, the rail ``QL`` that must stay low peaks at these fractions of VDD (the ``signoff run`` of make on commit 9b30adf, both corners):
 
        ==========  =========  =======  ==========  ===========
        corner      400 ps     at the   50 ps late  200 ps late
                    early      edge
        ==========  =========  =======  ==========  ===========
-       typical     0.009      0.083    0.34        0.77
-       slow        0.009      0.032    0.17        0.48
+       typical     0.009      0.024    0.19        0.43
+       slow        0.010      0.016    0.087       0.28
        ==========  =========  =======  ==========  ===========
 
-       ``make unresolved`` simulates the 50 ps case again with a deck of its own and holds it within 10% of the bench.
+       ``make unresolved`` finds the 50 ps case by a second method at each corner. It sweeps ``AH`` about the edge, times each run on its waveforms from the 50% point of ``CLKB`` to that of ``AH``, interpolates the peak at 50 ps and holds it within 10% of the bench (0.1930 against 0.1935 at typical, 0.0869 against 0.0869 at slow).
      - high
      - The Verilog model gives X on both outputs while ``CLKB`` is low and any pair is empty or both-high. Liberty is to carry a setup of every SDL input to ``CLKB`` falling and a hold to ``CLKB`` rising.
      - The Verilog half is in ``cells/sdl_and2_1/sdl_and2_1.v`` and ``tests/verilog.test``. The stretch row ``unresolved_early`` keeps the bench in every ``signoff run``. The Liberty constraints are not built yet.
@@ -86,7 +86,7 @@ The plan went through one design review before any design work (findings R1 to R
 Review of the first cells
 -------------------------
 
-A second review read the landed ``sdl_and2_1`` and ``sdl_cmpg_1`` as a library designer would (findings F1 to F9), and a reading of the plan's changes added G1 to G5. The rows below are the ones that the redraw of the two cells answers. F1 to F4, G2, G3 and G5 are about power, pin capacitance and setup and hold. They stand in ``signoff/pending`` (rows ``plan:review:F1_overlap_power`` to ``plan:review:G5_overlap_start``, and ``plan:case6:sdl_input_constraints`` for G3) until their repairs land, and G2 with F1.
+A second review read the landed ``sdl_and2_1`` and ``sdl_cmpg_1`` as a library designer would (findings F1 to F9), and a reading of the plan's changes added G1 to G5. The rows below give each finding's repair. G3 (setup and hold of SDL inputs) stands in ``signoff/pending`` as ``plan:case6:sdl_input_constraints``, and the energy bench that F1 and G5 also ask for as ``plan:review:F1_overlap_power`` and ``plan:review:G5_overlap_start``. The figures of F1 to F4 and G2 come from make on commit 9b30adf, typical corner unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,36 @@ A second review read the landed ``sdl_and2_1`` and ``sdl_cmpg_1`` as a library d
      - Severity
      - Fix
      - Test or run that covers it
+   * - F1
+     - While ``sdl_and2_1`` precharges with pair A resolved low, 61 uA flows ``AL`` through N7, N3 and N8 into ``AH``; Liberty's leakage said 90.8 pW, and the energy windows integrated only the VDD source, so 141 fJ from the input drivers per characterisation phase went uncounted.
+     - high
+     - Every precharge state of the pairs is run, and the states that draw current from the inputs are Liberty leakage states of their own, with the power from every source (61.0 uA and 73.2 uW at typical, 32.4 uA at slow). ``build/char/NAME/CORNER/overlap.tcl`` gives the current and its energy per ps (0.0732 fJ/ps) for the datasheets. The energy bench of the per-cell report, which will count the overlap in the input share, is not written yet.
+     - ``make second`` holds the overlap current within 2% of a second simulation (60.989 against 60.989 uA); ``tests/char_units.test`` and ``tests/char_windows.test`` cover the state search and the table.
+   * - F2
+     - ``AL``'s capacitance was its DC current times the window: 8.40 fF over 183 ps and 24.5 fF over 500 ps, against 2.1 to 4.2 fF small-signal.
+     - high
+     - The pin's DC current at each voltage, from a DC sweep in the same state, is taken out before the charge is integrated, and a pin that draws DC is named in ``overlap.tcl`` and above its cell in Liberty. ``AL`` now reads 2.49 fF; the clock pin's standing current is taken out as well.
+     - ``make second`` compares ``AL`` with an AC simulation at 100 MHz averaged over nine pin voltages (2.49 against 2.75 fF, bound 1.3); ``tests/char_windows.test`` gives the same figure over a 183 ps and a 500 ps window.
+   * - F3
+     - The unresolved bench's second simulation copied the bench's deck and reproduced 0.33931 to every digit, and its "50 ps late" was 70 ps after ``CLKB``'s 50% point.
+     - medium
+     - The bench times ``AH`` from ``CLKB``'s 50% point to its own. ``make unresolved`` sweeps ``AH`` about the edge at each corner, times each run on its waveforms, interpolates the peak at 50 ps and takes the rail that must stay low from a run with ``AH`` resolved early, so a wrong timing point, a swapped rail or a fraction of the wrong supply shows.
+     - ``make unresolved`` within 10% at both corners (C1 above gives the figures); ``tests/unresolved.test`` covers a missing figure, a figure printed twice and the limit at 9.9% and 10.1%. Against the old bench's log it gave -23.5%.
+   * - F4
+     - ``make r4`` compared two numbers that both came from signoff's report.
+     - medium
+     - Removed. R4 stands on signoff's ``arcs`` check.
+     - None needed.
+   * - G2
+     - Counting the input drivers in Liberty energy would have failed signoff's energy check, which takes the energy from the supplies less the standing current and the load's C·V².
+     - high
+     - Liberty energy stays as signoff takes it, and the standing power of the new state comes from its own operating point in every window, input arcs included. Where the output rises, the load's charge over the window is taken out, so an output that has not settled is not credited with its full C·VDD². This mended ``sdl_and2_1``'s QH ``rise_power`` at 0.4 ns and 50 fF, which read -19.16 fJ at slow and now reads 7.98 fJ.
+     - Signoff's ``arcs`` passes at both corners; ``make second`` holds QH's rise and fall power and CMP's power from QH within 5% of decks of its own (rise and fall separately, so a swapped edge fails); ``tests/char_windows.test`` holds evaluate and input-arc energy equal over 1.0 and 1.9 ns windows.
+   * - G5
+     - Pair A resolved low with B empty draws 60.9 uA, as much as both pairs resolved, so the overlap starts with the first pair that opens a path.
+     - medium
+     - The characteriser searches every precharge state of the pairs and stops when a state outside the listed overlap states draws current, so Liberty lists pair A low with B empty too. The energy bench that counts the overlap from the first pair's arrival is not written yet.
+     - The arc list's ``overlap`` states and the search in ``char/characterise.tcl``; ``plan:review:G5_overlap_start`` for the bench.
    * - F5
      - ``sdl_and2_1`` held 0.23 um of transistor width per um² in 10 sites and ``sdl_cmpg_1`` 0.18 in 6, against 0.53 to 0.68 in the kit's cells of similar count.
      - medium

@@ -187,6 +187,17 @@ test report-writes {the report holds both methods' figures, the rail and the pin
         [string match "*as its $cap fF*" $text] [string match "*0.8 fF*" $text] [string match "*A = 1, B = 0 and C = 1, then A = 1, B = 1 and C = 1*" $text]
 } -result {1 1 1 1 1 1 0 1}
 
+test report-past-limit {figures past the limit are named, one just inside is not} -body {
+    set compare [makeFile [list limit 20 corner typ_1p20V_25C cycles {{A 1 B 0 C 1}} \
+        rows {{{first CMP falls} 0.29 0.35 20.0 done_b/QH}} probe {stage_1 BL} probe_cell sdl_and2_1 \
+        peak_ua 59.0 settled_ua 61.0 margins {{{stage 1} 72.5 71.4 -1.5} {{stage 2} 100 121 21.0}}] past.tcl $scratch]
+    exec [info nameofexecutable] $root/block/report.tcl $scratch/report.md "a test run" $compare typ=$cases/sta_path.rpt
+    set in [open $scratch/report.md]
+    set text [read $in]
+    close $in
+    list [string match "*Past the limit: stage 2 (+21.0%).*" $text] [string match "*Past the limit:*first CMP*" $text]
+} -result {1 0}
+
 test report-no-margins {a path simulation without margins is garbled} -body {
     set compare [makeFile [list limit 20 corner typ_1p20V_25C cycles {{A 1 B 0 C 1}} rows {} probe {stage_1 BL} probe_cell sdl_and2_1 peak_ua 59.0 settled_ua 61.0] old.tcl $scratch]
     catch {exec [info nameofexecutable] $root/block/report.tcl $scratch/report.md run $compare typ=$cases/sta_path.rpt}

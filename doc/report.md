@@ -7,27 +7,29 @@ The table gives the arrival times, in ns from `CLK` rising, along the slowest pa
 
 | Corner | first CMP falls | stage 1 resolves | second CMP falls | stage 2 resolves |
 |---|---|---|---|---|
-| typ_1p20V_25C | 0.177 | 0.321 | 0.451 | 0.550 |
-| slow_1p08V_125C | 0.282 | 0.491 | 0.689 | 0.853 |
+| typ_1p20V_25C | 0.177 | 0.284 | 0.392 | 0.489 |
+| slow_1p08V_125C | 0.282 | 0.458 | 0.637 | 0.799 |
 
 ## Second method
 
-The same path is simulated in ngspice at typical, on the whole block with the kit's cell netlists, the project's extracted cells and each net's wire capacitance from the flow's parasitics, after the registers have loaded A = 1, B = 0 and C = 1. The two methods must agree within 20% at every point.
+The same path is simulated in ngspice at typical, on the whole block with the kit's cell netlists, the project's extracted cells and each net's wire capacitance from the flow's parasitics. It runs one cycle for each load of the registers (A = 1, B = 0 and C = 1, then A = 1, B = 1 and C = 1). Each point is measured from `CLK` rising in the cycle in which the rail that the OpenSTA path passes there rises, so that both methods time the same rail. The two methods must agree within 20% at every point.
 
-| Point | OpenSTA (ns) | ngspice (ns) | difference |
-|---|---|---|---|
-| first CMP falls | 0.177 | 0.179 | +0.9% |
-| stage 1 resolves | 0.321 | 0.285 | -11.3% |
-| second CMP falls | 0.451 | 0.426 | -5.6% |
-| stage 2 resolves | 0.550 | 0.521 | -5.3% |
+| Point | Rail on the path | OpenSTA (ns) | ngspice (ns) | difference |
+|---|---|---|---|---|
+| first CMP falls | `done_b/QH` | 0.177 | 0.181 | +2.0% |
+| stage 1 resolves | `stage_1/QL` | 0.284 | 0.285 | +0.2% |
+| second CMP falls | `done_x/QL` | 0.392 | 0.426 | +8.7% |
+| stage 2 resolves | `stage_2/QH` | 0.489 | 0.502 | +2.6% |
 
-Each stage's completion margin runs from its input pairs resolving to its CMP falling. The simulation takes the last of the stage's pairs, and OpenSTA the rail that the stage's CMPG monitors on the path above.
+Each stage's completion margin runs from its input pairs resolving to its CMP falling. The simulation takes the last of the stage's pairs in the first cycle, and OpenSTA the rail that the stage's CMPG monitors on the path above.
 
 | Stage | OpenSTA (ps) | ngspice (ps) | difference |
 |---|---|---|---|
 | stage 1 | 86 | 88 | +1.8% |
-| stage 2 | 130 | 141 | +8.9% |
+| stage 2 | 107 | 141 | +31.7% |
 
-While the first stage still precharges, its resolved pairs meet through the pass-gate tree and N3, so the rails that drive it also carry a resistive load. Up to 28 uA flows into `BL` of the first stage then, a load that Liberty holds only as the pin's 0.8 fF.
+Past the limit: stage 2 (+31.7%). The miss stands in `signoff/pending` as `block:path_sim`, with its cause.
 
-These figures come from make on commit 7cb2a88, 2026-12-20.
+While the first stage still precharges, its resolved pairs meet through the pass-gate tree and N3, so the rails that drive it also carry a resistive load. The current into `BL` of the first stage peaks at 28 uA in the path, where the stage's CMP falls within its completion margin. A copy of the stage held in precharge on the same rails settles at 61 uA, the overlap current that flows for as long as the CMP stays high. Liberty holds this pin only as its 0.69 fF (`lib/sdl_typ_1p20V_25C.lib`).
+
+These figures come from make on commit 9b30adf with uncommitted changes, 2026-12-20.
