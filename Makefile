@@ -1,8 +1,8 @@
 # SDL cell library for IHP SG13G2
 export PDK := ihp-sg13g2
 MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := sdl_and2_1 sdl_cmpg_1
-PAIRED := sdl_and2_1
+CELLS := sdl_and2_1 sdl_cmpg_1 sdl_xor2_1
+PAIRED := sdl_and2_1 sdl_xor2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 JOBS ?= 2
 TIME := tclsh scripts/timed.tcl

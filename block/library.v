@@ -1,11 +1,11 @@
 // Library block: two SDL stages between kit registers
-module library (CLK, RST_N, A, B, C, YH, YL);
+module library (CLK, RST_N, A, B, C, YH, YL, WH, WL);
     input CLK, RST_N, A, B, C;
-    output YH, YL;
+    output YH, YL, WH, WL;
 
     wire CLKB, qa, qb, qc, qa_n, qb_n, qc_n;
     wire AH, AL, BH, BL, CH, CL;
-    wire CMP1, XH, XL, CMP2, ZH, ZL;
+    wire CMP1, XH, XL, CMP2, ZH, ZL, VH, VL;
 
     // registers change only while CLK is low, so they are clocked by CLKB
     sg13g2_inv_1 clock_inv (.A(CLK), .Y(CLKB));
@@ -30,6 +30,9 @@ module library (CLK, RST_N, A, B, C, YH, YL);
     sdl_cmpg_1 done_b (.QH(BH), .QL(BL), .CLK(CLK), .CMP(CMP1));
     sdl_and2_1 stage_1 (.AH(AH), .AL(AL), .BH(BH), .BL(BL), .CLKB(CMP1), .QH(XH), .QL(XL));
 
+    // the XOR of A and C evaluates beside stage 1 on the same completion signal
+    sdl_xor2_1 stage_x (.AH(AH), .AL(AL), .BH(CH), .BL(CL), .CLKB(CMP1), .QH(VH), .QL(VL));
+
     // stage 2 evaluates once stage 1 has resolved
     sdl_cmpg_1 done_x (.QH(XH), .QL(XL), .CLK(CLK), .CMP(CMP2));
     sdl_and2_1 stage_2 (.AH(XH), .AL(XL), .BH(CH), .BL(CL), .CLKB(CMP2), .QH(ZH), .QL(ZL));
@@ -37,4 +40,6 @@ module library (CLK, RST_N, A, B, C, YH, YL);
     // capture the result at the end of evaluation
     sg13g2_dfrbpq_1 reg_yh (.D(ZH), .CLK(CLKB), .RESET_B(RST_N), .Q(YH));
     sg13g2_dfrbpq_1 reg_yl (.D(ZL), .CLK(CLKB), .RESET_B(RST_N), .Q(YL));
+    sg13g2_dfrbpq_1 reg_wh (.D(VH), .CLK(CLKB), .RESET_B(RST_N), .Q(WH));
+    sg13g2_dfrbpq_1 reg_wl (.D(VL), .CLK(CLKB), .RESET_B(RST_N), .Q(WL));
 endmodule

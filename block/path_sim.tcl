@@ -106,6 +106,16 @@ proc path_sim::sta_path {path} {
     return $found
 }
 
+# The project's own cells that the block instantiates, each once
+proc path_sim::project_cells {instances} {
+    set cells {}
+    dict for {name instance} $instances {
+        set type [dict get $instance type]
+        if {[string match sdl_* $type]} {lappend cells $type}
+    }
+    return [lsort -unique $cells]
+}
+
 # Net on an instance pin of the block, such as stage_1/QL
 proc path_sim::net {instances pin} {
     lassign [split $pin /] name port
@@ -234,11 +244,12 @@ proc path_sim::simulate {root results folder sta} {
     set vdd 1.2
     set half [expr {$vdd / 2.0}]
     set kit $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+    set instances [netlist::load $root/block/library.v library]
+    set cells [path_sim::project_cells $instances]
     set ports [path_sim::ports $kit]
-    foreach cell {sdl_and2_1 sdl_cmpg_1} {
+    foreach cell $cells {
         set ports [dict merge $ports [path_sim::ports $root/build/extracted/$cell.spice]]
     }
-    set instances [netlist::load $root/block/library.v library]
     set caps [path_sim::wire_caps $results/6_final.spef]
 
     # nets of the pins and rails that STA reports
@@ -251,7 +262,7 @@ proc path_sim::simulate {root results folder sta} {
     set lines [list "* library block path at typical, second method beside OpenSTA"]
     lappend lines ".lib $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
     lappend lines ".include $kit"
-    foreach cell {sdl_and2_1 sdl_cmpg_1} {lappend lines ".include $root/build/extracted/$cell.spice"}
+    foreach cell $cells {lappend lines ".include $root/build/extracted/$cell.spice"}
     lappend lines ".temp 25" "vvdd VDD 0 $vdd" "vvss VSS 0 0"
 
     # reset, then one cycle a vector: CLK falls to load it and rises 1.5 ns later to evaluate

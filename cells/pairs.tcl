@@ -11,3 +11,10 @@ namespace eval sdl {
 dict set sdl::pairs sdl_and2_1 {
     {nodes {nqh nql} mirror {QH QL AL AH BL BH}}
 }
+
+# sdl_xor2_1
+#  The tree is its own image under BH <-> BL with QH <-> QL; AH and AL gate one device
+#  of each node, so they mirror to themselves.
+dict set sdl::pairs sdl_xor2_1 {
+    {nodes {nqh nql} mirror {QH QL BL BH}}
+}

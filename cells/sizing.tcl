@@ -42,6 +42,26 @@ dict set sdl::sizing sdl_and2_1 {
     N9 {w 0.64 nf 1}
 }
 
+# sdl_xor2_1
+#  Same frame and sizes as sdl_and2_1; N6 to N9 form the XOR tree, with the same
+#  0.64 um as the AND2 tree
+dict set sdl::sizing sdl_xor2_1 {
+    P1 {w 1.68 nf 2}
+    P2 {w 0.84 nf 1}
+    P5 {w 0.84 nf 1}
+    P3 {w 0.30 nf 1}
+    P4 {w 0.30 nf 1}
+    N1 {w 0.64 nf 1}
+    N5 {w 0.64 nf 1}
+    N2 {w 0.64 nf 1}
+    N4 {w 0.64 nf 1}
+    N3 {w 0.30 nf 1}
+    N6 {w 0.64 nf 1}
+    N7 {w 0.64 nf 1}
+    N8 {w 0.64 nf 1}
+    N9 {w 0.64 nf 1}
+}
+
 # Finger width of a device, in um
 proc sdl::finger {cell device} {
     set entry [dict get $sdl::sizing $cell $device]

@@ -66,6 +66,9 @@ proc sdl::pin {name x1 y1 x2 y2 dir use} {
 
 # Abstract properties shared by every row cell
 proc sdl::abstract {} {
+    # Set the pSD hints twice. Magic 8.3.629 once kept only the first of the four strips
+    # from the first setting (in sdl_xor2_1), which left pSD.b notches where cells abut
+    property MASKHINTS_PSD [join $sdl::hints]
     property MASKHINTS_PSD [join $sdl::hints]
     property LEFclass CORE
     property LEFsite DoubleSite

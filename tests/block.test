@@ -163,6 +163,11 @@ test listed-missing {a missing pending list fails} -body {
     path_sim::listed $cases/no_such_pending
 } -returnCodes error -match glob -result {missing pending list*}
 
+test project-cells {the block's own cells are listed once each, kit cells left out} -body {
+    path_sim::project_cells [dict create a {type sdl_and2_1 pins {}} b {type sg13g2_inv_1 pins {}} \
+        c {type sdl_cmpg_1 pins {}} d {type sdl_and2_1 pins {}}]
+} -result {sdl_and2_1 sdl_cmpg_1}
+
 set scratch [makeDirectory block]
 
 test report-missing-compare {the report fails without the path simulation} -body {

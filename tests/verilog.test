@@ -39,6 +39,20 @@ test and2-both-high {a both-high pair while CLKB is low gives X on both outputs}
     dict get $results a_both
 } -result {x x}
 
+set results [simulate sdl_xor2_1 $cases/sdl_xor2_1_tb.v]
+
+test xor2-precharge {outputs are low while CLKB is high} -body {
+    dict get $results precharge
+} -result {0 0}
+
+test xor2-function {QH = AH.BL + AL.BH and QL = AH.BH + AL.BL while CLKB is low} -body {
+    lmap name {eval00 eval01 eval10 eval11} {dict get $results $name}
+} -result {{0 1} {1 0} {1 0} {0 1}}
+
+test xor2-unresolved {an empty or both-high pair while CLKB is low gives X on both outputs} -body {
+    list [dict get $results a_empty] [dict get $results a_both]
+} -result {{x x} {x x}}
+
 test model-missing {a testbench that prints no case fails} -body {
     simulate sdl_and2_1 $cases/empty_tb.v
 } -returnCodes error -match glob -result {no case lines*}

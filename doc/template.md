@@ -59,6 +59,8 @@ The way to meet the rule is a frame that is a mirror image of itself, with strap
 
 Where the tree is not symmetric, the cell balances it with wire. In `sdl_and2_1` the AH bar under the tree lies over the `nql` poly run of the restorers, so the AL pin shape runs 0.50 um further down beside the `nqh` column than the AH one does beside `nql`. `make offset` simulates the offset that an imbalance leaves at the end of the CLKB fall.
 
+`sdl_xor2_1` is drawn in the same frame. Its tree is its own mirror image when BH and BL are exchanged, so its map pairs only `QH` with `QL` and `BH` with `BL`.
+
 ## Orientations and rows
 
 The template is symmetric about y = 3.78, so a cell may be placed N, FN, S or FS. A `DoubleSite` row must start on a kit row of orientation R0 (VSS at the bottom), because only then do the outer rails of the two kit rows that it covers meet the cell's VSS rails.
@@ -73,12 +75,13 @@ Magic has no paint type for pSD alone, so the four pSD strips are written as the
 
 ## Density
 
-Transistor width per um² of cell area, measured by `make density` (`scripts/density.py`, which sums each gate's width from the GDS) on the cells built at commit be2a4f6 and on the kit's cells:
+Transistor width per um² of cell area, measured by `make density` (`scripts/density.py`, which sums each gate's width from the GDS) on the cells built at commit be2a4f6 (`sdl_xor2_1` at the commit that adds it) and on the kit's cells:
 
 | Cell | Gates | NMOS W (um) | PMOS W (um) | Total W (um) | Area (um2) | W per area (um/um2) |
 |---|---:|---:|---:|---:|---:|---:|
 | sdl_and2_1 | 15 | 5.420 | 3.960 | 9.380 | 29.030 | 0.3231 |
 | sdl_cmpg_1 | 7 | 2.220 | 1.440 | 3.660 | 18.144 | 0.2017 |
+| sdl_xor2_1 | 15 | 5.420 | 3.960 | 9.380 | 29.030 | 0.3231 |
 | sg13g2_and2_1 | 6 | 2.020 | 2.800 | 4.820 | 9.072 | 0.5313 |
 | sg13g2_xor2_1 | 10 | 3.320 | 5.360 | 8.680 | 14.515 | 0.5980 |
 | sg13g2_a22oi_1 | 8 | 2.960 | 4.480 | 7.440 | 10.886 | 0.6834 |
