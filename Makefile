@@ -28,7 +28,7 @@ times:
 views:
 	@$(TIME) layout $(MAKE) --no-print-directory $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: cells/$$*/$$*.tcl cells/build.tcl cells/sizing.tcl tech/template.tcl tech/draw.tcl
+build/gds/%.gds: cells/$$*/$$*.tcl cells/build.tcl cells/sizing.tcl tech/template.tcl tech/draw.tcl tech/frame.tcl
 	@mkdir -p build/run/magic-$*
 	@echo "magic: $*"
 	@cd build/run/magic-$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGIC_RC) \

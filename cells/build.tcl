@@ -6,6 +6,7 @@ set cell $env(CELL)
 if {[catch {
     source $root/tech/template.tcl
     source $root/tech/draw.tcl
+    source $root/tech/frame.tcl
     source $root/cells/sizing.tcl
     source $root/cells/$cell/$cell.tcl
 

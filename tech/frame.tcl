@@ -1,0 +1,88 @@
+# Lower half of the SDL gate frame
+
+# Draw the template, the output stage, the equaliser N3 turned on its side, the CLKB bar
+# and pins, and the vdd_v straps, which every gate of the figure-1 frame shares
+proc sdl::frame_lower {cell} {
+    sdl::template 3.84
+
+    # lower NMOS: VSS | N1 | QH | N2 | VSS and the mirror, with column metal only over
+    # the contacts, because the full 0.26 um metal of the inner columns leaves no Via1
+    # pad room on the 1.68 and 2.16 tracks
+    sdl::narrow nl [sdl::pair $cell N1 N2] 2 0.105 0.80
+    sdl::narrow nr [sdl::pair $cell N4 N5] 2 2.415 0.80
+
+    # N3 turned on its side between them: nqh contact on top, nql below, CLKB across
+    sdl::turned n3 [sdl::finger $cell N3] 1.59 0.63
+
+    # lower PMOS: VDD | P1 | vdd_v | P2 | QH and the mirror, on the same gate lines
+    sdl::fet pl pmos [sdl::pair $cell P1 P2] 2 0.105 2.22
+    sdl::fet pr pmos [sdl::pair $cell P5 P1] 2 2.415 2.22
+
+    # gate lines through the gap
+    foreach x {0.51 1.02 2.82 3.33} {
+        sdl::vwire poly $x 1.62 2.04 0.13
+    }
+
+    # VSS: outer columns and inner columns down to the rail
+    foreach x {0.255 3.585} {
+        sdl::rect metal1 [expr {$x - 0.13}] 0.87 [expr {$x + 0.13}] 1.37
+        sdl::vwire metal1 $x 0 0.87 0.16
+    }
+    foreach x {1.275 2.565} {
+        sdl::vwire metal1 $x 0 1.42 0.16
+    }
+    # the left one faces the nqh contact of N3 a little closer, which
+    # balances the nql contact facing the rail
+    sdl::rect metal1 1.195 1.145 1.395 1.42
+
+    # QH: middle NMOS column widened onto the x = 0.72 track, then over to the PMOS drain
+    sdl::rect metal1 0.625 0.745 0.845 1.76
+    sdl::rect metal1 0.625 1.60 1.355 1.76
+    sdl::rect metal1 1.195 1.60 1.355 2.30
+    # QL: mirror
+    sdl::rect metal1 2.995 0.745 3.215 1.76
+    sdl::rect metal1 2.485 1.60 3.215 1.76
+    sdl::rect metal1 2.485 1.60 2.645 2.30
+
+    # CLKB: bar under the NMOS joins N1, N5 and the gate of N3, which drops to it on
+    # both sides so that nqh and nql see the same poly
+    sdl::rect poly 0.445 0.22 3.395 0.35
+    sdl::vwire poly 0.51 0.22 0.62 0.13
+    sdl::vwire poly 3.33 0.22 0.62 0.13
+    sdl::vwire poly 1.635 0.22 1.10 0.13
+    sdl::vwire poly 2.205 0.22 1.10 0.13
+
+    # CLKB: a contact beside each outer gate line, one access point each
+    sdl::rect poly 0.15 1.53 0.575 1.83
+    sdl::pcont 0.30 1.68
+    sdl::rect metal1 0.145 1.55 0.445 1.90
+    sdl::rect poly 3.265 1.53 3.69 1.83
+    sdl::pcont 3.54 1.68
+    sdl::rect metal1 3.395 1.55 3.695 1.90
+
+    # nqh: N3 top contact to the strap, and the N2 and P2 gate branch
+    sdl::via1 1.68 1.29 v v
+    sdl::rect metal1 1.575 1.145 2.00 1.435
+    sdl::rect poly 0.955 1.835 1.83 1.965
+    sdl::pcont 1.68 1.90
+    sdl::via1 1.68 1.90 v v
+    sdl::rect metal1 1.535 1.74 1.825 2.06
+    # nql: N3 bottom contact to the strap, and the mirror branch
+    sdl::via1 2.16 0.78 v v
+    sdl::rect metal1 1.84 0.635 2.265 0.925
+    sdl::rect poly 2.01 1.835 2.885 1.965
+    sdl::pcont 2.16 1.90
+    sdl::via1 2.16 1.90 v v
+    sdl::rect metal1 2.015 1.74 2.305 2.06
+
+    # VDD: outer PMOS columns up to the rail
+    sdl::vwire metal1 0.255 2.29 3.56
+    sdl::vwire metal1 3.585 2.29 3.56
+
+    # vdd_v: middle PMOS columns joined over the devices, and the strap vias
+    sdl::vwire metal1 0.765 2.29 3.33
+    sdl::vwire metal1 3.075 2.29 3.33
+    sdl::rect metal1 0.635 3.17 3.205 3.33
+    sdl::via1 0.72 3.25 h v
+    sdl::via1 3.12 3.25 h v
+}
