@@ -38,8 +38,8 @@ test netlist-no-module {a netlist without the module fails} -body {
     netlist::load $cases/netlist_hand.v other
 } -returnCodes error -match glob -result {*no module other}
 
-test netlist-block {the library block's hand netlist reads} -body {
+test netlist-block {the library block's hand netlist reads, with its 22 instances} -body {
     dict size [netlist::load $root/block/library.v library]
-} -result 19
+} -result 22
 
 cleanupTests
