@@ -8,16 +8,17 @@ JOBS ?= 2
 TIME := tclsh scripts/timed.tcl
 CHAR_SOURCES := char/characterise.tcl char/setup.tcl char/measure.tcl scripts/spice.tcl scripts/views.tcl signoff/sdl.limits.toml
 RESULTS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),build/char/$(cell)/$(corner)/result.tcl))
+CONSTRAINTS := $(foreach cell,$(PAIRED),$(foreach corner,$(CORNERS),build/constraints/$(cell)/$(corner)/result.tcl))
 BLOCK_RESULTS := build/orfs/library/results/ihp-sg13g2/library/base
 KIT_LIB_DIR := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib
 KIT_GDS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 RUN = $(shell git rev-parse --short HEAD 2>/dev/null || echo "an unversioned tree")$(shell git diff --quiet HEAD 2>/dev/null || echo " with uncommitted changes")
 
-.PHONY: all times views access extract balance offset density char lib second block netcheck sta pathsim orient signoff unresolved fast update test tests clean
+.PHONY: all times views access extract balance offset density char lib second block netcheck sta pathsim orient signoff unresolved constraints fast update test tests clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: times views access extract balance offset density char lib second block netcheck sta pathsim orient signoff unresolved fast
+all: times views access extract balance offset density char lib second block netcheck sta pathsim orient signoff unresolved constraints fast
 
 # Start the step log afresh, unless make test has already begun it
 times:
@@ -67,16 +68,19 @@ density:
 
 # Characterisation: one ngspice deck a cell and corner, each in its own folder
 char:
-	@$(TIME) char $(MAKE) --no-print-directory -j$(JOBS) $(RESULTS)
+	@$(TIME) char $(MAKE) --no-print-directory -j$(JOBS) $(RESULTS) $(CONSTRAINTS)
 
 build/char/%/result.tcl: build/extracted/$$(firstword $$(subst /, ,$$*)).spice cells/$$(firstword $$(subst /, ,$$*))/$$(firstword $$(subst /, ,$$*)).arcs $(CHAR_SOURCES)
 	@tclsh char/characterise.tcl $(subst /, ,$*)
+
+build/constraints/%/result.tcl: build/extracted/$$(firstword $$(subst /, ,$$*)).spice cells/$$(firstword $$(subst /, ,$$*))/$$(firstword $$(subst /, ,$$*)).arcs char/constraints.tcl $(CHAR_SOURCES)
+	@tclsh char/constraints.tcl $(subst /, ,$*)
 
 # Liberty of every corner, and the Verilog models with their specify blocks
 lib:
 	@$(TIME) lib $(MAKE) --no-print-directory $(CORNERS:%=build/lib/sdl_%.lib)
 
-build/lib/sdl_%.lib: $(RESULTS) char/liberty.tcl $(CELLS:%=build/lef/%.lef) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+build/lib/sdl_%.lib: $(RESULTS) $(CONSTRAINTS) char/liberty.tcl char/constraints.tcl $(CELLS:%=build/lef/%.lef) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
 	@tclsh char/liberty.tcl $* $(CELLS)
 
 # Second methods for energy, overlap current and pin capacitance, one point each
@@ -147,6 +151,20 @@ signoff:
 # The unresolved bench's 50 ps case by a second method, at each corner
 unresolved:
 	@$(TIME) unresolved sh -c '$(foreach corner,$(CORNERS),tclsh bench/unresolved_check.tcl build/signoff/sdl/spec/unresolved/$(corner)/run.log build/unresolved_check/$(corner) &&) true'
+
+# Setup and hold of sdl_and2_1 by a second method, and OpenSTA on a late pair
+constraints:
+	@$(TIME) constraints $(MAKE) --no-print-directory build/constraints/check/compare.txt build/constraints/sta.txt
+
+build/constraints/check/compare.txt: lib/sdl_typ_1p20V_25C.lib build/extracted/sdl_and2_1.spice bench/constraints_check.tcl bench/constraints.tcl char/constraints.tcl
+	@tclsh bench/constraints_check.tcl build/constraints/check
+
+build/constraints/sta.txt: lib/sdl_typ_1p20V_25C.lib bench/constraints_sta.tcl tests/cases/constraints_demo.v tests/cases/constraints_demo.sdc
+	@mkdir -p $(@D)
+	@KIT_LIB=$(KIT_LIB_DIR)/sg13g2_stdcell_typ_1p20V_25C.lib SDL_LIB=lib/sdl_typ_1p20V_25C.lib NETLIST=tests/cases/constraints_demo.v \
+		SDC=tests/cases/constraints_demo.sdc sta -no_splash -exit bench/constraints_sta.tcl >$@.tmp 2>&1 || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+	@grep "^constraints sta:" $@
 
 # The two-load bench at the fast corner, which signoff does not run
 fast:

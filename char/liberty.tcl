@@ -3,6 +3,7 @@
 set root [file normalize [file dirname [info script]]/..]
 source $root/char/setup.tcl
 source $root/char/measure.tcl
+source $root/char/constraints.tcl
 source $root/scripts/views.tcl
 
 namespace eval liberty {
@@ -82,8 +83,41 @@ proc liberty::group {name template rows scale slews loads} {
     return $text
 }
 
-# The cell group of one characterised cell, and its specify delays
-proc liberty::cell {root result} {
+# Setup to the evaluate edge and hold to the precharge edge of one input rail, and its
+# specify checks at the first point of the grid
+proc liberty::constraint_groups {constraints clock precharge pin} {
+    set evaluate_edge [expr {$precharge ? "falling" : "rising"}]
+    set precharge_edge [expr {$precharge ? "rising" : "falling"}]
+    set clock_slews [dict get $constraints clock_slews]
+    set data_slews [dict get $constraints data_slews]
+    set searches [dict get $constraints searches]
+    set text ""
+    set checks {}
+    foreach kind {setup hold} type [list setup_$evaluate_edge hold_$precharge_edge] table {rise_constraint fall_constraint} {
+        # rows by the rail's slew, columns by the clock's, as the kit's tables are
+        set rows {}
+        foreach data_slew $data_slews {
+            set row {}
+            foreach clock_slew $clock_slews {
+                lappend row [dict get [constraints::worst $searches $kind $pin $clock_slew $data_slew] value]
+            }
+            lappend rows $row
+        }
+        set indent "        "
+        append text "      timing () {\n        related_pin : \"$clock\";\n        timing_type : $type;\n"
+        append text "        $table (constraint_2x2) {\n"
+        append text "$indent  index_1 (\"[join $data_slews {, }]\");\n"
+        append text "$indent  index_2 (\"[join $clock_slews {, }]\");\n"
+        append text "$indent  [liberty::values $rows 1e9 "$indent    "]\n"
+        append text "        }\n      }\n"
+        set edge [expr {$kind eq "setup" ? $evaluate_edge : $precharge_edge}]
+        lappend checks [list $kind $pin [format %.4f [expr {[lindex $rows 0 0] * 1e9}]] $clock [expr {$edge eq "rising" ? "posedge" : "negedge"}]]
+    }
+    return [list $text $checks]
+}
+
+# The cell group of one characterised cell, and its specify delays and checks
+proc liberty::cell {root result {constraints ""}} {
     set cell [dict get $result cell]
     set spec [dict get $result spec]
     set runs [dict get $result runs]
@@ -93,7 +127,11 @@ proc liberty::cell {root result} {
     set macro [views::lef_macro $root/build/lef/$cell.lef $cell]
     set area [format %.4f [expr {[dict get $macro width] * [dict get $macro height]}]]
     set specify {}
+    set checks {}
     lassign $liberty::specify_point si li
+    if {$constraints ne "" && [dict get $constraints cell] ne $cell} {
+        error "$cell: the constraints result belongs to [dict get $constraints cell]"
+    }
 
     # a comment above the cell names its pins that draw DC current
     set text ""
@@ -149,6 +187,13 @@ proc liberty::cell {root result} {
         if {$rise ne ""} {
             append text "      rise_capacitance : [format %.5f [expr {$rise * 1e12}]];\n"
             append text "      fall_capacitance : [format %.5f [expr {$fall * 1e12}]];\n"
+        }
+
+        # every rail of a pair: setup to the evaluate edge, hold to the precharge edge
+        if {$constraints ne "" && $pin ne $clock && [lsearch -exact [concat {*}[dict get $spec pairs]] $pin] >= 0} {
+            lassign [liberty::constraint_groups $constraints $clock $precharge $pin] groups pin_checks
+            append text $groups
+            lappend checks {*}$pin_checks
         }
         append text "    }\n"
     }
@@ -229,7 +274,7 @@ proc liberty::cell {root result} {
         append text "    }\n"
     }
     append text "  }\n"
-    return [list $text $specify]
+    return [list $text $specify $checks]
 }
 
 # The library header of one corner
@@ -249,7 +294,15 @@ proc liberty::header {corner_name corner} {
     append text "   cell_leakage_power is the mean of the states without overlap.\n"
     append text "   Pin capacitance is the charge into the pin over its edge and [format %.3g [expr {$char::pin_span * 1e12}]] ps after it, less the DC\n"
     append text "   current that the pin draws at the same voltage, over VDD; the clock pin's is taken over the\n"
-    append text "   energy window, less its current at the operating point of the new state. */\n"
+    append text "   energy window, less its current at the operating point of the new state.\n"
+    append text "   Setup and hold of every rail of an input pair are taken at the knee, with [format %.3g [expr {$constraints::load * 1e15}]] fF on each output and\n"
+    append text "   every other pair resolved either way. Setup to CLKB falling is the negative of the latest\n"
+    append text "   arrival of the rail's rising 50% point, from CLKB's 50% point, at which the output that must stay\n"
+    append text "   low peaks at no more than [format %.3g $constraints::limit] of VDD. Hold to CLKB rising is the earliest time of the\n"
+    append text "   rail's falling 50% point, from CLKB's 50% point, at which that output stays as low. The search\n"
+    append text "   halves its window to [format %.2g [expr {[constraints::resolution] * 1e12}]] ps and keeps the safe end. Where nothing breaks inside the\n"
+    append text "   window (setup [format %.0f [expr {[lindex [dict get $constraints::windows setup] 1] * 1e12}]] ps after CLKB falls, hold [format %.0f [expr {-[lindex [dict get $constraints::windows hold] 1] * 1e12}]] ps before it rises), the\n"
+    append text "   figure is the window's end. */\n"
     append text "library ($name) \{\n"
     foreach {key value} [list delay_model table_lookup time_unit {"1ns"} voltage_unit {"1V"} \
             current_unit {"1uA"} leakage_power_unit {"1pW"} pulling_resistance_unit {"1kohm"}] {
@@ -273,11 +326,13 @@ proc liberty::header {corner_name corner} {
         append text "  power_lut_template (energy_$name) {\n    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n"
         append text "    index_1 (\"[join $slews {, }]\");\n    index_2 (\"[join $loads {, }]\");\n  }\n"
     }
+    append text "  lu_table_template (constraint_2x2) {\n    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n"
+    append text "    index_1 (\"[join $constraints::data_slews {, }]\");\n    index_2 (\"[join $constraints::clock_slews {, }]\");\n  }\n"
     return $text
 }
 
 # Copy a cell's Verilog model to the build with its generated specify block renewed
-proc liberty::write_specify {root cell paths point} {
+proc liberty::write_specify {root cell paths point {checks {}}} {
     set path $root/cells/$cell/$cell.v
     set text [views::slurp $path]
     set begin "    // specify: generated by char/liberty.tcl"
@@ -291,6 +346,14 @@ proc liberty::write_specify {root cell paths point} {
     foreach path_entry $paths {
         lassign $path_entry input output rise fall
         append block "        ($input => $output) = ($rise, $fall);\n"
+    }
+    foreach check $checks {
+        lassign $check kind pin limit clock edge
+        if {$kind eq "setup"} {
+            append block "        \$setup(posedge $pin, $edge $clock, $limit);\n"
+        } else {
+            append block "        \$hold($edge $clock, negedge $pin, $limit);\n"
+        }
     }
     append block "    endspecify\n"
     set text "[string range $text 0 [expr {$first - 1}]]$block[string range $text $last end]"
@@ -311,9 +374,15 @@ proc liberty::write {root corner_name cells {out_path ""}} {
     set specify [dict create]
     foreach cell $cells {
         set result [liberty::read_result $root/build/char/$cell/$corner_name/result.tcl]
-        lassign [liberty::cell $root $result] group paths
+
+        # a cell whose pairs must resolve before evaluation needs its setup and hold
+        set constraints {}
+        if {[constraints::needed [dict get $result spec]]} {
+            set constraints [constraints::read_result $root/build/constraints/$cell/$corner_name/result.tcl]
+        }
+        lassign [liberty::cell $root $result $constraints] group paths checks
         append text $group
-        dict set specify $cell $paths
+        dict set specify $cell [list $paths $checks]
     }
     append text "\}\n"
     file mkdir [file dirname $out_path]
@@ -334,9 +403,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set specify [liberty::write $root [lindex $argv 0] $cells]
         if {[string match typ* [lindex $argv 0]]} {
             lassign $liberty::specify_point si li
-            set point "slew [lindex $char::clock_slews $si] ns and load [lindex $char::clock_loads $li] pF (input arcs: slew [lindex $char::input_slews $si] ns, load [lindex $char::input_loads $li] pF)"
-            dict for {cell paths} $specify {
-                liberty::write_specify $root $cell $paths $point
+            set point "slew [lindex $char::clock_slews $si] ns and load [lindex $char::clock_loads $li] pF (input arcs: slew [lindex $char::input_slews $si] ns, load [lindex $char::input_loads $li] pF; checks: input and clock slews [lindex $constraints::data_slews 0] and [lindex $constraints::clock_slews 0] ns)"
+            dict for {cell entry} $specify {
+                lassign $entry paths checks
+                liberty::write_specify $root $cell $paths $point $checks
             }
         }
     } message]} {

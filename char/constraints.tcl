@@ -1,0 +1,352 @@
+# Setup and hold of SDL input rails
+# usage: tclsh char/constraints.tcl CELL CORNER
+set root [file normalize [file dirname [info script]]/..]
+source $root/char/setup.tcl
+source $root/char/measure.tcl
+source $root/scripts/spice.tcl
+source $root/char/characterise.tcl
+
+namespace eval constraints {
+    # Grid of both constraint tables (20 to 80% slews in ns): clock edge, then input rail
+    variable clock_slews {0.05 0.2}
+    variable data_slews {0.05 0.2}
+
+    # Load on each output, and the highest level of the rail that must stay low
+    variable load 3e-15
+    variable limit 0.1
+
+    # Offsets of the input rail's 50% point from CLKB's 50% point: the safe end of each
+    # search first, then the end that breaks the cell, and the number of halvings
+    variable windows {setup {-400e-12 400e-12} hold {300e-12 -500e-12}}
+    variable halvings 9
+
+    # Clock edges: the falling edge of a setup run, and both edges of a hold run 1.5 ns apart
+    variable setup_fall 1.0e-9
+    variable hold_fall 0.5e-9
+    variable evaluation 1.5e-9
+    variable settle 0.6e-9
+}
+
+# Level of a Liberty function, such as "!CLKB & (AL | BL)", in a state
+proc constraints::level {function levels} {
+    set text [string map {& " && " | " || "} $function]
+    set text [regsub -all {[A-Za-z_]\w*} $text {[dict get $levels &]}]
+    if {[catch {expr $text} value]} {
+        error "cannot evaluate function '$function' in state '$levels': $value"
+    }
+    return [expr {$value ? 1 : 0}]
+}
+
+# Outputs that must stay low while CLKB is low in a state
+proc constraints::low_rails {spec state} {
+    set levels [dict merge $state [list [dict get $spec clock] [expr {1 - [dict get $spec precharge]}]]]
+    set rails {}
+    foreach output [dict get $spec outputs] {
+        if {![dict exists $spec functions $output]} {
+            error "no function for $output"
+        }
+        if {[constraints::level [dict get $spec functions $output] $levels] == 0} {
+            lappend rails $output
+        }
+    }
+    if {[llength $rails] == 0} {
+        error "no output must stay low in state '$state'"
+    }
+    return $rails
+}
+
+# Whether a cell's pairs must be resolved before it evaluates; a cell with input arcs,
+# such as sdl_cmpg_1, takes its rails as they rise during evaluation
+proc constraints::needed {spec} {
+    return [expr {[llength [dict get $spec pairs]] > 0 && [dict size [dict get $spec input_arcs]] == 0}]
+}
+
+# Every search: each input rail with its own pair empty and each other pair resolved either way
+proc constraints::searches {spec} {
+    set pairs [dict get $spec pairs]
+    if {[llength $pairs] == 0} {
+        error "no input pairs in the arc list"
+    }
+    if {![constraints::needed $spec]} {
+        error "the arc list has input arcs, so its pairs may rise during evaluation"
+    }
+    set searches {}
+    foreach pair $pairs {
+        # side states of the other pairs
+        set sides [list {}]
+        foreach other $pairs {
+            if {$other eq $pair} continue
+            lassign $other high low
+            set grown {}
+            foreach side $sides {
+                lappend grown [concat $side [list $high 1 $low 0]] [concat $side [list $high 0 $low 1]]
+            }
+            set sides $grown
+        }
+        foreach pin $pair {
+            set partner [lindex [lsearch -all -inline -not -exact $pair $pin] 0]
+            foreach side $sides {
+                set state [concat [list $pin 1 $partner 0] $side]
+                set rails [constraints::low_rails $spec $state]
+                foreach kind {setup hold} {
+                    foreach clock_slew $constraints::clock_slews {
+                        foreach data_slew $constraints::data_slews {
+                            lappend searches [dict create kind $kind pin $pin state $state rails $rails \
+                                clock_slew $clock_slew data_slew $data_slew]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $searches
+}
+
+# Parameters of one search: every input's levels and edge, the clock edges, the stop time
+proc constraints::params {spec vdd search} {
+    set kind [dict get $search kind]
+    set target [dict get $search pin]
+    set clock_ramp [char::ramp [expr {[dict get $search clock_slew] * 1e-9}]]
+    set data_ramp [char::ramp [expr {[dict get $search data_slew] * 1e-9}]]
+    if {$kind eq "setup"} {
+        set fall $constraints::setup_fall
+        set rise 9e-9
+        set edge [expr {$fall + $clock_ramp / 2}]
+        set stop [expr {$edge + [lindex [dict get $constraints::windows setup] 1] + $data_ramp + $constraints::settle}]
+    } else {
+        set fall $constraints::hold_fall
+        set rise [expr {$fall + $constraints::evaluation}]
+        set edge [expr {$rise + $clock_ramp / 2}]
+        set stop [expr {$edge + [lindex [dict get $constraints::windows hold] 0] + $data_ramp + $constraints::settle}]
+    }
+    set params [dict create rc $clock_ramp tf $fall tr $rise]
+    foreach pin [dict get $spec inputs] {
+        set level [expr {[dict exists $search state $pin] ? [dict get $search state $pin] : 0}]
+        if {$pin eq $target} {
+            # the target rail rises into a setup edge and falls after a hold edge
+            set from [expr {$kind eq "setup" ? 0 : $vdd}]
+            set to [expr {$kind eq "setup" ? $vdd : 0}]
+            dict set params a_$pin $from
+            dict set params b_$pin $to
+            dict set params s_$pin [expr {$edge - $data_ramp / 2}]
+            dict set params k_$pin 1
+            dict set params r_$pin $data_ramp
+        } else {
+            dict set params a_$pin [expr {$level * $vdd}]
+            dict set params b_$pin [expr {$level * $vdd}]
+            dict set params s_$pin 0.1e-9
+            dict set params k_$pin 0
+            dict set params r_$pin $data_ramp
+        }
+    }
+    return [list $params $stop]
+}
+
+# The cell, its sources and loads, with the parameters of a first run as defaults
+proc constraints::circuit {cell spec vdd ports first} {
+    set clock [dict get $spec clock]
+    set lines {}
+    lassign [constraints::params $spec $vdd $first] defaults
+    dict set defaults toff 0
+    foreach name [lsort [dict keys $defaults]] {
+        lappend lines ".param $name=[dict get $defaults $name]"
+    }
+    lappend lines "xdut [join $ports] $cell"
+    lappend lines "vvdd VDD 0 $vdd"
+    lappend lines "vvss VSS 0 0"
+    lappend lines "v_$clock $clock 0 PWL(0 $vdd {tf} $vdd {tf+rc} 0 {tr} 0 {tr+rc} $vdd 20n $vdd)"
+    foreach pin [dict get $spec inputs] {
+        lappend lines "v_$pin $pin 0 PWL(0 {a_$pin} {s_$pin+k_$pin*toff} {a_$pin} {s_$pin+k_$pin*toff+r_$pin} {b_$pin} 20n {b_$pin})"
+    }
+    foreach pin [dict get $spec outputs] {
+        lappend lines "c_$pin $pin 0 $constraints::load"
+    }
+    lappend lines ".save [join [lmap pin [dict get $spec outputs] {string cat v( $pin )}]]"
+    lappend lines ".option noinit klu method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-10"
+    return $lines
+}
+
+# Lines of one run at the current offset, leaving the peak of the rails that must stay low
+proc constraints::run_lines {search vdd stop} {
+    set rails [dict get $search rails]
+    if {[llength $rails] != 1} {
+        error "[dict get $search pin] in '[dict get $search state]' leaves [llength $rails] outputs low, not one"
+    }
+    return [list "reset" "tran 1p $stop 0 2p" "let peak = vecmax(v($rails)) / $vdd"]
+}
+
+# The deck: each search halves its window in ngspice's control language
+proc constraints::deck {cell corner spec netlist ports searches} {
+    global env
+    set vdd [dict get $corner vdd]
+    set lines {}
+    lappend lines "* $cell setup and hold, [dict get $corner process] [dict get $corner vdd] V [dict get $corner temp] C"
+    lappend lines ".lib $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_[dict get $corner process]"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".include $netlist"
+    lappend lines {*}[constraints::circuit $cell $spec $vdd $ports [lindex $searches 0]]
+    lappend lines ".control"
+
+    set index 0
+    foreach search $searches {
+        lassign [constraints::params $spec $vdd $search] params stop
+        lassign [dict get $constraints::windows [dict get $search kind]] safe unsafe
+        set run [constraints::run_lines $search $vdd $stop]
+
+        lappend lines "* search $index: [dict get $search kind] of [dict get $search pin] in [dict get $search state]"
+        dict for {name value} $params {
+            lappend lines "alterparam $name=$value"
+        }
+        lappend lines "set lo = $safe" "set hi = $unsafe"
+        lappend lines "alterparam toff=$safe" {*}$run "echo \"search $index safe \$&peak\""
+        lappend lines "alterparam toff=$unsafe" {*}$run "echo \"search $index unsafe \$&peak\""
+        lappend lines "if peak > $constraints::limit"
+        lappend lines "  repeat $constraints::halvings"
+        lappend lines "    let mid = (\$lo + \$hi) / 2"
+        lappend lines "    set mid = \"\$&mid\""
+        lappend lines "    alterparam toff=\$mid"
+        foreach line $run {lappend lines "    $line"}
+        lappend lines "    if peak > $constraints::limit" "      set hi = \"\$mid\"" "    else" "      set lo = \"\$mid\"" "    end"
+        lappend lines "  end"
+        lappend lines "end"
+        lappend lines "echo \"search $index knee \$lo \$hi\""
+        incr index
+    }
+    lappend lines "quit"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]\n
+}
+
+# Read each search's end points and knee from the log into the searches
+proc constraints::parse {log searches} {
+    set index 0
+    set found {}
+    foreach search $searches {
+        foreach end {safe unsafe} {
+            if {![regexp -line "^search $index $end (\\S+)\\s*$" $log -> peak] || ![measure::finite $peak]} {
+                error "search $index has no $end peak in the log"
+            }
+            dict set search ${end}_peak $peak
+        }
+        if {![regexp -line "^search $index knee (\\S+) (\\S+)\\s*$" $log -> lo hi] \
+                || ![measure::finite $lo] || ![measure::finite $hi]} {
+            error "search $index has no knee in the log"
+        }
+        if {[dict get $search safe_peak] > $constraints::limit} {
+            error "[dict get $search kind] of [dict get $search pin] in '[dict get $search state]':\
+                the rail that must stay low reaches [format %.3f [dict get $search safe_peak]] of VDD at the safe end of the window"
+        }
+
+        # the knee is the safe end of the last interval, or the far end of the window when
+        # nothing breaks there, so that Liberty claims no more than was run
+        if {[dict get $search unsafe_peak] > $constraints::limit} {
+            dict set search bound knee
+            dict set search offset $lo
+        } else {
+            dict set search bound window
+            dict set search offset [lindex [dict get $constraints::windows [dict get $search kind]] 1]
+        }
+        set lo [dict get $search offset]
+        dict set search value [constraints::value [dict get $search kind] $lo]
+        lappend found $search
+        incr index
+    }
+    return $found
+}
+
+# Width of the last interval of a search, in seconds
+proc constraints::resolution {} {
+    lassign [dict get $constraints::windows setup] safe unsafe
+    return [expr {abs($unsafe - $safe) / 2.0 ** $constraints::halvings}]
+}
+
+# Liberty's figure from the latest safe arrival or the earliest safe change, in seconds
+proc constraints::value {kind offset} {
+    return [expr {$kind eq "setup" ? -$offset : $offset}]
+}
+
+# The worst figure of one pin, kind and grid point over its side states
+proc constraints::worst {searches kind pin clock_slew data_slew} {
+    set worst {}
+    foreach search $searches {
+        if {[dict get $search kind] ne $kind || [dict get $search pin] ne $pin} continue
+        if {abs([dict get $search clock_slew] - $clock_slew) > 1e-9 || abs([dict get $search data_slew] - $data_slew) > 1e-9} continue
+        if {$worst eq "" || [dict get $search value] > [dict get $worst value]} {
+            set worst $search
+        }
+    }
+    if {$worst eq ""} {
+        error "no $kind search of $pin at clock slew $clock_slew and input slew $data_slew"
+    }
+    return $worst
+}
+
+# Read a constraints result, failing when it is missing or garbled
+proc constraints::read_result {path} {
+    set text [views::slurp $path {constraints result}]
+    if {[catch {dict size $text}] || ![dict exists $text searches] || ![dict exists $text cell]} {
+        error "garbled constraints result: $path"
+    }
+    foreach search [dict get $text searches] {
+        foreach key {kind pin state value bound clock_slew data_slew} {
+            if {[catch {dict exists $search $key} present] || !$present} {
+                error "garbled constraints result: $path has a search without $key"
+            }
+        }
+        if {![measure::finite [dict get $search value]]} {
+            error "garbled constraints result: $path has the value '[dict get $search value]'"
+        }
+    }
+    return $text
+}
+
+# Run every search of one cell at one corner and write the result
+proc constraints::characterise {root cell corner_name {netlist ""} {folder ""}} {
+    set corners [char::corners $root/signoff/sdl.limits.toml]
+    if {![dict exists $corners $corner_name]} {
+        error "unknown corner: $corner_name"
+    }
+    set corner [dict get $corners $corner_name]
+    if {$netlist eq ""} {set netlist $root/build/extracted/$cell.spice}
+    if {$folder eq ""} {set folder $root/build/constraints/$cell/$corner_name}
+    set spec [char::read_arcs $root/cells/$cell/$cell.arcs]
+    set ports [char::netlist_ports $netlist $cell]
+
+    # the extracted netlist must carry every pin of the arc list
+    foreach pin [concat [dict get $spec clock] [dict get $spec inputs] [dict get $spec outputs] VDD VSS] {
+        if {$pin ni $ports} {
+            error "$netlist: $cell has no port $pin"
+        }
+    }
+    set searches [constraints::searches $spec]
+    puts "constraints: $cell $corner_name: [llength $searches] searches"
+    set log [spice::run $folder/sim [constraints::deck $cell $corner $spec [file normalize $netlist] $ports $searches]]
+    set searches [constraints::parse $log $searches]
+
+    set result [dict create cell $cell corner $corner_name vdd [dict get $corner vdd] \
+        clock_slews $constraints::clock_slews data_slews $constraints::data_slews \
+        load $constraints::load limit $constraints::limit windows $constraints::windows searches $searches]
+    set out [open $folder/result.tcl w]
+    puts $out $result
+    close $out
+    foreach kind {setup hold} {
+        foreach pin [dict get $spec inputs] {
+            set worst [constraints::worst $searches $kind $pin [lindex $constraints::clock_slews 0] [lindex $constraints::data_slews 0]]
+            puts [format "constraints: %s %s: %s of %s %.1f ps (%s, %s)" $cell $corner_name $kind $pin \
+                [expr {[dict get $worst value] * 1e12}] [dict get $worst bound] [dict get $worst state]]
+        }
+    }
+    puts "constraints: $cell $corner_name: done"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh char/constraints.tcl CELL CORNER"
+        exit 2
+    }
+    if {[catch {constraints::characterise $root {*}$argv} message]} {
+        puts stderr "constraints: $message"
+        exit 1
+    }
+}

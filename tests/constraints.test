@@ -1,0 +1,228 @@
+# Setup and hold: searches, Liberty groups, the bench and the OpenSTA demo
+source [file join [file dirname [info script]] common.tcl]
+source $root/char/liberty.tcl
+source $root/bench/constraints.tcl
+source $root/bench/constraints_check.tcl
+set and2 [char::read_arcs $root/cells/sdl_and2_1/sdl_and2_1.arcs]
+set xor2 [char::read_arcs $root/cells/sdl_xor2_1/sdl_xor2_1.arcs]
+
+# A search as parse leaves it
+proc found {kind pin state value {clock_slew 0.05} {data_slew 0.05} {bound knee}} {
+    dict create kind $kind pin $pin state $state value $value bound $bound \
+        clock_slew $clock_slew data_slew $data_slew
+}
+
+# Rail that must stay low
+
+test level-function {a Liberty function is evaluated in a state} -body {
+    list [constraints::level {!CLKB & (AL | BL)} {CLKB 0 AL 0 BL 1}] \
+        [constraints::level {!CLKB & AH & BH} {CLKB 0 AH 1 BH 0}]
+} -result {1 0}
+
+test level-garbled {a function naming a pin the state lacks fails} -body {
+    constraints::level {!CLKB & AX} {CLKB 0 AH 1}
+} -returnCodes error -match glob -result {cannot evaluate function*}
+
+test low-rails-and2 {the rail that must stay low follows the side state} -body {
+    list [constraints::low_rails $and2 {AH 1 AL 0 BH 1 BL 0}] [constraints::low_rails $and2 {AH 1 AL 0 BH 0 BL 1}] \
+        [constraints::low_rails $and2 {AL 1 AH 0 BH 1 BL 0}]
+} -result {QL QH QH}
+
+test low-rails-xor2 {xor2 keeps QH low when both pairs are high} -body {
+    list [constraints::low_rails $xor2 {AH 1 AL 0 BH 1 BL 0}] [constraints::low_rails $xor2 {AH 1 AL 0 BH 0 BL 1}]
+} -result {QH QL}
+
+test low-rails-none {a state with no output low fails} -body {
+    constraints::low_rails [dict replace $and2 functions {QH {!CLKB} QL {!CLKB}}] {AH 1 AL 0 BH 1 BL 0}
+} -returnCodes error -match glob -result {no output must stay low*}
+
+test searches-count {each rail, side state, kind and grid point is searched once} -body {
+    set searches [constraints::searches $and2]
+    list [llength $searches] [llength [lsort -unique [lmap s $searches {dict get $s pin}]]]
+} -result {64 4}
+
+test searches-input-arcs {a cell whose rails may rise during evaluation has no searches} -body {
+    constraints::searches [char::read_arcs $root/cells/sdl_cmpg_1/sdl_cmpg_1.arcs]
+} -returnCodes error -result {the arc list has input arcs, so its pairs may rise during evaluation}
+
+test searches-no-pairs {an arc list without pairs fails} -body {
+    constraints::searches [dict replace $and2 pairs {}]
+} -returnCodes error -result {no input pairs in the arc list}
+
+# Reading the log of the searches
+
+test parse-knee-and-window {a knee keeps the safe end; a window keeps its far end} -body {
+    set searches [list [found setup AH {AH 1} 0] [found hold BH {BH 1} 0]]
+    set parsed [constraints::parse [views::slurp $cases/constraints_log.txt] $searches]
+    lmap s $parsed {list [dict get $s bound] [format %.4g [expr {[dict get $s value] * 1e12}]]}
+} -result {{knee 15.63} {window -500}}
+
+test parse-unsafe-at-limit {a peak of exactly the limit at the far end is no failure} -body {
+    set parsed [constraints::parse [views::slurp $cases/constraints_log.txt] [list [found setup AH {} 0] [found hold BH {} 0]]]
+    dict get [lindex $parsed 1] bound
+} -result window
+
+test parse-safe-broken {a safe end just past the limit fails} -body {
+    constraints::parse [views::slurp $cases/constraints_log_safe_broken.txt] [list [found setup AH {AH 1} 0]]
+} -returnCodes error -match glob -result {setup of AH*0.100 of VDD at the safe end*}
+
+test parse-no-knee {a log without the knee line fails} -body {
+    constraints::parse [views::slurp $cases/constraints_log_no_knee.txt] [list [found setup AH {} 0]]
+} -returnCodes error -result {search 0 has no knee in the log}
+
+test parse-garbled {a peak that is no number fails} -body {
+    constraints::parse [views::slurp $cases/constraints_log_garbled.txt] [list [found setup AH {} 0]]
+} -returnCodes error -result {search 0 has no unsafe peak in the log}
+
+test parse-missing-search {a log with fewer searches than planned fails} -body {
+    constraints::parse [views::slurp $cases/constraints_log_no_knee.txt] [list [found setup AH {} 0] [found setup AL {} 0]]
+} -returnCodes error -result {search 0 has no knee in the log}
+
+test value-signs {setup is the negative of the latest arrival; hold is the earliest change} -body {
+    list [constraints::value setup 12e-12] [constraints::value setup -12e-12] [constraints::value hold -64e-12]
+} -result {-1.2e-11 1.2e-11 -6.4e-11}
+
+test worst-both-orders {the largest figure over side states wins in either order} -body {
+    set a [found setup AH {BH 1} -11e-12]
+    set b [found setup AH {BL 1} -16e-12]
+    list [dict get [constraints::worst [list $a $b] setup AH 0.05 0.05] state] \
+        [dict get [constraints::worst [list $b $a] setup AH 0.05 0.05] state]
+} -result {{BH 1} {BH 1}}
+
+test worst-other-point {a search at another grid point is not taken} -body {
+    constraints::worst [list [found setup AH {} 0 0.2 0.05]] setup AH 0.05 0.05
+} -returnCodes error -match glob -result {no setup search of AH*}
+
+test result-missing {a missing result fails} -body {
+    constraints::read_result $cases/no_such_result.tcl
+} -returnCodes error -match glob -result {missing constraints result*}
+
+test result-garbled {a result whose search lacks its figure fails} -body {
+    constraints::read_result $cases/constraints_result_garbled.tcl
+} -returnCodes error -match glob -result {garbled constraints result*without state}
+
+# Liberty and Verilog
+
+test liberty-groups {setup falling on the rise and hold rising on the fall, rows by the rail's slew} -body {
+    set searches [list [found setup AH {} -11e-12 0.05 0.05] [found setup AH {} -9e-12 0.2 0.05] \
+        [found setup AH {} -8e-12 0.05 0.2] [found setup AH {} -7e-12 0.2 0.2] \
+        [found hold AH {} -5e-10 0.05 0.05 window] [found hold AH {} -5e-10 0.2 0.05 window] \
+        [found hold AH {} -5e-10 0.05 0.2 window] [found hold AH {} -5e-10 0.2 0.2 window]]
+    lassign [liberty::constraint_groups [dict create clock_slews {0.05 0.2} data_slews {0.05 0.2} searches $searches] CLKB 1 AH] text checks
+    list [regexp {timing_type : setup_falling;\s+rise_constraint \(constraint_2x2\)} $text] \
+        [regexp {timing_type : hold_rising;\s+fall_constraint \(constraint_2x2\)} $text] \
+        [regexp {"-0.011, -0.009", \\\s+"-0.008, -0.007"} $text] $checks
+} -result {1 1 1 {{setup AH -0.0110 CLKB negedge} {hold AH -0.5000 CLKB posedge}}}
+
+test liberty-read-back {the bench reads the first entry of each table with its slews} -body {
+    lmap c [bench::read_liberty $cases/constraints_lib.lib sdl_test_1 CLKB] {
+        list [dict get $c kind] [dict get $c pin] [format %.4g [expr {[dict get $c value] * 1e12}]] [dict get $c data_slew] [dict get $c clock_slew]
+    }
+} -result {{setup AH -10.9 0.05 0.05} {hold AH -500 0.05 0.05} {setup AL 20 0.05 0.05}}
+
+test liberty-garbled {a garbled table entry fails} -body {
+    bench::read_liberty $cases/constraints_lib_garbled.lib sdl_test_1 CLKB
+} -returnCodes error -match glob -result {garbled sdl_test_1 AH setup_falling values*}
+
+test liberty-other-clock {a check related to another pin fails} -body {
+    bench::read_liberty $cases/constraints_lib_other_clock.lib sdl_test_1 CLKB
+} -returnCodes error -result {sdl_test_1 AH: setup_falling is not related to CLKB}
+
+test liberty-unclosed {an unclosed library fails} -body {
+    bench::read_liberty $cases/constraints_lib_unclosed.lib sdl_test_1 CLKB
+} -returnCodes error -result {unbalanced braces in Liberty}
+
+test liberty-no-cell {a cell the library lacks fails} -body {
+    bench::read_liberty $cases/constraints_lib.lib sdl_and2_1 CLKB
+} -returnCodes error -match glob -result {*has no cell sdl_and2_1}
+
+test liberty-missing {a missing library fails} -body {
+    bench::read_liberty $cases/no_such.lib sdl_test_1 CLKB
+} -returnCodes error -match glob -result {missing Liberty*}
+
+# Bench cases and figures
+
+test offset-setup {a setup of -10 ps puts the rail 10 ps after CLKB, 30% short 13 ps after} -body {
+    list [format %.1f [expr {[bench::offset setup -10e-12 0] * 1e12}]] [format %.1f [expr {[bench::offset setup -10e-12 0.3] * 1e12}]] \
+        [format %.1f [expr {[bench::offset setup 20e-12 0.3] * 1e12}]]
+} -result {10.0 13.0 -14.0}
+
+test offset-hold {a hold of -64 ps changes the rail 64 ps before CLKB rises, 30% short 83.2 ps before} -body {
+    list [format %.1f [expr {[bench::offset hold -64e-12 0.3] * 1e12}]] [format %.1f [expr {[bench::offset hold 10e-12 0.3] * 1e12}]]
+} -result {-83.2 7.0}
+
+test at-window-edge {the window's end is recognised within 0.05 ps and not past it} -body {
+    list [bench::at_window hold -500e-12] [bench::at_window hold -500.04e-12] [bench::at_window hold -500.06e-12] \
+        [bench::at_window setup -400e-12] [bench::at_window setup -399.9e-12]
+} -result {1 1 0 1 0}
+
+test plan-window-no-short {a constraint at the window's end gets no short run} -body {
+    set runs [bench::plan $and2 [list [found hold AH {} -500e-12] [found hold BH {} -64e-12]]]
+    lsort -unique [lmap r $runs {string cat [dict get $r pin] _ [dict get $r case]}]
+} -result {AH_at BH_at BH_short}
+
+test figures-both-orders {the at figure is the highest peak and the short figure the least worst, in either order} -body {
+    set runs [list [dict create kind setup pin AH case at value -1e-11] [dict create kind setup pin AH case short value -1e-11] \
+        [dict create kind hold pin BH case at value -6e-11] [dict create kind hold pin BH case short value -6e-11]]
+    set first [bench::figures $runs {0.08 0.15 0.05 0.30}]
+    set second [bench::figures [lreverse $runs] [lreverse {0.08 0.15 0.05 0.30}]]
+    list [dict get $first at_limit_peak] [dict get $first short_least_peak] [dict get $second at_limit_peak] [dict get $second short_least_peak]
+} -result {0.08 0.15 0.08 0.15}
+
+test figures-side-states {a short figure takes the worst side state of its rail} -body {
+    set runs [list [dict create kind setup pin BH case short value -5e-11] [dict create kind setup pin BH case short value -5e-11] \
+        [dict create kind setup pin BH case at value -5e-11]]
+    dict get [bench::figures $runs {0.012 0.6 0.05}] short_least_peak
+} -result 0.6
+
+test figures-all-window {figures with no knee at all fail} -body {
+    bench::figures [list [dict create kind hold pin AH case at value -5e-10]] {0.01}
+} -returnCodes error -match glob -result {no constraint lies at a knee*}
+
+test bench-no-signoff {the bench run outside signoff fails} -body {
+    set status [catch {exec env -u SIGNOFF_CORNER [info nameofexecutable] $root/bench/constraints.tcl sdl_and2_1} message]
+    list $status [string match "*SIGNOFF_CORNER is not set*" $message]
+} -result {1 1}
+
+# Second method
+
+test knee-both-orders {the crossing is interpolated from either order of the sweep} -body {
+    list [format %.1f [expr {[check::knee {0 10e-12 20e-12} {0.05 0.09 0.13} 0.1] * 1e12}]] \
+        [format %.1f [expr {[check::knee {20e-12 10e-12 0} {0.13 0.09 0.05} 0.1] * 1e12}]]
+} -result {12.5 12.5}
+
+test knee-none {a sweep that never crosses the limit fails} -body {
+    check::knee {0 10e-12} {0.05 0.0999} 0.1
+} -returnCodes error -match glob -result {*does not cross*}
+
+test knee-twice {a sweep that crosses twice fails} -body {
+    check::knee {0 10e-12 20e-12} {0.05 0.2 0.05} 0.1
+} -returnCodes error -match glob -result {*more than once}
+
+# OpenSTA demo: CLKB falling too early violates setup, falling late does not
+
+set kit_lib $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+proc demo {sdc} {
+    global root cases kit_lib
+    set status [catch {exec env KIT_LIB=$kit_lib SDL_LIB=$root/lib/sdl_typ_1p20V_25C.lib \
+        NETLIST=$cases/constraints_demo.v SDC=$sdc sta -no_splash -exit $root/bench/constraints_sta.tcl} output]
+    return [list $status $output]
+}
+
+test sta-early-violates {OpenSTA reports a setup violation when CLKB falls 50 ps after CLK} -body {
+    lassign [demo $cases/constraints_demo.sdc] status output
+    list $status [regexp {constraints sta: setup violated} $output] [regexp -nocase {warning} $output]
+} -result {0 1 0}
+
+test sta-late-passes {the demo fails when CLKB falls 600 ps after CLK, so no violation} -body {
+    lassign [demo $cases/constraints_demo_late.sdc] status output
+    list $status [regexp {constraints sta: no setup violation} $output]
+} -result {1 1}
+
+test sta-missing-sdc {the demo fails on a missing SDC} -body {
+    lassign [demo $cases/no_such.sdc] status output
+    list $status [regexp {SDC is not set or not readable} $output]
+} -result {1 1}
+
+cleanupTests

@@ -18,12 +18,13 @@ You need the tools of the chip machines on `PATH` (Magic 8.3, ngspice, Netgen, K
 
 | Command | What it does |
 |---|---|
-| `make` | draws every cell and checks its abstract, extracts it with `signoff extract` and checks its node balance, characterises it at both corners, writes Liberty and the Verilog specify blocks under `build/`, places and routes the library block, checks its netlist and times it, checks S and FS placements, runs `signoff run signoff/sdl.toml`, then runs the second simulations and benches that signoff does not. A second `make` with nothing changed runs only the cheap checks and `signoff run` again |
+| `make` | draws every cell and checks its abstract, extracts it with `signoff extract` and checks its node balance, characterises it at both corners with the setup and hold of every input rail, writes Liberty and the Verilog specify blocks under `build/`, places and routes the library block, checks its netlist and times it, checks S and FS placements, runs `signoff run signoff/sdl.toml`, then runs the second simulations and benches that signoff does not. A second `make` with nothing changed runs only the cheap checks and `signoff run` again |
 | `make test` | runs the project's own tests (`tests/all.tcl`), then `make`, then prints `signoff/pending` and the wall time of each step |
 | `make tests` | runs only the project's own tests, in a few seconds apart from the orientation check's planted DRC runs |
 | `make build/gds/NAME.gds` | draws one cell |
 | `make access`, `make balance`, `make offset`, `make density` | check pin access and the Metal2 budget, the balance of the equalised nodes and the offset it leaves, and measure transistor width per area beside kit cells |
 | `make orient` | places every cell in N, FN, S and FS beside itself and kit cells and runs the kit's DRC deck on the array |
+| `make constraints` | checks the setup of AH and the hold of BH of `sdl_and2_1` against a second simulation, and runs OpenSTA on a pair that arrives late |
 | `make fast` | runs the two-load bench at the fast corner (1.32 V, -40 C), which signoff does not cover |
 | `make update` | copies the rebuilt LEF, Liberty, Verilog and block report over the committed files. Run it after a change to a layout, a schematic, the characteriser or the block, then `make` again, because the block and signoff read the committed views and signoff holds them equal to the rebuilt ones |
 

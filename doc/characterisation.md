@@ -37,6 +37,58 @@ A state is a list of pins and levels, for example `{AH 1 AL 0 BH 1 BL 0}`. Leaka
 
 Energy and capacitance do not depend on the window while the cell is settled, because the current that stands in the new state is taken out. Some nodes do not settle within a phase. After a precharge edge, vdd_v of sdl_and2_1 and nf of sdl_cmpg_1 creep up below threshold, and VDD still supplies some 30 nA 2 ns after the edge. The precharge energy therefore grows by about 0.05 fJ from a 1 ns window to the 1.9 ns one, and the energy that these nodes draw after 1.9 ns is not in Liberty. At the slow corner with a 0.4 ns slew and 50 fF, QH of sdl_and2_1 reaches only 1.04 V 1.8 ns after CLKB falls, so the load's charge is taken from the output's swing over the window and not from C·VDD².
 
+## Setup and hold
+
+An SDL gate evaluates while CLKB is low, so every input pair must be resolved before CLKB falls and must stay resolved until CLKB rises. `char/constraints.tcl CELL CORNER` (run by `make char` for sdl_and2_1 and sdl_xor2_1) finds both limits for each rail of each pair, and `make lib` writes them into Liberty and the Verilog models. A cell whose arc list has input arcs, such as sdl_cmpg_1, takes its rails as they rise during evaluation and has no setup or hold.
+
+The limit is the knee where the output that must stay low begins to rise. That output is the one whose Liberty function is 0 once the rail has resolved, and it may peak at no more than 0.1 of VDD.
+
+| Figure | Liberty | Definition |
+|---|---|---|
+| Setup | `setup_falling`, `rise_constraint` | The negative of the latest arrival of the rail's rising 50% point, measured from CLKB's falling 50% point, at which the output that must stay low peaks at no more than 0.1 of VDD. A negative setup means that the rail may arrive after CLKB falls. |
+| Hold | `hold_rising`, `fall_constraint` | The earliest time of the rail's falling 50% point (the pair going empty), measured from CLKB's rising 50% point, at which that output still stays at or below 0.1 of VDD. A negative hold means that the pair may go empty before CLKB rises. |
+
+Each rail is run with its own pair empty and every other pair resolved high and low, with 3 fF on each output, and the table takes the worst of these side states. The tables are 2 by 2, over the rail's slew (`index_1`) and CLKB's slew (`index_2`), both 0.05 and 0.2 ns from 20% to 80%. The Verilog `$setup` and `$hold` limits are the tables' first entry, at 0.05 ns on both. Every one of these limits is negative. The Verilog standard allows negative limits only in `$setuphold` and `$recrem`, so a simulator that follows it may reject these checks or take them as 0; Icarus Verilog, the only simulator here, ignores timing checks with a warning, and no bench here runs them. Every search halves a window of 800 ps nine times in ngspice's control language, so it ends within 1.6 ps of the knee, and it keeps the safe end. The setup window runs from 400 ps before CLKB falls to 400 ps after it, and the hold window from 500 ps before CLKB rises to 300 ps after it, with CLKB low for 1.5 ns. The search stops with an error when the safe end already breaks the limit.
+
+Pair B goes empty at a real cost. While AH is high, the pass gates tie `nqh` and `nql` to the B rails, so a B rail that falls before CLKB rises pulls the high internal node down against its 0.30 um restorer, and the output that must stay low rises. When pair A goes empty, its pass gates only turn off and leave the latch as it is, so no hold knee exists inside the window. In that case the figure is the window's end (a hold of -500 ps), which claims no more than was run. Pair B arriving late with pair A low is harmless for the same reason, and the worst side state is pair A high.
+
+Figures at 0.05 ns on both slews, in ps, from `make char` on the commit that added this section (a window's end is marked with w):
+
+| Cell | Corner | Setup AH | Setup AL | Setup BH | Setup BL | Hold AH | Hold AL | Hold BH | Hold BL |
+|---|---|---|---|---|---|---|---|---|---|
+| sdl_and2_1 | typ_1p20V_25C | -10.9 | -15.6 | -50.0 | -50.0 | -500 w | -500 w | -64.1 | -64.1 |
+| sdl_and2_1 | slow_1p08V_125C | -45.3 | -59.4 | -59.4 | -59.4 | -500 w | -500 w | -89.1 | -87.5 |
+| sdl_xor2_1 | typ_1p20V_25C | -18.8 | -20.3 | -50.0 | -50.0 | -500 w | -500 w | -65.6 | -65.6 |
+| sdl_xor2_1 | slow_1p08V_125C | -150.0 | -154.7 | -59.4 | -59.4 | -500 w | -500 w | -89.1 | -89.1 |
+
+With a slow rail the knee moves a long way. At 0.2 ns on the rail, sdl_and2_1's setup of AH rises to +39 ps at the typical corner, because the rail must start its ramp well before CLKB falls. Note that Liberty has no arc from an input rail to the outputs of these cells. A pair that arrives after CLKB falls, as a negative setup allows, delays the outputs by more than the clock arc, and OpenSTA does not see that delay.
+
+### Bench and second method
+
+Signoff runs `bench/constraints.tcl CELL` at both corners (benches `constraints_and2` and `constraints_xor2`). It reads the cell's setups and holds from the committed Liberty and runs every rail in every side state exactly at its table's first entry, and 30% short of it. Short means moved towards failure by 30% of the figure's size, so a setup of -10 ps is run 13 ps after CLKB falls. It prints `at_limit_peak`, the highest peak at the limits, and `short_least_peak`, the least over the knees of the worst side state's peak when short. Holds at the window's end are not run short, because nothing breaks there, and `window_bound` counts them.
+
+Figures from signoff's `spec` in `make all` on the commit that added this section:
+
+| Bench | Corner | `at_limit_peak` (max 0.1) | `short_least_peak` (min 0.1) | `window_bound` |
+|---|---|---|---|---|
+| constraints_and2 | typ_1p20V_25C | 0.0991 | 0.109 | 2 |
+| constraints_and2 | slow_1p08V_125C | 0.0998 | 0.123 | 2 |
+| constraints_xor2 | typ_1p20V_25C | 0.0999 | 0.115 | 2 |
+| constraints_xor2 | slow_1p08V_125C | 0.1000 | 0.123 | 2 |
+
+The limits sit within the search's resolution of the knee, so `at_limit_peak` lies just under 0.1 by design. The xor2 figure at the slow corner is 0.09999.
+
+`make constraints` checks sdl_and2_1 at the typical corner by a second method. `bench/constraints_check.tcl` runs one deck for each of nine offsets around the Liberty figure (±24 ps), measures each offset on the waveforms from CLKB's 50% crossing to the rail's, takes the output that must stay low from the run furthest on the safe side, and interpolates where its peak crosses 0.1 of VDD. It fails when that knee lies more than 3 ps from Liberty's. It checks the setup of AH in both side states and the hold of BH with pair A high.
+
+| Figure | Liberty (ps) | Second method (ps) | Liberty less second (ps) |
+|---|---|---|---|
+| Setup of AH, worst of both side states | -10.9 | -12.3 | +1.4 |
+| Hold of BH, pair A high | -64.1 | -65.4 | +1.3 |
+
+Both Liberty figures lie on the safe side of the interpolated knee, by less than the search's resolution.
+
+The same target runs `bench/constraints_sta.tcl`, in which OpenSTA times two kit flip-flops on CLK that drive the pairs of one sdl_and2_1 through an inverter each (`tests/cases/constraints_demo.v`). CLKB falls 50 ps after CLK rises (`tests/cases/constraints_demo.sdc`), before the pairs can resolve. The target fails unless a setup is violated, and `tests/constraints.test` also runs it with CLKB falling 600 ps after CLK, where it must fail.
+
 ## Overlap current
 
 In sdl_and2_1 the equaliser N3 conducts while CLKB is high. When pair A is resolved low, or resolved high with pair B resolved, current flows from the high rail through the pass gates and N3 into the low rail. It flows from the input drivers, not from the cell's VDD, so it is in the leakage of those states but not in any energy.
