@@ -1,4 +1,4 @@
-# Lower half of the SDL gate frame
+# Lower half, straps and shared ports of the SDL gate frame
 
 # Draw the template, the output stage, the equaliser N3 turned on its side, the CLKB bar
 # and pins, and the vdd_v straps, which every gate of the figure-1 frame shares
@@ -85,4 +85,24 @@ proc sdl::frame_lower {cell} {
     sdl::rect metal1 0.635 3.17 3.205 3.33
     sdl::via1 0.72 3.25 h v
     sdl::via1 3.12 3.25 h v
+}
+
+# Draw the straps between the halves, add the frame's own ports after the cell's inputs,
+# and write the abstract
+proc sdl::frame_close {} {
+    # straps between the halves
+    sdl::vwire metal2 0.72 3.105 4.555 0.20
+    sdl::vwire metal2 1.68 0.635 5.405 0.20
+    sdl::vwire metal2 2.16 0.635 5.405 0.20
+    sdl::vwire metal2 3.12 3.105 4.555 0.20
+
+    # ports of the frame, in the order of the schematic
+    sdl::pin CLKB 0.145 1.55 0.445 1.90 input clock
+    sdl::pin CLKB 3.395 1.55 3.695 1.90 input clock
+    sdl::pin QH 0.625 0.745 0.845 1.76 output signal
+    sdl::pin QL 2.995 0.745 3.215 1.76 output signal
+    sdl::pin VDD 0 3.56 3.84 4.00 inout power
+    sdl::pin VSS 0 -0.22 3.84 0.22 inout ground
+    sdl::pin VSS 0 7.34 3.84 7.78 inout ground
+    sdl::abstract
 }

@@ -65,23 +65,10 @@ proc sdl_and2_1 {} {
     sdl::rect metal1 1.105 6.19 1.405 6.83
     sdl::rect metal1 2.435 6.19 2.735 6.83
 
-    # straps between the halves
-    sdl::vwire metal2 0.72 3.105 4.555 0.20
-    sdl::vwire metal2 1.68 0.635 5.405 0.20
-    sdl::vwire metal2 2.16 0.635 5.405 0.20
-    sdl::vwire metal2 3.12 3.105 4.555 0.20
-
-    # ports, in the order of the schematic
+    # input ports, in the order of the schematic
     sdl::pin AH 3.455 5.60 3.715 7.15 input signal
     sdl::pin AL 0.125 5.10 0.385 7.15 input signal
     sdl::pin BH 2.435 6.19 2.735 6.83 input signal
     sdl::pin BL 1.105 6.19 1.405 6.83 input signal
-    sdl::pin CLKB 0.145 1.55 0.445 1.90 input clock
-    sdl::pin CLKB 3.395 1.55 3.695 1.90 input clock
-    sdl::pin QH 0.625 0.745 0.845 1.76 output signal
-    sdl::pin QL 2.995 0.745 3.215 1.76 output signal
-    sdl::pin VDD 0 3.56 3.84 4.00 inout power
-    sdl::pin VSS 0 -0.22 3.84 0.22 inout ground
-    sdl::pin VSS 0 7.34 3.84 7.78 inout ground
-    sdl::abstract
+    sdl::frame_close
 }

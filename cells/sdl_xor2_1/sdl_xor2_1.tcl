@@ -86,23 +86,10 @@ proc sdl_xor2_1 {} {
     sdl::pcont 1.92 6.30
     sdl::rect metal1 1.565 6.19 2.275 6.41
 
-    # straps between the halves
-    sdl::vwire metal2 0.72 3.105 4.555 0.20
-    sdl::vwire metal2 1.68 0.635 5.405 0.20
-    sdl::vwire metal2 2.16 0.635 5.405 0.20
-    sdl::vwire metal2 3.12 3.105 4.555 0.20
-
-    # ports, in the order of the schematic
+    # input ports, in the order of the schematic
     sdl::pin AH 1.565 6.19 2.275 6.41 input signal
     sdl::pin AL 0.125 4.87 0.385 5.98 input signal
     sdl::pin BH 3.505 5.77 3.715 6.86 input signal
     sdl::pin BL 0.125 6.19 0.435 7.12 input signal
-    sdl::pin CLKB 0.145 1.55 0.445 1.90 input clock
-    sdl::pin CLKB 3.395 1.55 3.695 1.90 input clock
-    sdl::pin QH 0.625 0.745 0.845 1.76 output signal
-    sdl::pin QL 2.995 0.745 3.215 1.76 output signal
-    sdl::pin VDD 0 3.56 3.84 4.00 inout power
-    sdl::pin VSS 0 -0.22 3.84 0.22 inout ground
-    sdl::pin VSS 0 7.34 3.84 7.78 inout ground
-    sdl::abstract
+    sdl::frame_close
 }
