@@ -1,4 +1,4 @@
-# Lower half, straps and shared ports of the SDL gate frame
+# Lower half, restorers, straps and shared ports of the SDL gate frame
 
 # Draw the template, the output stage, the equaliser N3 turned on its side, the CLKB bar
 # and pins, and the vdd_v straps, which every gate of the figure-1 frame shares
@@ -105,4 +105,30 @@ proc sdl::frame_close {} {
     sdl::pin VSS 0 -0.22 3.84 0.22 inout ground
     sdl::pin VSS 0 7.34 3.84 7.78 inout ground
     sdl::abstract
+}
+
+# Draw the restorers P3 and P4, their vdd_v sources onto the straps and their crossed gates
+proc sdl::frame_restorers {cell} {
+    # restorers: vdd_v | P3 | nqh and nql | P4 | vdd_v
+    sdl::fet p3 pmos [sdl::finger $cell P3] 1 0.615 4.26
+    sdl::fet p4 pmos [sdl::finger $cell P4] 1 2.415 4.26
+
+    # vdd_v: restorer sources onto the straps
+    sdl::via1 0.72 4.41 h v
+    sdl::via1 3.12 4.41 h v
+    sdl::rect metal1 0.575 4.265 0.895 4.555
+    sdl::rect metal1 2.945 4.265 3.265 4.555
+
+    # Cross the restorer gates: P4's to nqh on the lower run, P3's to nql on the upper.
+    # The upper run faces the input bar above it, so it must be nql's
+    sdl::vwire poly 2.82 4.56 4.93 0.13
+    sdl::rect poly 1.53 4.80 2.885 4.93
+    sdl::pcont 1.68 4.865
+    sdl::via1 1.68 4.865 v v
+    sdl::rect metal1 1.575 4.265 1.785 5.405
+    sdl::vwire poly 1.02 4.56 5.325 0.13
+    sdl::rect poly 0.955 5.195 2.31 5.325
+    sdl::pcont 2.16 5.26
+    sdl::via1 2.16 5.26 v v
+    sdl::rect metal1 2.055 4.265 2.265 5.405
 }

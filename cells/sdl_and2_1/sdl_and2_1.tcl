@@ -2,20 +2,11 @@
 proc sdl_and2_1 {} {
     set cell sdl_and2_1
     sdl::frame_lower $cell
+    sdl::frame_restorers $cell
 
     # upper NMOS: AL | N7 | nqh | N6 | BL and the mirror
     sdl::fet ntl nmos [sdl::pair $cell N7 N6] 2 0.105 6.21
     sdl::fet ntr nmos [sdl::pair $cell N9 N8] 2 2.415 6.21
-
-    # restorers: vdd_v | P3 | nqh and nql | P4 | vdd_v
-    sdl::fet p3 pmos [sdl::finger $cell P3] 1 0.615 4.26
-    sdl::fet p4 pmos [sdl::finger $cell P4] 1 2.415 4.26
-
-    # vdd_v: restorer sources onto the straps
-    sdl::via1 0.72 4.41 h v
-    sdl::via1 3.12 4.41 h v
-    sdl::rect metal1 0.575 4.265 0.895 4.555
-    sdl::rect metal1 2.945 4.265 3.265 4.555
 
     # nqh: P3 drain to the strap and up to the tree column
     sdl::rect metal1 1.145 4.33 1.785 4.49
@@ -29,19 +20,6 @@ proc sdl_and2_1 {} {
     sdl::rect metal1 2.485 4.33 2.645 4.895
     sdl::rect metal1 2.485 4.735 3.155 4.895
     sdl::rect metal1 2.995 4.735 3.155 6.28
-
-    # Cross the restorer gates: P4's to nqh on the lower run, P3's to nql on the upper.
-    # The upper run faces the AH bar, so it must be nql's, whose mirror node nqh meets AL
-    sdl::vwire poly 2.82 4.56 4.93 0.13
-    sdl::rect poly 1.53 4.80 2.885 4.93
-    sdl::pcont 1.68 4.865
-    sdl::via1 1.68 4.865 v v
-    sdl::rect metal1 1.575 4.265 1.785 5.405
-    sdl::vwire poly 1.02 4.56 5.325 0.13
-    sdl::rect poly 0.955 5.195 2.31 5.325
-    sdl::pcont 2.16 5.26
-    sdl::via1 2.16 5.26 v v
-    sdl::rect metal1 2.055 4.265 2.265 5.405
 
     # AL: N7 and N8 gates on a bar over the tree, contacted above the outer column
     foreach x {0.51 3.33} {

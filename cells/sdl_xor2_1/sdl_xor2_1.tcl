@@ -2,28 +2,7 @@
 proc sdl_xor2_1 {} {
     set cell sdl_xor2_1
     sdl::frame_lower $cell
-
-    # restorers: vdd_v | P3 | nqh and nql | P4 | vdd_v
-    sdl::fet p3 pmos [sdl::finger $cell P3] 1 0.615 4.26
-    sdl::fet p4 pmos [sdl::finger $cell P4] 1 2.415 4.26
-
-    # vdd_v: restorer sources onto the straps
-    sdl::via1 0.72 4.41 h v
-    sdl::via1 3.12 4.41 h v
-    sdl::rect metal1 0.575 4.265 0.895 4.555
-    sdl::rect metal1 2.945 4.265 3.265 4.555
-
-    # Cross the restorer gates: P4's to nqh on the lower run, P3's to nql on the upper
-    sdl::vwire poly 2.82 4.56 4.93 0.13
-    sdl::rect poly 1.53 4.80 2.885 4.93
-    sdl::pcont 1.68 4.865
-    sdl::via1 1.68 4.865 v v
-    sdl::rect metal1 1.575 4.265 1.785 5.405
-    sdl::vwire poly 1.02 4.56 5.325 0.13
-    sdl::rect poly 0.955 5.195 2.31 5.325
-    sdl::pcont 2.16 5.26
-    sdl::via1 2.16 5.26 v v
-    sdl::rect metal1 2.055 4.265 2.265 5.405
+    sdl::frame_restorers $cell
 
     # tree: BL | N7 | nqh | N6 | BH on the left, BL | N8 | nql | N9 | BH on the right,
     # the mirror image under BH <-> BL; metal only over the contacts
