@@ -14,11 +14,11 @@ KIT_LIB_DIR := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib
 KIT_GDS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 RUN = $(shell git rev-parse --short HEAD 2>/dev/null || echo "an unversioned tree")$(shell git diff --quiet HEAD 2>/dev/null || echo " with uncommitted changes")
 
-.PHONY: all times views access extract balance offset density char lib second block netcheck sta pathsim orient signoff unresolved constraints fast update test tests clean
+.PHONY: all times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff unresolved constraints fast update test tests clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: times views access extract balance offset density char lib second block netcheck sta pathsim orient signoff unresolved constraints fast
+all: times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff unresolved constraints fast
 
 # Start the step log afresh, unless make test has already begun it
 times:
@@ -51,6 +51,17 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/sdl.toml
 # Capacitance balance of the equalised node pairs; a failure passes only while listed
 balance:
 	@$(TIME) balance sh -c '$(foreach cell,$(PAIRED),{ tclsh scripts/balance.tcl build/extracted/$(cell).spice $(cell) || tclsh scripts/listed.tcl signoff/pending plan:balance:$(cell); } &&) true'
+
+# Carry chain topologies of sdl_mcc4_1 at the typical corner, from its schematic
+topology:
+	@$(TIME) topology $(MAKE) --no-print-directory build/topology/result.txt
+
+build/topology/result.txt: bench/mcc4_topology.tcl $(wildcard bench/mcc4_topology/*.sp) cells/sdl_mcc4_1/sdl_mcc4_1.cdl \
+		bench/corner_sim.tcl char/measure.tcl scripts/spice.tcl scripts/views.tcl
+	@mkdir -p $(@D)
+	@tclsh bench/mcc4_topology.tcl build/topology > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+	@cat $@
 
 # Offset between the equalised nodes at the end of the CLKB fall, typical corner
 offset:

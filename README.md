@@ -10,7 +10,7 @@ This library holds dual-rail pseudo-dynamic (SDL) cells for the IHP SG13G2 proce
 | `sdl_xor2_1` | SDL | `QH = !CLKB·(AH·BL + AL·BH)`, `QL = !CLKB·(AH·BH + AL·BL)` | `CLKB` | 8 | 29.03 |
 | `sdl_cmpg_1` | completion generator | `CMP = !(CLK·(QH + QL))` | `CLK` | 5 | 18.14 |
 
-All three are clean in the kit's DRC, LVS and abutment in all four orientations, give every pin two on-grid access points and keep at least half their Metal2 tracks free, and are characterised at `typ_1p20V_25C` and `slow_1p08V_125C` (`lib/`). They are placed and routed beside kit cells in the library block at a placement density of 0.70, whose timing is in `doc/report.md`. Every other cell, slice, bench and view of the plan is listed in `signoff/pending` until it exists. The template is described in `doc/template.md` and the characteriser in `doc/characterisation.md`.
+All three are clean in the kit's DRC, LVS and abutment in all four orientations, give every pin two on-grid access points and keep at least half their Metal2 tracks free, and are characterised at `typ_1p20V_25C` and `slow_1p08V_125C` (`lib/`). They are placed and routed beside kit cells in the library block at a placement density of 0.70, whose timing is in `doc/report.md`. Every other cell, slice, bench and view of the plan is listed in `signoff/pending` until it exists. The template is described in `doc/template.md`, the characteriser in `doc/characterisation.md` and the carry cell's chain topology in `doc/mcc4.md`.
 
 ## Use
 
@@ -26,6 +26,7 @@ You need the tools of the chip machines on `PATH` (Magic 8.3, ngspice, Netgen, K
 | `make orient` | places every cell in N, FN, S and FS beside itself and kit cells and runs the kit's DRC deck on the array |
 | `make constraints` | checks the setup of AH and the hold of BH of `sdl_and2_1` against a second simulation, and runs OpenSTA on a pair that arrives late |
 | `make fast` | runs the two-load bench at the fast corner (1.32 V, -40 C), which signoff does not cover |
+| `make topology` | runs the carry chain's topology decks on the schematic of `sdl_mcc4_1` at the typical corner (`doc/mcc4.md`) |
 | `make update` | copies the rebuilt LEF, Liberty, Verilog and block report over the committed files. Run it after a change to a layout, a schematic, the characteriser or the block, then `make` again, because the block and signoff read the committed views and signoff holds them equal to the rebuilt ones |
 
 The test command is `make test`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, each with its reason.
