@@ -18,3 +18,15 @@ dict set sdl::pairs sdl_and2_1 {
 dict set sdl::pairs sdl_xor2_1 {
     {nodes {nqh nql} mirror {QH QL BL BH}}
 }
+
+# sdl_mcc4_1
+#  Each bit's node pair takes the G rails crossed over (nKh the low rail, nKl the high)
+#  and the carry pair below it, so every rail pair, output pair and node pair mirrors
+#  rail for rail; P gates one device of each node and mirrors to itself.
+dict set sdl::pairs sdl_mcc4_1 [lmap bit {1 2 3 4} {
+    set mirror {C0H C0L C1H C1L C2H C2L C3H C3L C4H C4L G0H G0L G1H G1L G2H G2L G3H G3L}
+    foreach other {1 2 3 4} {
+        if {$other != $bit} {lappend mirror n${other}h n${other}l}
+    }
+    list nodes [list n${bit}h n${bit}l] mirror $mirror
+}]

@@ -94,3 +94,9 @@ dict set sdl::sizing sdl_cmpg_1 {
     N3 {w 0.64 nf 1}
     N4 {w 0.30 nf 1}
 }
+
+# sdl_mcc4_1
+#  Every bit is the sdl_xor2_1 frame with the same sizes. N6 and N8 pass the carry of
+#  the bit below where P is high, N7 and N9 take the G rails where P is low; 0.64 um, as
+#  the XOR2 tree (doc/mcc4.md weighs wider ones)
+dict set sdl::sizing sdl_mcc4_1 [dict get $sdl::sizing sdl_xor2_1]

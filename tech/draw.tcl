@@ -1,5 +1,8 @@
 # Drawing helpers for the cell layouts
-namespace eval sdl {}
+namespace eval sdl {
+    # suffix of device names, so that a cell can draw the same frame more than once
+    variable tag ""
+}
 
 # Place a kit transistor with its Activ lower-left corner at (ax, ay)
 # Returns a dict: gates (x centres), cols (S/D x centres), y1, y2 (Activ)
@@ -17,10 +20,10 @@ proc sdl::fet {name kind w nf ax ay {topc 0} {botc 0}} {
     } else {
         set dy 0.31
     }
-    set x0 [expr {$ax - $dx}]
+    set x0 [expr {$ax - $dx + $sdl::ox}]
     set y0 [expr {$ay - $dy}]
     box ${x0}um ${y0}um ${x0}um ${y0}um
-    magic::gencell sg13g2::sg13_lv_$kind $name w $w l 0.13 nf $nf m 1 \
+    magic::gencell sg13g2::sg13_lv_$kind $name$sdl::tag w $w l 0.13 nf $nf m 1 \
         topc $topc botc $botc guard 0 viasrc 0 viadrn 0 viagate 0
 
     set gates {}
@@ -57,6 +60,8 @@ proc sdl::vwire {layer x y1 y2 {width 0.26}} {
 
 # Labelled first-metal port
 proc sdl::pin {name x1 y1 x2 y2 dir use} {
+    set x1 [expr {$x1 + $sdl::ox}]
+    set x2 [expr {$x2 + $sdl::ox}]
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c metal1
     port make
@@ -91,18 +96,20 @@ proc sdl::via1 {x y m1 m2} {
 # NMOS with first metal only over its contact columns; the caller adds the enclosure
 # that Cont needs on two opposite sides
 proc sdl::narrow {name w nf ax ay} {
+    set ax [expr {$ax + $sdl::ox}]
     box ${ax}um [expr {$ay - 0.18}]um ${ax}um [expr {$ay - 0.18}]um
-    magic::gencell sg13g2::sg13_lv_nmos $name w $w l 0.13 nf $nf m 1 \
+    magic::gencell sg13g2::sg13_lv_nmos $name$sdl::tag w $w l 0.13 nf $nf m 1 \
         topc 0 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0 metal_surround 0
 }
 
 # Single-finger NMOS turned 90 degrees; (x, y) is the lower-left corner of its
 # outline, gate poly from x to x + 0.66 at y + 0.34, Activ from x + 0.18
 proc sdl::turned {name w x y} {
+    set x [expr {$x + $sdl::ox}]
     box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::sg13_lv_nmos $name w $w l 0.13 nf 1 m 1 \
+    magic::gencell sg13g2::sg13_lv_nmos $name$sdl::tag w $w l 0.13 nf 1 m 1 \
         topc 0 botc 0 guard 0 viasrc 0 viadrn 0 viagate 0
-    select cell $name
+    select cell $name$sdl::tag
     rotate 90
     select clear
 }

@@ -1,10 +1,14 @@
 # Lower half, restorers, straps and shared ports of the SDL gate frame
 
-# Draw the template, the output stage, the equaliser N3 turned on its side, the CLKB bar
-# and pins, and the vdd_v straps, which every gate of the figure-1 frame shares
+# Draw the template and the lower half of one frame
 proc sdl::frame_lower {cell} {
     sdl::template 3.84
+    sdl::frame_devices $cell
+}
 
+# Draw the output stage, the equaliser N3 turned on its side, the CLKB bar and pads, and
+# the vdd_v straps, which every gate of the figure-1 frame shares
+proc sdl::frame_devices {cell} {
     # lower NMOS: VSS | N1 | QH | N2 | VSS and the mirror, with column metal only over
     # the contacts, because the full 0.26 um metal of the inner columns leaves no Via1
     # pad room on the 1.68 and 2.16 tracks
@@ -90,21 +94,38 @@ proc sdl::frame_lower {cell} {
 # Draw the straps between the halves, add the frame's own ports after the cell's inputs,
 # and write the abstract
 proc sdl::frame_close {} {
-    # straps between the halves
+    sdl::frame_straps
+    sdl::frame_clock
+    sdl::frame_outputs QH QL
+    sdl::supplies 3.84
+    sdl::abstract
+}
+
+# Draw the straps between the halves
+proc sdl::frame_straps {} {
     sdl::vwire metal2 0.72 3.105 4.555 0.20
     sdl::vwire metal2 1.68 0.635 5.405 0.20
     sdl::vwire metal2 2.16 0.635 5.405 0.20
     sdl::vwire metal2 3.12 3.105 4.555 0.20
+}
 
-    # ports of the frame, in the order of the schematic
+# Label the CLKB pads of a frame
+proc sdl::frame_clock {} {
     sdl::pin CLKB 0.145 1.55 0.445 1.90 input clock
     sdl::pin CLKB 3.395 1.55 3.695 1.90 input clock
-    sdl::pin QH 0.625 0.745 0.845 1.76 output signal
-    sdl::pin QL 2.995 0.745 3.215 1.76 output signal
-    sdl::pin VDD 0 3.56 3.84 4.00 inout power
-    sdl::pin VSS 0 -0.22 3.84 0.22 inout ground
-    sdl::pin VSS 0 7.34 3.84 7.78 inout ground
-    sdl::abstract
+}
+
+# Label the outputs of a frame
+proc sdl::frame_outputs {high low} {
+    sdl::pin $high 0.625 0.745 0.845 1.76 output signal
+    sdl::pin $low 2.995 0.745 3.215 1.76 output signal
+}
+
+# Label the rails of a cell of the given width
+proc sdl::supplies {width} {
+    sdl::pin VDD 0 3.56 $width 4.00 inout power
+    sdl::pin VSS 0 -0.22 $width 0.22 inout ground
+    sdl::pin VSS 0 7.34 $width 7.78 inout ground
 }
 
 # Draw the restorers P3 and P4, their vdd_v sources onto the straps and their crossed gates
@@ -131,4 +152,26 @@ proc sdl::frame_restorers {cell} {
     sdl::pcont 2.16 5.26
     sdl::via1 2.16 5.26 v v
     sdl::rect metal1 2.055 4.265 2.265 5.405
+}
+
+# Draw the node risers: each restorer drain to its strap, then up a Metal2 riser on the
+# outer track to the tree column at 6.47
+proc sdl::frame_risers {} {
+    # nqh
+    sdl::rect metal1 1.145 4.33 1.785 4.49
+    sdl::via1 1.68 4.41 v v
+    sdl::rect metal1 1.195 4.33 1.355 4.895
+    sdl::rect metal1 0.615 4.735 1.355 4.895
+    sdl::via1 0.72 4.91 v v
+    sdl::vwire metal2 0.72 4.765 6.615 0.20
+    sdl::via1 0.72 6.47 v v
+
+    # nql: mirror, on the 3.12 track
+    sdl::rect metal1 2.055 4.33 2.695 4.49
+    sdl::via1 2.16 4.41 v v
+    sdl::rect metal1 2.485 4.33 2.645 4.895
+    sdl::rect metal1 2.485 4.735 3.225 4.895
+    sdl::via1 3.12 4.91 v v
+    sdl::vwire metal2 3.12 4.765 6.615 0.20
+    sdl::via1 3.12 6.47 v v
 }

@@ -3,6 +3,9 @@ namespace eval sdl {
     variable height 7.56
     variable site 0.48
 
+    # x origin of the part being drawn
+    variable ox 0.0
+
     # Full-width strips: layer, y1, y2 and how far past each side they reach
     variable strips {
         metal1 -0.22 0.22 0
@@ -32,6 +35,8 @@ namespace eval sdl {
 
 # Paint a box given in microns
 proc sdl::rect {layer x1 y1 x2 y2} {
+    set x1 [expr {$x1 + $sdl::ox}]
+    set x2 [expr {$x2 + $sdl::ox}]
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }

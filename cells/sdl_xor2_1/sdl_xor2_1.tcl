@@ -20,22 +20,8 @@ proc sdl_xor2_1 {} {
         sdl::vwire metal1 $x 6.17 6.77 0.16
     }
 
-    # nqh: P3 drain to the strap, then up a riser on the 0.72 track to the tree
-    sdl::rect metal1 1.145 4.33 1.785 4.49
-    sdl::via1 1.68 4.41 v v
-    sdl::rect metal1 1.195 4.33 1.355 4.895
-    sdl::rect metal1 0.615 4.735 1.355 4.895
-    sdl::via1 0.72 4.91 v v
-    sdl::vwire metal2 0.72 4.765 6.615 0.20
-    sdl::via1 0.72 6.47 v v
-    # nql: mirror, on the 3.12 track, where the riser crosses the BH bar
-    sdl::rect metal1 2.055 4.33 2.695 4.49
-    sdl::via1 2.16 4.41 v v
-    sdl::rect metal1 2.485 4.33 2.645 4.895
-    sdl::rect metal1 2.485 4.735 3.225 4.895
-    sdl::via1 3.12 4.91 v v
-    sdl::vwire metal2 3.12 4.765 6.615 0.20
-    sdl::via1 3.12 6.47 v v
+    # nqh and nql up to the tree; nql's riser crosses the BH bar
+    sdl::frame_risers
 
     # BL: outer left column, over the tree and down the inner right column. The bar also
     # covers nql's column to match the BH descent beside nqh, and the outer column is
