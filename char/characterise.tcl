@@ -140,13 +140,20 @@ proc char::plan_runs {spec vdd} {
             rise $phase fall [expr {2 * $phase}] tstop [expr {3 * $phase}] r $q]
     }
 
-    # operating points: the listed leakage and overlap states, then every other
-    # precharge state of the pairs, so that an unlisted overlap state shows
+    # operating points: the listed leakage and overlap states, then the sampled
+    # precharge states of the pairs, so that an unlisted overlap state shows; a sampled
+    # state that drives exactly the levels of a listed one is not run twice
     set scanned {}
+    set listed [concat [dict get $spec leakage] [dict get $spec overlap]]
     foreach state [char::pair_states $spec] {
-        if {![char::holds_state [concat [dict get $spec leakage] [dict get $spec overlap]] $state]} {
-            lappend scanned $state
+        set twice 0
+        foreach other $listed {
+            if {[char::state_holds $state $other] && [char::state_holds $other $state]} {
+                set twice 1
+                break
+            }
         }
+        if {!$twice} {lappend scanned $state}
     }
 
     # and the states that stand after each measured edge, for their VDD power and clock current
@@ -440,12 +447,13 @@ proc char::measure_all {spec vdd runs log folder} {
     # operating points first, so that every transient finds the figures that stand after its edges
     set measured_ops [dict create]
     set standing {}
+    set failures {}
     set index 0
     foreach run $runs {
         if {[char::is_op $run]} {
             set measured [char::read_op $log $index]
-            if {[catch {char::check_overlap $run $measured} message]} {
-                error "run $index ([dict get $run kind]): $message"
+            if {[catch {char::check_overlap $run $measured [dict get $spec overlap]} message]} {
+                lappend failures "run $index ([dict get $run kind]): $message"
             }
             dict set measured_ops $index $measured
             if {[dict get $run kind] eq "standing"} {
@@ -453,6 +461,13 @@ proc char::measure_all {spec vdd runs log folder} {
             }
         }
         incr index
+    }
+
+    # report the first failing state, and how many fail
+    if {[llength $failures] == 1} {
+        error [lindex $failures 0]
+    } elseif {[llength $failures] > 1} {
+        error "[lindex $failures 0] ([llength $failures] operating points fail the overlap check)"
     }
 
     set results {}
@@ -515,17 +530,41 @@ proc char::read_op {log index} {
     return [dict create power $power current $drive vdd_power $vdd_power clock_current $clock_current]
 }
 
-# An overlap state must draw input current above the floor, and no leakage or scanned state may
-proc char::check_overlap {run measured} {
-    if {[dict get $run kind] eq "standing"} return
+# A listed overlap state must draw input current above the floor, and so must a scanned
+# state that holds one; a leakage state and a scanned state that holds none must not
+proc char::check_overlap {run measured overlaps} {
+    set kind [dict get $run kind]
+    if {$kind eq "standing"} return
     set current [dict get $measured current]
+    if {![measure::finite $current]} {
+        error "garbled input current '$current'"
+    }
     set draws [expr {abs($current) >= $char::overlap_floor}]
     set state [dict get $run state]
-    if {[dict get $run kind] eq "overlap" && !$draws} {
-        error "overlap state '$state' draws only [format %.3g $current] A from its inputs"
-    }
-    if {[dict get $run kind] ne "overlap" && $draws} {
-        error "state '$state' draws [format %.3g $current] A from its inputs; list it as overlap"
+    set amperes [format %.3g $current]
+    switch -- $kind {
+        overlap {
+            if {!$draws} {
+                error "overlap state '$state' draws only $amperes A from its inputs"
+            }
+        }
+        leakage {
+            if {$draws} {
+                error "state '$state' draws $amperes A from its inputs; list it as overlap"
+            }
+        }
+        scan {
+            set held [char::first_held $state $overlaps]
+            if {$draws && $held eq ""} {
+                error "state '$state' draws $amperes A from its inputs and holds no overlap state; list it as overlap"
+            }
+            if {!$draws && $held ne ""} {
+                error "state '$state' holds the overlap state '$held' but draws only $amperes A from its inputs"
+            }
+        }
+        default {
+            error "no overlap check for a run of kind $kind"
+        }
     }
 }
 

@@ -21,6 +21,9 @@ namespace eval char {
     # Input current above this is overlap current rather than leakage (A)
     variable overlap_floor 1e-6
 
+    # Scanned precharge states resolve at most this many pairs, or every pair
+    variable scan_resolved 2
+
     # Thresholds in percent of VDD
     variable delay_pct 50
     variable slew_lower_pct 20
@@ -105,6 +108,13 @@ proc char::read_arcs {path} {
         if {[dict get $state $clock] != [dict get $spec precharge]} {
             error "$path: overlap state '$state' does not precharge"
         }
+
+        # a misspelt pin would leave the state standing for more states than meant
+        foreach pin [dict keys $state] {
+            if {$pin ne $clock && $pin ni [dict get $spec inputs]} {
+                error "$path: overlap state '$state' names $pin, which is no input"
+            }
+        }
     }
     foreach pair [dict get $spec pairs] {
         foreach pin $pair {
@@ -172,20 +182,35 @@ proc char::check_state {state} {
     }
 }
 
-# Precharge states with every pair empty, high or low, all pairs empty left out
+# Precharge states with every pair empty, high or low, sampled: every state with one
+# to scan_resolved pairs resolved, and every state with all of them resolved
 proc char::pair_states {spec} {
-    set states [list [list [dict get $spec clock] [dict get $spec precharge]]]
-    foreach pair [dict get $spec pairs] {
+    set pairs [dict get $spec pairs]
+    set most $char::scan_resolved
+    if {![string is integer -strict $most] || $most < 0} {
+        error "garbled scan_resolved '$most': a count of pairs"
+    }
+    set states [list [list [list [dict get $spec clock] [dict get $spec precharge]] 0]]
+    set count 0
+    foreach pair $pairs {
+        incr count
         lassign $pair high low
         set grown {}
-        foreach state $states {
+        foreach entry $states {
+            lassign $entry state resolved
             foreach levels {{0 0} {1 0} {0 1}} {
-                lappend grown [concat $state [list $high [lindex $levels 0] $low [lindex $levels 1]]]
+                set now [expr {$levels eq {0 0} ? $resolved : $resolved + 1}]
+
+                # drop a branch early once it can end neither in the sample nor fully resolved
+                if {$now > $most && $now < $count} continue
+                lappend grown [list [concat $state [list $high [lindex $levels 0] $low [lindex $levels 1]]] $now]
             }
         }
         set states $grown
     }
-    return [lrange $states 1 end]
+    return [lmap entry $states {
+        expr {[lindex $entry 1] > 0 ? [lindex $entry 0] : [continue]}
+    }]
 }
 
 # Whether a list of states holds one equal to the given state
@@ -203,4 +228,22 @@ proc char::same_state {a b} {
         if {![dict exists $b $pin] || [dict get $b $pin] != $level} {return 0}
     }
     return 1
+}
+
+# Whether a state holds another: every pin of the other at the same level, where a pin
+# that the state does not name is driven low
+proc char::state_holds {state part} {
+    dict for {pin level} $part {
+        set have [expr {[dict exists $state $pin] ? [dict get $state $pin] : 0}]
+        if {$have != $level} {return 0}
+    }
+    return 1
+}
+
+# The first of the listed states that a state holds, or empty
+proc char::first_held {state listed} {
+    foreach part $listed {
+        if {[char::state_holds $state $part]} {return $part}
+    }
+    return ""
 }

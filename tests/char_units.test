@@ -253,23 +253,23 @@ test same-state-order {states match whatever their order, and differ by one leve
 } -result {1 0 0}
 
 test overlap-floor-under {an overlap state just under 1 uA fails} -body {
-    char::check_overlap {kind overlap state {CLKB 1 AL 1}} {power 1e-6 current 0.99e-6}
+    char::check_overlap {kind overlap state {CLKB 1 AL 1}} {power 1e-6 current 0.99e-6} {}
 } -returnCodes error -match glob -result {overlap state 'CLKB 1 AL 1' draws only*}
 
 test overlap-floor-over {an overlap state just over 1 uA passes} -body {
-    char::check_overlap {kind overlap state {CLKB 1 AL 1}} {power 1e-6 current 1.01e-6}
+    char::check_overlap {kind overlap state {CLKB 1 AL 1}} {power 1e-6 current 1.01e-6} {}
 } -result {}
 
 test overlap-unlisted {a scanned state just over 1 uA fails as an unlisted overlap state} -body {
-    char::check_overlap {kind scan state {CLKB 1 BH 1}} {power 1e-6 current 1.01e-6}
+    char::check_overlap {kind scan state {CLKB 1 BH 1}} {power 1e-6 current 1.01e-6} {}
 } -returnCodes error -match glob -result {*list it as overlap}
 
 test overlap-sinking {a scanned state whose high pins sink just over 1 uA fails too} -body {
-    char::check_overlap {kind scan state {CLKB 0 AH 1}} {power 1e-6 current -1.01e-6}
+    char::check_overlap {kind scan state {CLKB 0 AH 1}} {power 1e-6 current -1.01e-6} {}
 } -returnCodes error -match glob -result {*list it as overlap}
 
 test overlap-leakage-under {a leakage state just under 1 uA passes} -body {
-    char::check_overlap {kind leakage state {CLKB 0 AH 1}} {power 1e-6 current -0.99e-6}
+    char::check_overlap {kind leakage state {CLKB 0 AH 1}} {power 1e-6 current -0.99e-6} {}
 } -result {}
 
 # Operating points in the ngspice log

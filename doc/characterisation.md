@@ -16,7 +16,7 @@ Each cell has a short arc list, `cells/NAME/NAME.arcs`, read as a script of thes
 | `capacitance PIN STATE` | the state in which the pin is toggled to measure its capacitance |
 | `leakage STATE` | one of exactly three leakage states |
 | `pair HIGH LOW` | the two rails of a dual-rail input |
-| `overlap STATE` | a precharge state in which current flows through the cell from one input rail to another |
+| `overlap STATE` | a precharge state in which current flows through the cell from one input rail to another, standing also for every state that holds it |
 
 A state is a list of pins and levels, for example `{AH 1 AL 0 BH 1 BL 0}`. Leakage, overlap and capacitance states give the clock its level, and an overlap state gives it the precharge level.
 
@@ -93,7 +93,15 @@ The same target runs `bench/constraints_sta.tcl`, in which OpenSTA times two kit
 
 In sdl_and2_1 the equaliser N3 conducts while CLKB is high. When pair A is resolved low, or resolved high with pair B resolved, current flows from the high rail through the pass gates and N3 into the low rail. It flows from the input drivers, not from the cell's VDD, so it is in the leakage of those states but not in any energy.
 
-You list these states with `overlap` in the arc list. The characteriser also runs every other precharge state of the pairs, each pair empty, high or low. It stops with an error when a listed overlap state draws less than 1 µA from its inputs, or when a leakage state or another precharge state of the pairs draws more.
+You list these states with `overlap` in the arc list. A listed state stands for every precharge state that holds it, that is, every state with the listed pins at the listed levels and any level on the pins it does not name. A pair that the state names at 0 and 0 must be empty. To cover pair A low whatever pair B does, you can therefore write `overlap {CLKB 1 AH 0 AL 1}` in place of three states. The listed state itself is run with the pins it does not name held low, and its Liberty condition names only its own pins. An overlap state that names a pin that is no input fails the arc list.
+
+The characteriser also runs a sample of the other precharge states, in which each pair is empty, high or low. The sample holds every state with one or two pairs resolved and every state with all pairs resolved (`char::scan_resolved` sets the two). For up to three pairs that is every state, and for the nine pairs of sdl_mcc4_1 it is 674 of 19682. The characteriser stops with an error when
+
+- a listed overlap state draws less than 1 µA from its inputs,
+- a scanned state that holds a listed overlap state draws less,
+- a scanned state that holds none, or a leakage state, draws more.
+
+Each of these operating points is checked, and the error names the first failing state and how many fail.
 
 Each run writes `build/char/NAME/CORNER/overlap.tcl` beside `result.tcl` for the datasheets. It is a script of these commands, which `char::read_overlap` reads back:
 
