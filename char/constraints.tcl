@@ -166,13 +166,18 @@ proc constraints::circuit {cell spec vdd ports first} {
     return $lines
 }
 
-# Lines of one run at the current offset, leaving the peak of the rails that must stay low
+# Lines of one run at the current offset, leaving in peak the highest of the outputs
+# that must stay low
 proc constraints::run_lines {search vdd stop} {
     set rails [dict get $search rails]
-    if {[llength $rails] != 1} {
-        error "[dict get $search pin] in '[dict get $search state]' leaves [llength $rails] outputs low, not one"
+    if {[llength $rails] == 0} {
+        error "[dict get $search pin] in '[dict get $search state]' leaves no output low"
     }
-    return [list "reset" "tran 1p $stop 0 2p" "let peak = vecmax(v($rails)) / $vdd"]
+    set lines [list "reset" "tran 1p $stop 0 2p" "let peak = vecmax(v([lindex $rails 0])) / $vdd"]
+    foreach rail [lrange $rails 1 end] {
+        lappend lines "let other = vecmax(v($rail)) / $vdd" "if other > peak" "let peak = other" "end"
+    }
+    return $lines
 }
 
 # The deck: each search halves its window in ngspice's control language

@@ -36,6 +36,26 @@ test low-rails-none {a state with no output low fails} -body {
     constraints::low_rails [dict replace $and2 functions {QH {!CLKB} QL {!CLKB}}] {AH 1 AL 0 BH 1 BL 0}
 } -returnCodes error -match glob -result {no output must stay low*}
 
+test low-rails-mcc4 {mcc4 keeps one rail of each carry pair low} -body {
+    set mcc4 [char::read_arcs $root/cells/sdl_mcc4_1/sdl_mcc4_1.arcs]
+    constraints::low_rails $mcc4 {C0H 1 C0L 0 G0H 0 G0L 1 G1H 0 G1L 1 G2H 0 G2L 1 G3H 0 G3L 1
+        P0H 1 P0L 0 P1H 1 P1L 0 P2H 1 P2L 0 P3H 1 P3L 0}
+} -result {C1L C2L C3L C4L}
+
+# Peak of the outputs that must stay low
+
+test run-lines-one {one output that must stay low gives its own peak} -body {
+    constraints::run_lines {pin AH state {AH 1 AL 0} rails QL} 1.2 2e-9
+} -result {reset {tran 1p 2e-9 0 2p} {let peak = vecmax(v(QL)) / 1.2}}
+
+test run-lines-two {two outputs that must stay low give the higher peak} -body {
+    lrange [constraints::run_lines {pin AH state {AH 1 AL 0} rails {C1L C2L}} 1.2 2e-9] 2 end
+} -result {{let peak = vecmax(v(C1L)) / 1.2} {let other = vecmax(v(C2L)) / 1.2} {if other > peak} {let peak = other} end}
+
+test run-lines-none {a search with no output that must stay low fails} -body {
+    constraints::run_lines {pin AH state {AH 1 AL 0} rails {}} 1.2 2e-9
+} -returnCodes error -result {AH in 'AH 1 AL 0' leaves no output low}
+
 test searches-count {each rail, side state, kind and grid point is searched once} -body {
     set searches [constraints::searches $and2]
     list [llength $searches] [llength [lsort -unique [lmap s $searches {dict get $s pin}]]]

@@ -41,7 +41,7 @@ Energy and capacitance do not depend on the window while the cell is settled, be
 
 An SDL gate evaluates while CLKB is low, so every input pair must be resolved before CLKB falls and must stay resolved until CLKB rises. `char/constraints.tcl CELL CORNER` (run by `make char` for sdl_and2_1 and sdl_xor2_1) finds both limits for each rail of each pair, and `make lib` writes them into Liberty and the Verilog models. A cell whose arc list has input arcs, such as sdl_cmpg_1, takes its rails as they rise during evaluation and has no setup or hold.
 
-The limit is the knee where the output that must stay low begins to rise. That output is the one whose Liberty function is 0 once the rail has resolved, and it may peak at no more than 0.1 of VDD.
+The limit is the knee where the output that must stay low begins to rise. That output is the one whose Liberty function is 0 once the rail has resolved, and it may peak at no more than 0.1 of VDD. Where several outputs must stay low, as in sdl_mcc4_1, the highest of their peaks is taken.
 
 | Figure | Liberty | Definition |
 |---|---|---|
