@@ -61,7 +61,8 @@ proc constraints::needed {spec} {
     return [expr {[llength [dict get $spec pairs]] > 0 && [dict size [dict get $spec input_arcs]] == 0}]
 }
 
-# Every search: each input rail with its own pair empty and each other pair resolved either way
+# Every search: each input rail with its own pair empty and each other pair resolved
+# either way, or in the side states that the arc list names for the rail
 proc constraints::searches {spec} {
     set pairs [dict get $spec pairs]
     if {[llength $pairs] == 0} {
@@ -85,7 +86,11 @@ proc constraints::searches {spec} {
         }
         foreach pin $pair {
             set partner [lindex [lsearch -all -inline -not -exact $pair $pin] 0]
-            foreach side $sides {
+            set pin_sides $sides
+            if {[dict exists $spec sides $pin]} {
+                set pin_sides [lmap state [dict get $spec sides $pin] {constraints::side_levels $pairs $pair $state}]
+            }
+            foreach side $pin_sides {
                 set state [concat [list $pin 1 $partner 0] $side]
                 set rails [constraints::low_rails $spec $state]
                 foreach kind {setup hold} {
@@ -100,6 +105,21 @@ proc constraints::searches {spec} {
         }
     }
     return $searches
+}
+
+# Levels of the other pairs in a listed side state, in the order of the pairs
+proc constraints::side_levels {pairs own state} {
+    set side {}
+    foreach pair $pairs {
+        if {$pair eq $own} continue
+        foreach pin $pair {
+            if {![dict exists $state $pin]} {
+                error "side state '$state' does not name $pin"
+            }
+            lappend side $pin [dict get $state $pin]
+        }
+    }
+    return $side
 }
 
 # Parameters of one search: every input's levels and edge, the clock edges, the stop time

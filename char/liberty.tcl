@@ -146,6 +146,10 @@ proc liberty::cell {root result {constraints ""}} {
                 [dict get $run pin] [expr {$current * 1e6}] [liberty::when [dict get $run state]]]
         }
     }
+    if {$constraints ne "" && [dict exists $spec sides]} {
+        append text "  /* Setup and hold of [join [dict keys [dict get $spec sides]] {, }] are the worst over the side states that\n"
+        append text "     the arc list names, not over every other pair resolved either way. */\n"
+    }
     append text "  cell ($cell) {\n"
     append text "    area : $area;\n"
 

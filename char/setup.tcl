@@ -74,7 +74,7 @@ proc char::read_arcs {path} {
     set spec [dict create clock {} precharge {} functions {} clock_arcs {} input_arcs {} \
         capacitance {} leakage {} overlap {} pairs {} inputs {} outputs {}]
     set sandbox [interp create -safe]
-    foreach command {clock inputs outputs function clockarc inputarc capacitance leakage overlap pair} {
+    foreach command {clock inputs outputs function clockarc inputarc capacitance leakage overlap pair sides} {
         $sandbox alias $command char::arc_command $command
     }
     variable reading $spec
@@ -119,6 +119,13 @@ proc char::read_arcs {path} {
     foreach pair [dict get $spec pairs] {
         foreach pin $pair {
             if {$pin ni [dict get $spec inputs]} {error "$path: pair pin $pin is no input"}
+        }
+    }
+    if {[dict exists $spec sides]} {
+        dict for {rail states} [dict get $spec sides] {
+            if {[catch {char::check_sides [dict get $spec pairs] $rail $states} message]} {
+                error "$path: $message"
+            }
         }
     }
     return $spec
@@ -168,6 +175,13 @@ proc char::arc_command {command args} {
             if {[llength $args] != 2} {error "usage: pair HIGH_RAIL LOW_RAIL"}
             dict lappend reading pairs $args
         }
+        sides {
+            if {[llength $args] < 2} {error "usage: sides RAIL STATE ..."}
+            set rail [lindex $args 0]
+            if {[dict exists $reading sides $rail]} {error "sides of $rail given twice"}
+            foreach state [lrange $args 1 end] {char::check_state $state}
+            dict set reading sides $rail [lrange $args 1 end]
+        }
     }
     return
 }
@@ -179,6 +193,38 @@ proc char::check_state {state} {
     }
     foreach {pin level} $state {
         if {$level ni {0 1}} {error "state '$state' gives $pin the level $level"}
+    }
+}
+
+# Side states of a rail's setup and hold: each resolves every other pair and names no other pin
+proc char::check_sides {pairs rail states} {
+    set own {}
+    foreach pair $pairs {
+        if {$rail in $pair} {set own $pair}
+    }
+    if {$own eq ""} {
+        error "sides of $rail: $rail is no rail of a pair"
+    }
+    foreach state $states {
+        set others {}
+        foreach pair $pairs {
+            if {$pair eq $own} continue
+            lassign $pair high low
+            lappend others $high $low
+            foreach pin $pair {
+                if {![dict exists $state $pin]} {
+                    error "sides of $rail: state '$state' does not name $pin"
+                }
+            }
+            if {[list [dict get $state $high] [dict get $state $low]] ni {{1 0} {0 1}}} {
+                error "sides of $rail: state '$state' leaves the pair $high $low unresolved"
+            }
+        }
+        foreach pin [dict keys $state] {
+            if {$pin ni $others} {
+                error "sides of $rail: state '$state' names $pin, which is no rail of another pair"
+            }
+        }
     }
 }
 

@@ -443,6 +443,32 @@ test liberty-dc-pin-note {a pin that draws DC current is named above its cell} -
     lindex [split [lindex [liberty::cell $scratch [dict replace $result runs $runs]] 0] \n] 0
 } -result {  /* AH draws 61 uA DC when high with CLKB; its capacitance leaves that current out. */}
 
+# Setup and hold over named side states
+
+# Eight searches of AH, one at each kind and grid point
+proc sides_constraints {} {
+    set searches {}
+    foreach kind {setup hold} {
+        foreach clock_slew {0.05 0.2} {
+            foreach data_slew {0.05 0.2} {
+                lappend searches [dict create kind $kind pin AH state {AH 1 AL 0 BH 1 BL 0} value -1e-11 \
+                    bound knee clock_slew $clock_slew data_slew $data_slew]
+            }
+        }
+    }
+    dict create cell sdl_and2_1 clock_slews {0.05 0.2} data_slews {0.05 0.2} searches $searches
+}
+
+test liberty-sides-note {a cell whose arc list names side states says so above the cell, and only then} -body {
+    set result [cell_result rise]
+    dict set result spec pairs {{AH AL}}
+    set plain [lindex [liberty::cell $scratch $result [sides_constraints]] 0]
+    dict set result spec sides AH {{BH 1 BL 0}}
+    set named [lindex [liberty::cell $scratch $result [sides_constraints]] 0]
+    list [regexp {Setup and hold of AH are the worst over the side states} $named] [regexp {side states} $plain] \
+        [regexp {setup_falling} $named]
+} -result {1 0 1}
+
 # Specify entry
 
 # the specify point is the second slew and second load: 10 + 10 + 1 = 21 ps evaluating, 121 ps precharging

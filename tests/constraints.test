@@ -69,6 +69,50 @@ test searches-no-pairs {an arc list without pairs fails} -body {
     constraints::searches [dict replace $and2 pairs {}]
 } -returnCodes error -result {no input pairs in the arc list}
 
+# Side states named in the arc list
+
+test sides-searched {a rail with named side states is searched in those alone} -body {
+    set sides [char::read_arcs $cases/char_arcs_sides.arcs]
+    set searches [constraints::searches $sides]
+    set counts [dict create]
+    foreach search $searches {dict incr counts [dict get $search pin]}
+    list [llength $searches] [dict get $counts AH] [dict get $counts AL] \
+        [lsort -unique [lmap s $searches {expr {[dict get $s pin] eq "AH" ? [dict get $s state] : [continue]}}]]
+} -result {176 16 32 {{AH 1 AL 0 BH 0 BL 1 CH 1 CL 0} {AH 1 AL 0 BH 1 BL 0 CH 0 CL 1}}}
+
+test sides-order {a side state named in another order is searched in the order of the pairs} -body {
+    set sides [dict replace [char::read_arcs $cases/char_arcs_sides.arcs] sides {AH {{CL 1 CH 0 BL 0 BH 1}}}]
+    lsort -unique [lmap s [constraints::searches $sides] {expr {[dict get $s pin] eq "AH" ? [dict get $s state] : [continue]}}]
+} -result {{AH 1 AL 0 BH 1 BL 0 CH 0 CL 1}}
+
+test sides-two-pair-cells {sdl_and2_1 and sdl_xor2_1 name no side states} -body {
+    list [dict exists $and2 sides] [dict exists $xor2 sides]
+} -result {0 0}
+
+test sides-unresolved {a side state with both rails of a pair high fails} -body {
+    char::read_arcs $cases/char_arcs_sides_unresolved.arcs
+} -returnCodes error -match glob -result {*sides of AH: state 'BH 1 BL 1 CH 1 CL 0' leaves the pair BH BL unresolved}
+
+test sides-unnamed {a side state that does not name a rail of another pair fails} -body {
+    char::read_arcs $cases/char_arcs_sides_unnamed.arcs
+} -returnCodes error -match glob -result {*sides of AH: state 'BH 1 BL 0 CH 1' does not name CL}
+
+test sides-own-pair {a side state that names the rail's own pair fails} -body {
+    char::read_arcs $cases/char_arcs_sides_own_pair.arcs
+} -returnCodes error -match glob -result {*names AL, which is no rail of another pair}
+
+test sides-no-pair {side states of a pin that is no rail fail} -body {
+    char::read_arcs $cases/char_arcs_sides_no_pair.arcs
+} -returnCodes error -match glob -result {*sides of QH: QH is no rail of a pair}
+
+test sides-twice {side states of one rail given twice fail} -body {
+    char::read_arcs $cases/char_arcs_sides_twice.arcs
+} -returnCodes error -match glob -result {*sides of AH given twice}
+
+test sides-levels-unnamed {a side state that lost a rail after reading fails in the search too} -body {
+    constraints::side_levels {{AH AL} {BH BL}} {AH AL} {BH 1}
+} -returnCodes error -result {side state 'BH 1' does not name BL}
+
 # Reading the log of the searches
 
 test parse-knee-and-window {a knee keeps the safe end; a window keeps its far end} -body {

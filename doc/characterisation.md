@@ -17,6 +17,7 @@ Each cell has a short arc list, `cells/NAME/NAME.arcs`, read as a script of thes
 | `leakage STATE` | one of exactly three leakage states |
 | `pair HIGH LOW` | the two rails of a dual-rail input |
 | `overlap STATE` | a precharge state in which current flows through the cell from one input rail to another, standing also for every state that holds it |
+| `sides RAIL STATE ...` | the side states in which the rail's setup and hold are searched, in place of every other pair resolved either way |
 
 A state is a list of pins and levels, for example `{AH 1 AL 0 BH 1 BL 0}`. Leakage, overlap and capacitance states give the clock its level, and an overlap state gives it the precharge level.
 
@@ -49,6 +50,10 @@ The limit is the knee where the output that must stay low begins to rise. That o
 | Hold | `hold_rising`, `fall_constraint` | The earliest time of the rail's falling 50% point (the pair going empty), measured from CLKB's rising 50% point, at which that output still stays at or below 0.1 of VDD. A negative hold means that the pair may go empty before CLKB rises. |
 
 Each rail is run with its own pair empty and every other pair resolved high and low, with 3 fF on each output, and the table takes the worst of these side states. The tables are 2 by 2, over the rail's slew (`index_1`) and CLKB's slew (`index_2`), both 0.05 and 0.2 ns from 20% to 80%. The Verilog `$setup` and `$hold` limits are the tables' first entry, at 0.05 ns on both. Every one of these limits is negative. The Verilog standard allows negative limits only in `$setuphold` and `$recrem`, so a simulator that follows it may reject these checks or take them as 0; Icarus Verilog, the only simulator here, ignores timing checks with a warning, and no bench here runs them. Every search halves a window of 800 ps nine times in ngspice's control language, so it ends within 1.6 ps of the knee, and it keeps the safe end. The setup window runs from 400 ps before CLKB falls to 400 ps after it, and the hold window from 500 ps before CLKB rises to 300 ps after it, with CLKB low for 1.5 ns. The search stops with an error when the safe end already breaks the limit.
+
+A rail has two side states for each other pair, so the count grows as a power of two. You can name the side states of a rail with `sides` in the arc list, and the rail is then searched in those alone, each at the four grid points. A side state names both rails of every other pair, resolved, and nothing else, for example `sides AH {BH 1 BL 0}` in a two-pair cell. Choose the states in which the rail's pair reaches an output through the longest path, because a state in which the pair reaches no output gives only the window's end. When an arc list names side states, Liberty says so in a comment above the cell. sdl_and2_1 and sdl_xor2_1 name none and are searched in every side state.
+
+The nine pairs of sdl_mcc4_1 give 256 side states a rail and 36864 searches. On its schematic netlist at the typical corner a search took 11 s on one core on average (36 searches, one side state for each rail at the first grid point), so every side state would take about 112 hours.
 
 Pair B goes empty at a real cost. While AH is high, the pass gates tie `nqh` and `nql` to the B rails, so a B rail that falls before CLKB rises pulls the high internal node down against its 0.30 um restorer, and the output that must stay low rises. When pair A goes empty, its pass gates only turn off and leave the latch as it is, so no hold knee exists inside the window. In that case the figure is the window's end (a hold of -500 ps), which claims no more than was run. Pair B arriving late with pair A low is harmless for the same reason, and the worst side state is pair A high.
 
