@@ -92,7 +92,8 @@ proc char::plan_runs {spec vdd} {
                         pre [dict create state [concat [list [dict get $spec clock] $precharge] $state]]]]
 
                 # the evaluate edge twice more: straight from the DC state, and 2 ns after
-                # the last input pair resolved in precharge; the slowest history goes in the table
+                # the last input pair resolved in precharge, for every high rail or the rails
+                # that the arc list names; the slowest history goes in the table
                 set edge [expr {40e-12 + $r / 2}]
                 set times [list $edge 1e-6 2e-6 3e-6 $precharge $evaluate]
                 set params [char::run_params $spec $vdd $state $times {} $load $slew $moving]
@@ -101,6 +102,7 @@ proc char::plan_runs {spec vdd} {
                     eval_edge $edge tstop [expr {$phase + $edge + 1.5 * $r}] r $r]
                 foreach {pin level} $state {
                     if {$pin eq [dict get $spec clock] || !$level} continue
+                    if {[dict exists $spec arrival] && $pin ni [dict get $spec arrival]} continue
                     set edge [expr {2 * $phase + $r / 2}]
                     set times [list $edge 1e-6 2e-6 3e-6 $precharge $evaluate]
                     set params [char::run_params $spec $vdd $state $times [list $pin [expr {$phase - $q / 2}] 5e-6 $q] $load $slew $moving]

@@ -74,7 +74,7 @@ proc char::read_arcs {path} {
     set spec [dict create clock {} precharge {} functions {} clock_arcs {} input_arcs {} \
         capacitance {} leakage {} overlap {} pairs {} inputs {} outputs {}]
     set sandbox [interp create -safe]
-    foreach command {clock inputs outputs function clockarc inputarc capacitance leakage overlap pair sides} {
+    foreach command {clock inputs outputs function clockarc inputarc capacitance leakage overlap pair sides arrival} {
         $sandbox alias $command char::arc_command $command
     }
     variable reading $spec
@@ -119,6 +119,18 @@ proc char::read_arcs {path} {
     foreach pair [dict get $spec pairs] {
         foreach pin $pair {
             if {$pin ni [dict get $spec inputs]} {error "$path: pair pin $pin is no input"}
+        }
+    }
+    if {[dict exists $spec arrival]} {
+        set high {}
+        foreach state [concat {*}[dict values [dict get $spec clock_arcs]]] {
+            dict for {pin level} $state {
+                if {$level} {lappend high $pin}
+            }
+        }
+        foreach rail [dict get $spec arrival] {
+            if {$rail ni [dict get $spec inputs]} {error "$path: arrival rail $rail is no input"}
+            if {$rail ni $high} {error "$path: arrival rail $rail is high in no clock-arc state"}
         }
     }
     if {[dict exists $spec sides]} {
@@ -174,6 +186,11 @@ proc char::arc_command {command args} {
         pair {
             if {[llength $args] != 2} {error "usage: pair HIGH_RAIL LOW_RAIL"}
             dict lappend reading pairs $args
+        }
+        arrival {
+            if {[llength $args] < 1} {error "usage: arrival RAIL ..."}
+            if {[dict exists $reading arrival]} {error "arrival given twice"}
+            dict set reading arrival $args
         }
         sides {
             if {[llength $args] < 2} {error "usage: sides RAIL STATE ..."}
