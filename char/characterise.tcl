@@ -668,8 +668,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh char/characterise.tcl CELL CORNER"
         exit 2
     }
+    set start [clock milliseconds]
     if {[catch {char::characterise $root {*}$argv} message]} {
         puts stderr "characterise: $message"
         exit 1
     }
+
+    # wall time, for the run-time budget
+    puts [format "char: %s %s: %.0f s" {*}$argv [expr {([clock milliseconds] - $start) / 1000.0}]]
 }

@@ -61,6 +61,15 @@ proc constraints::needed {spec} {
     return [expr {[llength [dict get $spec pairs]] > 0 && [dict size [dict get $spec input_arcs]] == 0}]
 }
 
+# Clock and rail slews of a cell's setup and hold tables: the arc list's own grid, or the library's
+proc constraints::grid {spec} {
+    if {[dict exists $spec constraint_grid]} {
+        set grid [dict get $spec constraint_grid]
+        return [list [dict get $grid clock] [dict get $grid data]]
+    }
+    return [list $constraints::clock_slews $constraints::data_slews]
+}
+
 # Every search: each input rail with its own pair empty and each other pair resolved
 # either way, or in the side states that the arc list names for the rail
 proc constraints::searches {spec} {
@@ -71,6 +80,7 @@ proc constraints::searches {spec} {
     if {![constraints::needed $spec]} {
         error "the arc list has input arcs, so its pairs may rise during evaluation"
     }
+    lassign [constraints::grid $spec] clock_slews data_slews
     set searches {}
     foreach pair $pairs {
         # side states of the other pairs
@@ -94,8 +104,8 @@ proc constraints::searches {spec} {
                 set state [concat [list $pin 1 $partner 0] $side]
                 set rails [constraints::low_rails $spec $state]
                 foreach kind {setup hold} {
-                    foreach clock_slew $constraints::clock_slews {
-                        foreach data_slew $constraints::data_slews {
+                    foreach clock_slew $clock_slews {
+                        foreach data_slew $data_slews {
                             lappend searches [dict create kind $kind pin $pin state $state rails $rails \
                                 clock_slew $clock_slew data_slew $data_slew]
                         }
@@ -349,15 +359,16 @@ proc constraints::characterise {root cell corner_name {netlist ""} {folder ""}} 
     set log [spice::run $folder/sim [constraints::deck $cell $corner $spec [file normalize $netlist] $ports $searches]]
     set searches [constraints::parse $log $searches]
 
+    lassign [constraints::grid $spec] clock_slews data_slews
     set result [dict create cell $cell corner $corner_name vdd [dict get $corner vdd] \
-        clock_slews $constraints::clock_slews data_slews $constraints::data_slews \
+        clock_slews $clock_slews data_slews $data_slews \
         load $constraints::load limit $constraints::limit windows $constraints::windows searches $searches]
     set out [open $folder/result.tcl w]
     puts $out $result
     close $out
     foreach kind {setup hold} {
         foreach pin [dict get $spec inputs] {
-            set worst [constraints::worst $searches $kind $pin [lindex $constraints::clock_slews 0] [lindex $constraints::data_slews 0]]
+            set worst [constraints::worst $searches $kind $pin [lindex $clock_slews 0] [lindex $data_slews 0]]
             puts [format "constraints: %s %s: %s of %s %.1f ps (%s, %s)" $cell $corner_name $kind $pin \
                 [expr {[dict get $worst value] * 1e12}] [dict get $worst bound] [dict get $worst state]]
         }
@@ -370,8 +381,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh char/constraints.tcl CELL CORNER"
         exit 2
     }
+    set start [clock milliseconds]
     if {[catch {constraints::characterise $root {*}$argv} message]} {
         puts stderr "constraints: $message"
         exit 1
     }
+
+    # wall time, for the run-time budget
+    puts [format "constraints: %s %s: %.0f s" {*}$argv [expr {([clock milliseconds] - $start) / 1000.0}]]
 }

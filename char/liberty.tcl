@@ -105,7 +105,7 @@ proc liberty::constraint_groups {constraints clock precharge pin} {
         }
         set indent "        "
         append text "      timing () {\n        related_pin : \"$clock\";\n        timing_type : $type;\n"
-        append text "        $table (constraint_2x2) {\n"
+        append text "        $table (constraint_[llength $data_slews]x[llength $clock_slews]) {\n"
         append text "$indent  index_1 (\"[join $data_slews {, }]\");\n"
         append text "$indent  index_2 (\"[join $clock_slews {, }]\");\n"
         append text "$indent  [liberty::values $rows 1e9 "$indent    "]\n"
@@ -332,6 +332,9 @@ proc liberty::header {corner_name corner} {
     }
     append text "  lu_table_template (constraint_2x2) {\n    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n"
     append text "    index_1 (\"[join $constraints::data_slews {, }]\");\n    index_2 (\"[join $constraints::clock_slews {, }]\");\n  }\n"
+    # one point, for cells whose arc list names a constraint grid of one slew each
+    append text "  lu_table_template (constraint_1x1) {\n    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n"
+    append text "    index_1 (\"[lindex $constraints::data_slews 0]\");\n    index_2 (\"[lindex $constraints::clock_slews 0]\");\n  }\n"
     return $text
 }
 

@@ -74,7 +74,7 @@ proc char::read_arcs {path} {
     set spec [dict create clock {} precharge {} functions {} clock_arcs {} input_arcs {} \
         capacitance {} leakage {} overlap {} pairs {} inputs {} outputs {}]
     set sandbox [interp create -safe]
-    foreach command {clock inputs outputs function clockarc inputarc capacitance leakage overlap pair sides arrival} {
+    foreach command {clock inputs outputs function clockarc inputarc capacitance leakage overlap pair sides arrival constraint_point} {
         $sandbox alias $command char::arc_command $command
     }
     variable reading $spec
@@ -191,6 +191,16 @@ proc char::arc_command {command args} {
             if {[llength $args] < 1} {error "usage: arrival RAIL ..."}
             if {[dict exists $reading arrival]} {error "arrival given twice"}
             dict set reading arrival $args
+        }
+        constraint_point {
+            if {[llength $args] != 2} {error "usage: constraint_point CLOCK_SLEW RAIL_SLEW"}
+            if {[dict exists $reading constraint_grid]} {error "constraint_point given twice"}
+            foreach slew $args {
+                if {![string is double -strict $slew] || $slew <= 0} {
+                    error "constraint_point: slew '$slew' is no positive number of ns"
+                }
+            }
+            dict set reading constraint_grid [dict create clock [lindex $args 0] data [lindex $args 1]]
         }
         sides {
             if {[llength $args] < 2} {error "usage: sides RAIL STATE ..."}

@@ -85,6 +85,38 @@ test sides-order {a side state named in another order is searched in the order o
     lsort -unique [lmap s [constraints::searches $sides] {expr {[dict get $s pin] eq "AH" ? [dict get $s state] : [continue]}}]
 } -result {{AH 1 AL 0 BH 1 BL 0 CH 0 CL 1}}
 
+test point-searched {a cell with a constraint point is searched there alone, at each kind, rail and side state} -body {
+    set searches [constraints::searches [char::read_arcs $cases/char_arcs_point.arcs]]
+    list [llength $searches] [lsort -unique [lmap s $searches {list [dict get $s clock_slew] [dict get $s data_slew]}]]
+} -result {44 {{0.05 0.2}}}
+
+test point-library-grid {a cell without a constraint point takes the library's two by two grid} -body {
+    list [constraints::grid $and2] [llength [constraints::searches [char::read_arcs $cases/char_arcs_sides.arcs]]]
+} -result {{{0.05 0.2} {0.05 0.2}} 176}
+
+test point-twice {a constraint point given twice fails} -body {
+    char::read_arcs $cases/char_arcs_point_twice.arcs
+} -returnCodes error -match glob -result {*constraint_point given twice}
+
+test point-negative {a negative slew fails} -body {
+    char::read_arcs $cases/char_arcs_point_negative.arcs
+} -returnCodes error -match glob -result {*slew '-0.2' is no positive number of ns}
+
+test point-one-slew {a constraint point with one slew fails} -body {
+    char::read_arcs $cases/char_arcs_point_one.arcs
+} -returnCodes error -match glob -result {*usage: constraint_point CLOCK_SLEW RAIL_SLEW}
+
+test point-liberty {a one-point cell writes one by one tables on its own slews} -body {
+    set searches {}
+    foreach kind {setup hold} {
+        lappend searches [dict create kind $kind pin AH state {AH 1 AL 0 BH 1 BL 0} value -1e-11 \
+            bound knee clock_slew 0.05 data_slew 0.2]
+    }
+    set constraints [dict create cell sdl_and2_1 clock_slews 0.05 data_slews 0.2 searches $searches]
+    lassign [liberty::constraint_groups $constraints CLKB 1 AH] text checks
+    list [regexp -all {constraint_1x1} $text] [regexp {index_1 \("0.2"\)} $text] [regexp {index_2 \("0.05"\)} $text] [llength $checks]
+} -result {2 1 1 2}
+
 test sides-two-pair-cells {sdl_and2_1 and sdl_xor2_1 name no side states} -body {
     list [dict exists $and2 sides] [dict exists $xor2 sides]
 } -result {0 0}

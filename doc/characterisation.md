@@ -19,6 +19,7 @@ Each cell has a short arc list, `cells/NAME/NAME.arcs`, read as a script of thes
 | `overlap STATE` | a precharge state in which current flows through the cell from one input rail to another, standing also for every state that holds it |
 | `arrival RAIL ...` | the rails whose late rise during precharge is run before the evaluate edge, in place of every high rail of the clock-arc state |
 | `sides RAIL STATE ...` | the side states in which the rail's setup and hold are searched, in place of every other pair resolved either way |
+| `constraint_point CLOCK_SLEW RAIL_SLEW` | the one pair of slews, in ns, at which every setup and hold of the cell is searched, in place of the 2 by 2 grid |
 
 A state is a list of pins and levels, for example `{AH 1 AL 0 BH 1 BL 0}`. Leakage, overlap and capacitance states give the clock its level, and an overlap state gives it the precharge level.
 
@@ -52,11 +53,7 @@ The limit is the knee where the output that must stay low begins to rise. That o
 | Setup | `setup_falling`, `rise_constraint` | The negative of the latest arrival of the rail's rising 50% point, measured from CLKB's falling 50% point, at which the output that must stay low peaks at no more than 0.1 of VDD. A negative setup means that the rail may arrive after CLKB falls. |
 | Hold | `hold_rising`, `fall_constraint` | The earliest time of the rail's falling 50% point (the pair going empty), measured from CLKB's rising 50% point, at which that output still stays at or below 0.1 of VDD. A negative hold means that the pair may go empty before CLKB rises. |
 
-Each rail is run with its own pair empty and every other pair resolved high and low, with 3 fF on each output, and the table takes the worst of these side states. The tables are 2 by 2, over the rail's slew (`index_1`) and CLKB's slew (`index_2`), both 0.05 and 0.2 ns from 20% to 80%. The Verilog `$setup` and `$hold` limits are the tables' first entry, at 0.05 ns on both. Every one of these limits is negative. The Verilog standard allows negative limits only in `$setuphold` and `$recrem`, so a simulator that follows it may reject these checks or take them as 0; Icarus Verilog, the only simulator here, ignores timing checks with a warning, and no bench here runs them. Every search halves a window of 800 ps nine times in ngspice's control language, so it ends within 1.6 ps of the knee, and it keeps the safe end. The setup window runs from 400 ps before CLKB falls to 400 ps after it, and the hold window from 500 ps before CLKB rises to 300 ps after it, with CLKB low for 1.5 ns. The search stops with an error when the safe end already breaks the limit.
-
-A rail has two side states for each other pair, so the count grows as a power of two. You can name the side states of a rail with `sides` in the arc list, and the rail is then searched in those alone, each at the four grid points. A side state names both rails of every other pair, resolved, and nothing else, for example `sides AH {BH 1 BL 0}` in a two-pair cell. Choose the states in which the rail's pair reaches an output through the longest path, because a state in which the pair reaches no output gives only the window's end. When an arc list names side states, Liberty says so in a comment above the cell. sdl_and2_1 and sdl_xor2_1 name none and are searched in every side state.
-
-The nine pairs of sdl_mcc4_1 give 256 side states a rail and 36864 searches. On its schematic netlist at the typical corner a search took 11 s on one core on average (36 searches, one side state for each rail at the first grid point), so every side state would take about 112 hours.
+Each rail is run with its own pair empty and every other pair resolved high and low, with 3 fF on each output, and the table takes the worst of these side states. The tables are 2 by 2, over the rail's slew (`index_1`) and CLKB's slew (`index_2`), both 0.05 and 0.2 ns from 20% to 80%. The Verilog `$setup` and `$hold` limits are the tables' first entry, at 0.05 ns on both. Every one of these limits of sdl_and2_1 and sdl_xor2_1 is negative. The Verilog standard allows negative limits only in `$setuphold` and `$recrem`, so a simulator that follows it may reject these checks or take them as 0; Icarus Verilog, the only simulator here, ignores timing checks with a warning, and no bench here runs them. Every search halves a window of 800 ps nine times in ngspice's control language, so it ends within 1.6 ps of the knee, and it keeps the safe end. The setup window runs from 400 ps before CLKB falls to 400 ps after it, and the hold window from 500 ps before CLKB rises to 300 ps after it, with CLKB low for 1.5 ns. The search stops with an error when the safe end already breaks the limit.
 
 Pair B goes empty at a real cost. While AH is high, the pass gates tie `nqh` and `nql` to the B rails, so a B rail that falls before CLKB rises pulls the high internal node down against its 0.30 um restorer, and the output that must stay low rises. When pair A goes empty, its pass gates only turn off and leave the latch as it is, so no hold knee exists inside the window. In that case the figure is the window's end (a hold of -500 ps), which claims no more than was run. Pair B arriving late with pair A low is harmless for the same reason, and the worst side state is pair A high.
 
@@ -70,6 +67,14 @@ Figures at 0.05 ns on both slews, in ps, from `make char` on the commit that add
 | sdl_xor2_1 | slow_1p08V_125C | -150.0 | -154.7 | -59.4 | -59.4 | -500 w | -500 w | -89.1 | -89.1 |
 
 With a slow rail the knee moves a long way. At 0.2 ns on the rail, sdl_and2_1's setup of AH rises to +39 ps at the typical corner, because the rail must start its ramp well before CLKB falls. Note that Liberty has no arc from an input rail to the outputs of these cells. A pair that arrives after CLKB falls, as a negative setup allows, delays the outputs by more than the clock arc, and OpenSTA does not see that delay.
+
+### Named side states
+
+A rail has two side states for each other pair, so the count grows as a power of two. You can name the side states of a rail with `sides` in the arc list, and the rail is then searched in those alone, each at the four grid points. A side state names both rails of every other pair, resolved, and nothing else, for example `sides AH {BH 1 BL 0}` in a two-pair cell. Choose the states in which the rail's pair reaches an output through the longest path, because a state in which the pair reaches no output gives only the window's end. When an arc list names side states, Liberty says so in a comment above the cell. sdl_and2_1 and sdl_xor2_1 name none and are searched in every side state.
+
+The nine pairs of sdl_mcc4_1 give 256 side states a rail and 36864 searches. On its schematic netlist at the typical corner a search took 11 s on one core on average (36 searches at the first grid point, in one side state for each rail drawn with a fixed seed), so every side state would take about 112 hours. With one named side state for each of the 18 rails, in which the chain above the rail propagates, the 144 searches took 41 minutes (17 s a search, because more of them find a knee). In those states C0 and G0 must resolve 37.5 ps before CLKB falls, while the setups of the other rails lie between -14 and -128 ps. Note that a side state with PkH and GkH both high is no legal input of sdl_mcc4_1 and need not be named.
+
+sdl_mcc4_1 therefore names one side state for each rail, the one in which the rail's pair reaches `C4` through the longest run of the chain, and searches every rail at one point with `constraint_point 0.05 0.05`. That is 36 searches a corner, and Liberty gets 1 by 1 tables (`constraint_1x1`) for the cell, on the slews of the grid's first entry, which is also the point of the Verilog checks.
 
 ### Bench and second method
 
