@@ -62,8 +62,11 @@ dict set sdl::sizing sdl_xor2_1 {
     N9 {w 0.64 nf 1}
 }
 
-# Finger width of a device, in um
+# Finger width of a device, in um; a frame drawn more than once takes its own device names
 proc sdl::finger {cell device} {
+    if {[dict exists $sdl::sizing $cell $device$sdl::tag]} {
+        set device $device$sdl::tag
+    }
     set entry [dict get $sdl::sizing $cell $device]
     return [expr {[dict get $entry w] / [dict get $entry nf]}]
 }
@@ -96,7 +99,21 @@ dict set sdl::sizing sdl_cmpg_1 {
 }
 
 # sdl_mcc4_1
-#  Every bit is the sdl_xor2_1 frame with the same sizes. N6 and N8 pass the carry of
-#  the bit below where P is high, N7 and N9 take the G rails where P is low; 0.64 um, as
-#  the XOR2 tree (doc/mcc4.md weighs wider ones)
-dict set sdl::sizing sdl_mcc4_1 [dict get $sdl::sizing sdl_xor2_1]
+#  Every bit is the sdl_xor2_1 frame, its devices named with the bit's carry index (P1_1
+#  in the bit of C1), with the XOR2's sizes but for these
+#  N6-N9 pass the carry of the bit below where P is high (N6, N8) and take the G rails
+#        where P is low (N7, N9); 0.64 um, as the XOR2 tree (doc/mcc4.md weighs wider ones)
+#  P1 P2 P5 half the XOR2's: with its sizes the extracted cell let C4L, which must stay
+#        low, reach 0.20 of VDD at typical and 0.24 at slow when a carry generated at bit 0
+#        ran to C4 with every input settled, because both nodes of the far pairs start
+#        low and both output pull-ups conduct until the chain splits them. At 0.42 um a
+#        finger the outputs rise later, C4L peaks at 0.065 (typical) and 0.077 (slow), and
+#        CLKB to C4H takes 139 ps instead of 89 at typical
+foreach bit {1 2 3 4} {
+    dict for {device size} [dict get $sdl::sizing sdl_xor2_1] {
+        dict set sdl::sizing sdl_mcc4_1 ${device}_$bit $size
+    }
+    dict set sdl::sizing sdl_mcc4_1 P1_$bit {w 0.84 nf 2}
+    dict set sdl::sizing sdl_mcc4_1 P2_$bit {w 0.42 nf 1}
+    dict set sdl::sizing sdl_mcc4_1 P5_$bit {w 0.42 nf 1}
+}

@@ -1,8 +1,5 @@
 # Drawing helpers for the cell layouts
-namespace eval sdl {
-    # suffix of device names, so that a cell can draw the same frame more than once
-    variable tag ""
-}
+namespace eval sdl {}
 
 # Place a kit transistor with its Activ lower-left corner at (ax, ay)
 # Returns a dict: gates (x centres), cols (S/D x centres), y1, y2 (Activ)

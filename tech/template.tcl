@@ -3,8 +3,10 @@ namespace eval sdl {
     variable height 7.56
     variable site 0.48
 
-    # x origin of the part being drawn
+    # x origin of the part being drawn, and the suffix of its device names, so that a
+    # cell can draw the same frame more than once
     variable ox 0.0
+    variable tag ""
 
     # Full-width strips: layer, y1, y2 and how far past each side they reach
     variable strips {

@@ -8,7 +8,7 @@ proc sdl_mcc4_1 {} {
     # Draw each bit as the XOR2 frame, two sites wider for the pin bars of its tree
     for {set bit 0} {$bit < $bits} {incr bit} {
         set sdl::ox [expr {$pitch * $bit}]
-        set sdl::tag _$bit
+        set sdl::tag _[expr {$bit + 1}]
         sdl::frame_devices $cell
         sdl::frame_restorers $cell
         sdl::frame_risers
