@@ -81,7 +81,7 @@ The slowest case is a carry generated at bit 0 and propagated to `C4` with nothi
 | `restorers_2_4` | the n1 and n3 pairs keep their equaliser but lose P3 and P4 |
 | `wide_pass` | the four pass devices of every bit are 0.96 um wide |
 
-Figures measured by `make topology` at COMMIT, on the sizes above:
+Figures measured by `make topology` at 017b211, on the sizes above:
 
 | Variant | CLKB to `C4H` (ps) | CLKB to `C1H` (ps) | `C4L` peak (of VDD) | Energy from VDD (fJ) | Killed, CLKB to `C4L` (ps) |
 |---|---|---|---|---|---|
@@ -118,6 +118,6 @@ Each deck runs two instances of its variant, one with the carry generated at bit
 | `C4L` peak | highest `C4L` from 1 to 3 ns, over VDD |
 | Energy | VDD times the charge from the generating instance's supply from 1 to 3 ns. The charge that the input sources deliver is not counted. |
 
-The chosen deck runs the cell's own `cells/sdl_mcc4_1/sdl_mcc4_1.cdl`, whose M devices the runner writes out as subcircuit calls because the kit's devices are subcircuits in ngspice. Beside it, the deck runs the unbroken chain built from `mcc4_bit.sp`, the bit from which the alternatives are built, and the runner fails if its `C4H` delay differs from the cell's by more than 0.1 ps. At COMMIT the two agree to within 0.001 ps. If you change a device of the cell, change `mcc4_bit.sp` to match, because the alternatives are only comparable with the cell while the two agree. The runner also measures the chosen `C4H` delay a second time from a `wrdata` waveform with the characteriser's crossing code (`char/measure.tcl`) and fails if it is more than 1 ps from the `.meas` figure. The two agree to within 0.001 ps.
+The chosen deck runs the cell's own `cells/sdl_mcc4_1/sdl_mcc4_1.cdl`, whose M devices the runner writes out as subcircuit calls because the kit's devices are subcircuits in ngspice. Beside it, the deck runs the unbroken chain built from `mcc4_bit.sp`, the bit from which the alternatives are built, and the runner fails if its `C4H` delay differs from the cell's by more than 0.1 ps. At 017b211 the two agree to within 0.001 ps. If you change a device of the cell, change `mcc4_bit.sp` to match, because the alternatives are only comparable with the cell while the two agree. The runner also measures the chosen `C4H` delay a second time from a `wrdata` waveform with the characteriser's crossing code (`char/measure.tcl`) and fails if it is more than 1 ps from the `.meas` figure. The two agree to within 0.001 ps.
 
 The same decks at a 1 ps step moved no delay by more than 0.2 ps, no peak by more than 0.0004 of VDD and no energy by more than 0.1 fJ, but took four times as long (64 s against 16 s on one core), so the bench keeps 5 ps.
