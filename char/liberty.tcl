@@ -234,6 +234,9 @@ proc liberty::cell {root result {constraints ""}} {
         set cell_fall [liberty::table $runs [dict get $kinds $fall_edge] $slews $loads [list liberty::field $output $fall_edge delay]]
         set fall_tran [liberty::table $runs [dict get $kinds $fall_edge] $slews $loads [list liberty::field $output $fall_edge slew]]
         append text "      timing () {\n        related_pin : \"$clock\";\n        timing_sense : $sense;\n        timing_type : combinational;\n"
+        if {[dict exists $spec conditional]} {
+            append text "        when : \"[liberty::when [lindex [dict get $spec clock_arcs $output] 0]]\";\n"
+        }
         append text [liberty::group cell_rise delay_5x5 $cell_rise 1e9 $slews $loads]
         append text [liberty::group rise_transition delay_5x5 $rise_tran 1e9 $slews $loads]
         append text [liberty::group cell_fall delay_5x5 $cell_fall 1e9 $slews $loads]

@@ -74,7 +74,7 @@ proc char::read_arcs {path} {
     set spec [dict create clock {} precharge {} functions {} clock_arcs {} input_arcs {} \
         capacitance {} leakage {} overlap {} pairs {} inputs {} outputs {}]
     set sandbox [interp create -safe]
-    foreach command {clock inputs outputs function clockarc inputarc capacitance leakage overlap pair sides arrival constraint_point} {
+    foreach command {clock inputs outputs function clockarc inputarc capacitance leakage overlap pair sides arrival constraint_point conditional} {
         $sandbox alias $command char::arc_command $command
     }
     variable reading $spec
@@ -131,6 +131,13 @@ proc char::read_arcs {path} {
         foreach rail [dict get $spec arrival] {
             if {$rail ni [dict get $spec inputs]} {error "$path: arrival rail $rail is no input"}
             if {$rail ni $high} {error "$path: arrival rail $rail is high in no clock-arc state"}
+        }
+    }
+    if {[dict exists $spec conditional]} {
+        dict for {output states} [dict get $spec clock_arcs] {
+            if {[llength $states] != 1} {
+                error "$path: a conditional cell's clockarc of $output names [llength $states] states, not one"
+            }
         }
     }
     if {[dict exists $spec sides]} {
@@ -191,6 +198,10 @@ proc char::arc_command {command args} {
             if {[llength $args] < 1} {error "usage: arrival RAIL ..."}
             if {[dict exists $reading arrival]} {error "arrival given twice"}
             dict set reading arrival $args
+        }
+        conditional {
+            if {[llength $args] != 0} {error "usage: conditional"}
+            dict set reading conditional 1
         }
         constraint_point {
             if {[llength $args] != 2} {error "usage: constraint_point CLOCK_SLEW RAIL_SLEW"}

@@ -469,6 +469,29 @@ test liberty-sides-note {a cell whose arc list names side states says so above t
         [regexp {setup_falling} $named]
 } -result {1 0 1}
 
+# Conditional clock arcs
+
+test conditional-read {the arc list flags a cell whose clock arcs hold in their own state} -body {
+    list [dict exists [char::read_arcs $cases/char_arcs_conditional.arcs] conditional] \
+        [dict exists [char::read_arcs $cases/char_arcs_sides.arcs] conditional]
+} -result {1 0}
+
+test conditional-two-states {a conditional clock arc with two states fails} -body {
+    char::read_arcs $cases/char_arcs_conditional_two_states.arcs
+} -returnCodes error -match glob -result {*a conditional cell's clockarc of QH names 2 states, not one}
+
+test conditional-argument {a conditional command with an argument fails} -body {
+    char::read_arcs $cases/char_arcs_conditional_argument.arcs
+} -returnCodes error -match glob -result {*usage: conditional}
+
+test conditional-liberty {a conditional cell's clock arc carries its state as when, and only then} -body {
+    set result [cell_result rise]
+    set plain [lindex [liberty::cell $scratch $result] 0]
+    dict set result spec conditional 1
+    set named [lindex [liberty::cell $scratch $result] 0]
+    list [regexp -all {when : "AH";} $named] [regexp -all {when : "AH";} $plain]
+} -result {1 0}
+
 # Specify entry
 
 # the specify point is the second slew and second load: 10 + 10 + 1 = 21 ps evaluating, 121 ps precharging

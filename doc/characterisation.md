@@ -19,9 +19,12 @@ Each cell has a short arc list, `cells/NAME/NAME.arcs`, read as a script of thes
 | `overlap STATE` | a precharge state in which current flows through the cell from one input rail to another, standing also for every state that holds it |
 | `arrival RAIL ...` | the rails whose late rise during precharge is run before the evaluate edge, in place of every high rail of the clock-arc state |
 | `sides RAIL STATE ...` | the side states in which the rail's setup and hold are searched, in place of every other pair resolved either way |
+| `conditional` | each clock arc holds in its one clockarc state alone, which Liberty gives it as its `when` |
 | `constraint_point CLOCK_SLEW RAIL_SLEW` | the one pair of slews, in ns, at which every setup and hold of the cell is searched, in place of the 2 by 2 grid |
 
 A state is a list of pins and levels, for example `{AH 1 AL 0 BH 1 BL 0}`. Leakage, overlap and capacitance states give the clock its level, and an overlap state gives it the precharge level.
+
+A clock arc without a condition claims the slowest state of the cell, and signoff's `arcs` check looks for that state among every side state that the function allows. For sdl_mcc4_1 without conditions, its decks ran the cell through sequences of input states up to 2.4 us long and had not finished after 15 minutes on eight cores, so its arc list says `conditional`. Each of its clock arcs then carries its one state (a carry generated or killed at bit 0 and propagated to `C4`) as its `when`, and claims that state alone. OpenSTA times with conditional arcs as with any other, since it applies no condition without case analysis, so its delays are those of that state whatever the inputs are.
 
 ## What is measured
 
