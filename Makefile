@@ -1,8 +1,8 @@
 # SDL cell library for IHP SG13G2
 export PDK := ihp-sg13g2
 MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := sdl_and2_1 sdl_cmpg_1 sdl_xor2_1
-PAIRED := sdl_and2_1 sdl_xor2_1
+CELLS := sdl_and2_1 sdl_cmpg_1 sdl_xor2_1 sdl_mcc4_1
+PAIRED := sdl_and2_1 sdl_xor2_1 sdl_mcc4_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 JOBS ?= 2
 TIME := tclsh scripts/timed.tcl
@@ -75,7 +75,7 @@ build/offset/%.txt: build/extracted/%.spice scripts/offset.tcl
 
 # Transistor width per area beside the kit's cells
 density:
-	@$(TIME) density sh -c '$(PYTHON_EXE) scripts/density.py $(foreach cell,$(CELLS),build/gds/$(cell).gds $(cell)) $(KIT_GDS) sg13g2_and2_1 sg13g2_xor2_1 sg13g2_a22oi_1 sg13g2_o21ai_1 > build/density.md && cat build/density.md'
+	@$(TIME) density sh -c '$(PYTHON_EXE) scripts/density.py $(foreach cell,$(CELLS),build/gds/$(cell).gds $(cell)) $(KIT_GDS) sg13g2_and2_1 sg13g2_xor2_1 sg13g2_a22oi_1 sg13g2_o21ai_1 sg13g2_a21o_1 > build/density.md && cat build/density.md'
 
 # Characterisation: one ngspice deck a cell and corner, each in its own folder
 char:

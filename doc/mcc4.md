@@ -52,6 +52,20 @@ The carry leaves each bit on two Metal1 bands that never cross. `nkh` runs over 
 
 The bands give the two nodes of a pair different neighbours. `nkh` lies beside the VSS rail and over the `PkL` gates, and `nkl` beside the P pins and the `G(k+1)L` pin of the next bit. The totals of each pair agree within 6% (`make balance`, largest 4265 against 4028 aF for `n3h` and `n3l`), and so do the couplings to CLKB, to `vdd_v` and to the outputs, within 20 aF or 10%. 42 of the 79 comparisons fail, however. They are the couplings to VSS, to the G, P and C0 rails and between neighbouring node pairs, and the VDD coupling of `n1h` and `n1l`, which is 4 aF past its bound. No mirror image can match these while the chain runs one way. The failure is listed in `signoff/pending` as `plan:balance:sdl_mcc4_1`. `make offset` simulates the cell at typical with every input low and finds each pair within 2.7 mV at the end of the CLKB fall, against 1.7 mV for `sdl_and2_1`.
 
+## Timing
+
+The figures come from the characterised Liberty in `lib/`, at a 0.05 ns CLKB slew and 3 fF on the output. Liberty takes each clock arc from the slowest of the two states that the arc list names, a carry generated or killed at bit 0 and propagated to `C4`.
+
+| Figure | Typical | Slow |
+|---|---|---|
+| CLKB falling to `C4H` rising (ps) | 143 | 226 |
+| CLKB falling to `C4H` rising, 50 fF (ps) | 711 | 1137 |
+| Setup of `C0` and `G0` rails (ps) | +6 to +9 | +47 to +55 |
+| Setup of `G1` to `G3` rails (ps) | -34 to -77 | -31 to -95 |
+| Hold of `C0` and `G` rails (ps) | -83 to -103 | -114 to -145 |
+
+A positive setup means that the rail must rise before CLKB falls. The P rails reach the end of their search window (setup -400 ps, hold -500 ps) except `P0H` and `P0L` at typical (-55 and -47 ps). Pin capacitance is 0.8 to 1.0 fF on the C and G rails, 2.4 to 2.6 fF on the P rails, which gate two pass devices each, and 18.9 fF on CLKB, four times a frame's. The output pull-ups are half those of `sdl_xor2_1`, so the delay grows fast with load, and you should keep the carry outputs local.
+
 ## Extracted cell
 
 The first layout carried the sizes of `sdl_xor2_1` (P1 1.68 um in two fingers, P2 and P5 0.84 um). Its extracted netlist met the function but not the library's limit on a rail that must stay low. With every input settled long before CLKB fell and a carry generated at bit 0 or taken from `C0` and propagated to `C4`, `C2L`, `C3L` and `C4L` reached 0.11, 0.18 and 0.20 of VDD at typical, and `C4L` 0.24 at slow. The schematic gives only 0.088, because the bands add capacitance to every node of the chain. The nodes of the far pairs start low at the end of precharge (`n4h` and `n4l` at 0.18 and 0.19 V), so both output pull-ups conduct as `vdd_v` comes up, until the chain has split the pair.

@@ -75,16 +75,18 @@ Magic has no paint type for pSD alone, so the four pSD strips are written as the
 
 ## Density
 
-Transistor width per um² of cell area, measured by `make density` (`scripts/density.py`, which sums each gate's width from the GDS) on the cells built at commit be2a4f6 (`sdl_xor2_1` at the commit that adds it) and on the kit's cells:
+Transistor width per um² of cell area, measured by `make density` (`scripts/density.py`, which sums each gate's width from the GDS) on the cells built at commit be2a4f6 (`sdl_xor2_1` at the commit that adds it, `sdl_mcc4_1` at 017b211) and on the kit's cells:
 
 | Cell | Gates | NMOS W (um) | PMOS W (um) | Total W (um) | Area (um2) | W per area (um/um2) |
 |---|---:|---:|---:|---:|---:|---:|
 | sdl_and2_1 | 15 | 5.420 | 3.960 | 9.380 | 29.030 | 0.3231 |
 | sdl_cmpg_1 | 7 | 2.220 | 1.440 | 3.660 | 18.144 | 0.2017 |
 | sdl_xor2_1 | 15 | 5.420 | 3.960 | 9.380 | 29.030 | 0.3231 |
+| sdl_mcc4_1 | 60 | 21.680 | 9.120 | 30.800 | 130.637 | 0.2358 |
 | sg13g2_and2_1 | 6 | 2.020 | 2.800 | 4.820 | 9.072 | 0.5313 |
 | sg13g2_xor2_1 | 10 | 3.320 | 5.360 | 8.680 | 14.515 | 0.5980 |
 | sg13g2_a22oi_1 | 8 | 2.960 | 4.480 | 7.440 | 10.886 | 0.6834 |
 | sg13g2_o21ai_1 | 6 | 2.220 | 3.360 | 5.580 | 9.072 | 0.6151 |
+| sg13g2_a21o_1 | 8 | 2.660 | 4.120 | 6.780 | 12.701 | 0.5338 |
 
-The SDL cells carry about half the kit's density. `sdl_and2_1` spends its upper PMOS band on the two 0.30 um restorers alone, and both cells keep pin shapes on the track grid and free Metal2 tracks that a static cell of the kit does not need.
+The SDL cells carry about half the kit's density. `sdl_mcc4_1` spends 130.6 um2 where four `sg13g2_a21o_1` spend 50.8, with its two spare sites a bit and its halved header and output pull-ups. `sdl_and2_1` spends its upper PMOS band on the two 0.30 um restorers alone, and both cells keep pin shapes on the track grid and free Metal2 tracks that a static cell of the kit does not need.
