@@ -14,11 +14,11 @@ KIT_LIB_DIR := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib
 KIT_GDS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 RUN = $(shell git rev-parse --short HEAD 2>/dev/null || echo "an unversioned tree")$(shell git diff --quiet HEAD 2>/dev/null || echo " with uncommitted changes")
 
-.PHONY: all times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff unresolved constraints fast update test tests clean
+.PHONY: all times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff drawn unresolved constraints fast update test tests clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff unresolved constraints fast
+all: times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff drawn unresolved constraints fast
 
 # Start the step log afresh, unless make test has already begun it
 times:
@@ -45,8 +45,11 @@ access:
 extract:
 	@$(TIME) extract $(MAKE) --no-print-directory $(CELLS:%=build/extracted/%.spice)
 
-build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/sdl.toml
-	@signoff extract signoff/sdl.toml $*
+# The carry cell is extracted under its own configuration until it joins the signed library
+SIGNOFF_CONFIG = $(if $(filter sdl_mcc4_1,$(1)),signoff/sdl_mcc4_1_drawn.toml,signoff/sdl.toml)
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/sdl.toml signoff/sdl_mcc4_1_drawn.toml
+	@signoff extract $(call SIGNOFF_CONFIG,$*) $*
 
 # Capacitance balance of the equalised node pairs; a failure passes only while listed
 balance:
@@ -158,6 +161,11 @@ build/orient/done: $(CELLS:%=build/gds/%.gds) scripts/orientations.py
 # The project's sign-off; only a last line of SIGNOFF PASS is signed off
 signoff:
 	@$(TIME) signoff signoff run signoff/sdl.toml
+
+# Signoff's drawn and logic checks, and the planted fault, of the carry cell, which is not
+# in the signed library yet (signoff/pending, plan:cell:sdl_mcc4_1)
+drawn:
+	@$(TIME) drawn signoff run signoff/sdl_mcc4_1_drawn.toml --only drc,lvs,lef,original,pex,abutment,logic,faults
 
 # The unresolved bench's 50 ps case by a second method, at each corner
 unresolved:

@@ -1,19 +1,14 @@
-// Library block: SDL stages and a carry chain between kit registers
-module library (CLK, RST_N, A, B, C, YH, YL, WH, WL, KH, KL);
+// Library block: two SDL stages between kit registers
+module library (CLK, RST_N, A, B, C, YH, YL, WH, WL);
     input CLK, RST_N, A, B, C;
-    output YH, YL, WH, WL, KH, KL;
+    output YH, YL, WH, WL;
 
-    wire CLKB, CLKB_K, qa, qb, qc, qa_n, qb_n, qc_n;
+    wire CLKB, qa, qb, qc, qa_n, qb_n, qc_n;
     wire AH, AL, BH, BL, CH, CL;
     wire CMP1, XH, XL, CMP2, ZH, ZL, VH, VL;
-    wire C1H, C1L, C2H, C2L, C3H, C3L, C4H, C4L;
 
     // registers change only while CLK is low, so they are clocked by CLKB
     sg13g2_inv_1 clock_inv (.A(CLK), .Y(CLKB));
-
-    // a second clock inverter for the carry registers keeps each within the kit's
-    // fanout of 8, so that the flow adds no buffer
-    sg13g2_inv_1 clock_inv_k (.A(CLK), .Y(CLKB_K));
     sg13g2_dfrbpq_1 reg_a (.D(A), .CLK(CLKB), .RESET_B(RST_N), .Q(qa));
     sg13g2_dfrbpq_1 reg_b (.D(B), .CLK(CLKB), .RESET_B(RST_N), .Q(qb));
     sg13g2_dfrbpq_1 reg_c (.D(C), .CLK(CLKB), .RESET_B(RST_N), .Q(qc));
@@ -35,30 +30,16 @@ module library (CLK, RST_N, A, B, C, YH, YL, WH, WL, KH, KL);
     sdl_cmpg_1 done_b (.QH(BH), .QL(BL), .CLK(CLK), .CMP(CMP1));
     sdl_and2_1 stage_1 (.AH(AH), .AL(AL), .BH(BH), .BL(BL), .CLKB(CMP1), .QH(XH), .QL(XL));
 
-    // the XOR of A and B evaluates beside stage 1 on the same completion signal
-    sdl_xor2_1 stage_x (.AH(AH), .AL(AL), .BH(BH), .BL(BL), .CLKB(CMP1), .QH(VH), .QL(VL));
+    // the XOR of A and C evaluates beside stage 1 on the same completion signal
+    sdl_xor2_1 stage_x (.AH(AH), .AL(AL), .BH(CH), .BL(CL), .CLKB(CMP1), .QH(VH), .QL(VL));
 
     // stage 2 evaluates once stage 1 has resolved
     sdl_cmpg_1 done_x (.QH(XH), .QL(XL), .CLK(CLK), .CMP(CMP2));
     sdl_and2_1 stage_2 (.AH(XH), .AL(XL), .BH(CH), .BL(CL), .CLKB(CMP2), .QH(ZH), .QL(ZL));
-
-    // The carry chain takes P0 = A xor B and G0 = A and B from the stages above, C as
-    // propagate of bits 1 to 3, and the complement of C as carry-in and as generate of
-    // bits 1 to 3. It evaluates on stage 2's completion signal, because stage_x resolves
-    // with stage 1. A = B = C = 1 generates at bit 0 and propagates to C4, its slowest
-    // case; A = 1, B = 0 propagates the low carry-in. The C rails carry the charge that
-    // the chain's nodes dump into the carry-in when it evaluates, so that the rails of
-    // stage 1, which the path simulation probes, stay settled.
-    sdl_mcc4_1 carry (.C0H(CL), .C0L(CH), .G0H(XH), .G0L(XL), .G1H(CL), .G1L(CH),
-        .G2H(CL), .G2L(CH), .G3H(CL), .G3L(CH), .P0H(VH), .P0L(VL), .P1H(CH), .P1L(CL),
-        .P2H(CH), .P2L(CL), .P3H(CH), .P3L(CL), .CLKB(CMP2), .C1H(C1H), .C1L(C1L),
-        .C2H(C2H), .C2L(C2L), .C3H(C3H), .C3L(C3L), .C4H(C4H), .C4L(C4L));
 
     // capture the result at the end of evaluation
     sg13g2_dfrbpq_1 reg_yh (.D(ZH), .CLK(CLKB), .RESET_B(RST_N), .Q(YH));
     sg13g2_dfrbpq_1 reg_yl (.D(ZL), .CLK(CLKB), .RESET_B(RST_N), .Q(YL));
     sg13g2_dfrbpq_1 reg_wh (.D(VH), .CLK(CLKB), .RESET_B(RST_N), .Q(WH));
     sg13g2_dfrbpq_1 reg_wl (.D(VL), .CLK(CLKB), .RESET_B(RST_N), .Q(WL));
-    sg13g2_dfrbpq_1 reg_kh (.D(C4H), .CLK(CLKB_K), .RESET_B(RST_N), .Q(KH));
-    sg13g2_dfrbpq_1 reg_kl (.D(C4L), .CLK(CLKB_K), .RESET_B(RST_N), .Q(KL));
 endmodule

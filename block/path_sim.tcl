@@ -15,7 +15,6 @@ namespace eval path_sim {
         {stage 1 resolves} {stage_1/QH stage_1/QL} {stage_1/QH stage_1/QL} rise
         {second CMP falls} {done_x/CMP}            {done_x/QH done_x/QL}   fall
         {stage 2 resolves} {stage_2/QH stage_2/QL} {stage_2/QH stage_2/QL} rise
-        {carry resolves}   {carry/C4H carry/C4L}   {carry/C4H carry/C4L}   rise
     }
 
     # register inputs of each cycle; between them every rail of the path rises once

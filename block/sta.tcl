@@ -17,9 +17,3 @@ report_checks -unconstrained -path_delay max -rise_from [get_ports CLK] \
     -through [get_pins done_b/CMP] -through [get_pins done_x/CMP] \
     -through [get_pins {stage_2/QH stage_2/QL}] \
     -fields {slew cap input_pins} -digits 4
-
-# the same start, through the carry chain's slowest case, a carry generated at bit 0 to C4H
-report_checks -unconstrained -path_delay max -rise_from [get_ports CLK] \
-    -through [get_pins done_b/CMP] -through [get_pins done_x/CMP] \
-    -through [get_pins carry/C4H] \
-    -fields {slew cap input_pins} -digits 4

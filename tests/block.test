@@ -22,11 +22,11 @@ test spef-garbled {a garbled capacitance fails} -body {
 
 test sta-path-ql {a path through stage_1/QL is timed on it, each CMP on its CMPG's rail} -body {
     path_sim::sta_path $cases/sta_path_ql.rpt
-} -result {{0.1774 done_b/CMP done_b/QH} {0.3210 stage_1/QL stage_1/QL} {0.4514 done_x/CMP done_x/QL} {0.5502 stage_2/QH stage_2/QH} {0.5817 carry/C4H carry/C4H}}
+} -result {{0.1774 done_b/CMP done_b/QH} {0.3210 stage_1/QL stage_1/QL} {0.4514 done_x/CMP done_x/QL} {0.5502 stage_2/QH stage_2/QH}}
 
 test sta-path-qh {a path through stage_1/QH is timed on QH} -body {
     path_sim::sta_path $cases/sta_path_qh.rpt
-} -result {{0.1778 done_b/CMP done_b/QL} {0.3280 stage_1/QH stage_1/QH} {0.4596 done_x/CMP done_x/QH} {0.5547 stage_2/QL stage_2/QL} {0.5899 carry/C4H carry/C4H}}
+} -result {{0.1778 done_b/CMP done_b/QL} {0.3280 stage_1/QH stage_1/QH} {0.4596 done_x/CMP done_x/QH} {0.5547 stage_2/QL stage_2/QL}}
 
 test sta-path-both {a report through both rails of stage 1 fails, in either order} -body {
     list [catch {path_sim::sta_path $cases/sta_path_both.rpt} first] [string match "*passes stage_1/QH and stage_1/QL" $first] \
@@ -36,10 +36,6 @@ test sta-path-both {a report through both rails of stage 1 fails, in either orde
 test sta-short {a path that misses a point fails} -body {
     path_sim::sta_path $cases/sta_path_short.rpt
 } -returnCodes error -match glob -result {*passes none of done_b/QH done_b/QL}
-
-test sta-no-carry {a report without the carry chain's path fails} -body {
-    path_sim::sta_path $cases/sta_path_no_carry.rpt
-} -returnCodes error -match glob -result {*passes none of carry/C4H carry/C4L}
 
 test sta-no-rails {a report without the CMPGs' input pins fails} -body {
     path_sim::sta_path $cases/sta_path.rpt
@@ -52,7 +48,7 @@ test sta-nets-each-order {each point is simulated on the net of the pin that STA
             lmap pin [lrange $point 1 2] {path_sim::net $instances $pin}
         }
     }
-} -result {{{CMP1 BH} {XL XL} {CMP2 XL} {ZH ZH} {C4H C4H}} {{CMP1 BL} {XH XH} {CMP2 XH} {ZL ZL} {C4H C4H}}}
+} -result {{{CMP1 BH} {XL XL} {CMP2 XL} {ZH ZH}} {{CMP1 BL} {XH XH} {CMP2 XH} {ZL ZL}}}
 
 test sta-net-missing {a pin that the block lacks fails} -body {
     path_sim::net [netlist::load $root/block/library.v library] stage_3/QL

@@ -15,8 +15,8 @@ export ADDITIONAL_GDS = $(wildcard $(PROJECT)/build/gds/sdl_*.gds)
 export ADDITIONAL_SITES = DoubleSite
 
 # floorplan on the site and track grids: x in 0.48 um sites, y in 0.42 um tracks
-export DIE_AREA = 0 0 57.6 36.54
-export CORE_AREA = 4.8 5.04 52.8 31.5
+export DIE_AREA = 0 0 43.2 36.54
+export CORE_AREA = 4.8 5.04 38.4 31.5
 export MAKE_TRACKS = $(PROJECT)/block/make_tracks.tcl
 export PDN_TCL = $(PROJECT)/block/pdn.tcl
 export PLACE_DENSITY = 0.70

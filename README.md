@@ -8,10 +8,10 @@ This library holds dual-rail pseudo-dynamic (SDL) cells for the IHP SG13G2 proce
 |---|---|---|---|---|---|
 | `sdl_and2_1` | SDL | `QH = !CLKB·AH·BH`, `QL = !CLKB·(AL + BL)` | `CLKB` | 8 | 29.03 |
 | `sdl_xor2_1` | SDL | `QH = !CLKB·(AH·BL + AL·BH)`, `QL = !CLKB·(AH·BH + AL·BL)` | `CLKB` | 8 | 29.03 |
-| `sdl_mcc4_1` | SDL | four-bit Manchester carry: `C(k+1) = Pk ? Ck : Gk`, both rails low while `CLKB` is high | `CLKB` | 36 | 130.64 |
+| `sdl_mcc4_1` (not signed off yet) | SDL | four-bit Manchester carry: `C(k+1) = Pk ? Ck : Gk`, both rails low while `CLKB` is high | `CLKB` | 36 | 130.64 |
 | `sdl_cmpg_1` | completion generator | `CMP = !(CLK·(QH + QL))` | `CLK` | 5 | 18.14 |
 
-All four are clean in the kit's DRC, LVS and abutment in all four orientations, give every pin two on-grid access points and keep at least half their Metal2 tracks free, and are characterised at `typ_1p20V_25C` and `slow_1p08V_125C` (`lib/`). They are placed and routed beside kit cells in the library block at a placement density of 0.70, whose timing is in `doc/report.md`. Every other cell, slice, bench and view of the plan is listed in `signoff/pending` until it exists. The template is described in `doc/template.md`, the characteriser in `doc/characterisation.md` and the carry cell's chain topology in `doc/mcc4.md`.
+All four are clean in the kit's DRC, LVS and abutment in all four orientations, give every pin two on-grid access points and keep at least half their Metal2 tracks free, and are characterised at `typ_1p20V_25C` and `slow_1p08V_125C` (`lib/`). The first three are signed off and placed and routed beside kit cells in the library block at a placement density of 0.70, whose timing is in `doc/report.md`. `sdl_mcc4_1` passes signoff's drawn and logic checks (`make drawn`), but its Liberty does not yet pass signoff's `arcs` check, which also takes longer than CI allows, so it waits outside the signed library and the block. Every other cell, slice, bench and view of the plan is listed in `signoff/pending` until it exists. The template is described in `doc/template.md`, the characteriser in `doc/characterisation.md` and the carry cell's chain topology in `doc/mcc4.md`.
 
 ## Use
 
@@ -24,6 +24,7 @@ You need the tools of the chip machines on `PATH` (Magic 8.3, ngspice, Netgen, K
 | `make tests` | runs only the project's own tests, in a few seconds apart from the orientation check's planted DRC runs |
 | `make build/gds/NAME.gds` | draws one cell |
 | `make access`, `make balance`, `make offset`, `make density` | check pin access and the Metal2 budget, the balance of the equalised nodes and the offset it leaves, and measure transistor width per area beside kit cells |
+| `make drawn` | runs signoff's drawn and logic checks and the planted fault of `sdl_mcc4_1`, which is not in the signed library yet |
 | `make orient` | places every cell in N, FN, S and FS beside itself and kit cells and runs the kit's DRC deck on the array |
 | `make constraints` | checks the setup of AH and the hold of BH of `sdl_and2_1` against a second simulation, and runs OpenSTA on a pair that arrives late |
 | `make fast` | runs the two-load bench at the fast corner (1.32 V, -40 C), which signoff does not cover |

@@ -24,7 +24,7 @@ Each cell has a short arc list, `cells/NAME/NAME.arcs`, read as a script of thes
 
 A state is a list of pins and levels, for example `{AH 1 AL 0 BH 1 BL 0}`. Leakage, overlap and capacitance states give the clock its level, and an overlap state gives it the precharge level.
 
-A clock arc without a condition claims the slowest state of the cell, and signoff's `arcs` check looks for that state among every side state that the function allows. For sdl_mcc4_1 without conditions, its decks ran the cell through sequences of input states up to 2.4 us long and had not finished after 15 minutes on eight cores, so its arc list says `conditional`. Each of its clock arcs then carries its one state (a carry generated or killed at bit 0 and propagated to `C4`) as its `when`, and claims that state alone. OpenSTA times with conditional arcs as with any other, since it applies no condition without case analysis, so its delays are those of that state whatever the inputs are.
+A clock arc without a condition claims the slowest state of the cell, and signoff's `arcs` check looks for that state among every side state that the function allows. For sdl_mcc4_1 without conditions, its decks ran the cell through sequences of input states up to 2.4 us long and had not finished after 15 minutes on eight cores, so its arc list says `conditional`. Each of its clock arcs then carries its one state (a carry generated or killed at bit 0 and propagated to `C4`) as its `when`, and claims that state alone. OpenSTA times with conditional arcs as with any other, since it applies no condition without case analysis, so its delays are those of that state whatever the inputs are. Even so, signoff's `arcs` check on the cell took 18 minutes on eight cores (121 CPU-minutes, `signoff run --only arcs` at 6da65fc) and failed 47 items, so the cell is not yet in the signed library (`signoff/pending`, `plan:cell:sdl_mcc4_1`). The failures are the leakage of the overlap states, which name two pairs and so allow states with more than one source of overlap current, the capacitance of the G rails, which signoff also toggles where P is low and the pin drives the chain, the energies at the slow corner, and delays and slews at the slow corner and at a 200 ps clock slew, where the table's late-rise history is up to 9% slower than the straight run.
 
 ## What is measured
 

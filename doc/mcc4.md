@@ -22,6 +22,8 @@ Every bit is sized alike, with L = 0.13 um throughout. The header and the output
 | N3 | equaliser | 0.30 |
 | N6 to N9 | pass devices | 0.64 |
 
+The cell is drawn, extracted and characterised, and passes signoff's drawn and logic checks (`make drawn`). Its Liberty does not yet agree with signoff's `arcs` check (`doc/characterisation.md`, Arc lists), so it is not yet in the signed library or the library block, and `signoff/pending` says why.
+
 ## Ports
 
 | Pin | Direction | Function |
