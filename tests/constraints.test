@@ -102,6 +102,10 @@ test point-negative {a negative slew fails} -body {
     char::read_arcs $cases/char_arcs_point_negative.arcs
 } -returnCodes error -match glob -result {*slew '-0.2' is no positive number of ns}
 
+test point-zero {a zero slew, just past the least positive one, fails} -body {
+    char::read_arcs $cases/char_arcs_point_zero.arcs
+} -returnCodes error -match glob -result {*slew '0' is no positive number of ns}
+
 test point-one-slew {a constraint point with one slew fails} -body {
     char::read_arcs $cases/char_arcs_point_one.arcs
 } -returnCodes error -match glob -result {*usage: constraint_point CLOCK_SLEW RAIL_SLEW}
