@@ -1,0 +1,3 @@
+* width case: sdl_and2_1 with an empty subcircuit
+.subckt sdl_and2_1 AH AL BH BL CLKB QH QL VDD VSS
+.ends
