@@ -14,11 +14,11 @@ KIT_LIB_DIR := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib
 KIT_GDS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 RUN = $(shell git rev-parse --short HEAD 2>/dev/null || echo "an unversioned tree")$(shell git diff --quiet HEAD 2>/dev/null || echo " with uncommitted changes")
 
-.PHONY: all times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff drawn unresolved constraints fast update test tests clean
+.PHONY: all times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff drawn unresolved constraints fast delay update test tests clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff drawn unresolved constraints fast
+all: times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff drawn unresolved constraints fast delay
 
 # Start the step log afresh, unless make test has already begun it
 times:
@@ -50,6 +50,15 @@ SIGNOFF_CONFIG = $(if $(filter sdl_mcc4_1,$(1)),signoff/sdl_mcc4_1_drawn.toml,si
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/sdl.toml signoff/sdl_mcc4_1_drawn.toml
 	@signoff extract $(call SIGNOFF_CONFIG,$*) $*
+
+# Kit cells that the delay bench runs beside the SDL cells, extracted from the kit's layout;
+# signoff run needs them and the carry cell's netlist before it starts
+KIT_EXTRACTED := $(foreach cell,sg13g2_and2_1 sg13g2_xor2_1 sg13g2_a21o_1,build/extracted/$(cell).spice)
+
+build/extracted/sg13g2_%.spice: $(KIT_GDS) signoff/sdl.toml
+	@signoff extract signoff/sdl.toml sg13g2_$* --to build/extracted
+
+extract signoff: $(KIT_EXTRACTED) build/extracted/sdl_mcc4_1.spice
 
 # Capacitance balance of the equalised node pairs; a failure passes only while listed
 balance:
@@ -184,6 +193,11 @@ build/constraints/sta.txt: lib/sdl_typ_1p20V_25C.lib bench/constraints_sta.tcl t
 		SDC=tests/cases/constraints_demo.sdc sta -no_splash -exit bench/constraints_sta.tcl >$@.tmp 2>&1 || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
 	@grep "^constraints sta:" $@
+
+# The delay bench's figures against the Liberty tables, the kit's for the kit cells
+delay:
+	@$(TIME) delay sh -c '$(foreach corner,$(CORNERS),tclsh bench/delay_check.tcl build/signoff/sdl/spec/delay/$(corner)/command.log \
+		lib/sdl_$(corner).lib $(KIT_LIB_DIR)/sg13g2_stdcell_$(corner).lib &&) true'
 
 # The two-load bench at the fast corner, which signoff does not run
 fast:
