@@ -103,11 +103,6 @@ proc delay::high_rail {state pair} {
     error "state '$state' leaves the pair $high $low unresolved"
 }
 
-# A short figure name of a pin or pair: AH -> a, G0H -> g0, C4H -> c4h
-proc delay::short {pin} {
-    return [string tolower $pin]
-}
-
 # Cases of one SDL gate: every clock-arc state of each output, once with CLKB falling and
 # once for each pair resolving last through a CMPG
 proc delay::gate_cases {name gate spec ports cmpg_ports vdd} {
@@ -132,7 +127,7 @@ proc delay::gate_cases {name gate spec ports cmpg_ports vdd} {
                 set lines {}
                 set nodes [dict create]
 
-                # find the pair that resolves last and its rail that rises
+                # find the pair that resolves last
                 set last_pair {}
                 foreach pair [dict get $spec pairs] {
                     if {$last ne "" && [lindex $pair 0] eq $last} {set last_pair $pair}
@@ -168,12 +163,12 @@ proc delay::gate_cases {name gate spec ports cmpg_ports vdd} {
                 if {$last eq ""} {
                     lappend lines [delay::source ${prefix}_$clock ${prefix}_$clock $vdd 1 [list [dict get $times edge]]]
                     set trigger [list ${prefix}_$clock fall]
-                    set figure ${name}_clkb_[delay::short $output]_ps
+                    set figure ${name}_clkb_[string tolower $output]_ps
                 } else {
                     lassign $last_pair high low
                     lappend lines [delay::instance ${prefix}_done $completion $cmpg_ports \
                         [dict create QH [dict get $nodes $high] QL [dict get $nodes $low] CLK clk CMP ${prefix}_$clock]]
-                    set figure ${name}_[string tolower [string range $last 0 end-1]]_[delay::short $output]_ps
+                    set figure ${name}_[string tolower [string range $last 0 end-1]]_[string tolower $output]_ps
                 }
 
                 foreach pin $outputs {
