@@ -76,7 +76,7 @@ proc char::plan_runs {spec vdd} {
     }
     foreach state $states {
         foreach slew $char::clock_slews {
-            foreach load $char::clock_loads {
+            foreach load [char::clock_loads $spec] {
                 set r [char::ramp [expr {$slew * 1e-9}]]
                 set times [list [expr {$phase - $q / 2}] [expr {2 * $phase - $q / 2}] \
                     [expr {3 * $phase + $r / 2}] [expr {4 * $phase + $r / 2}] $precharge $evaluate]
@@ -94,6 +94,7 @@ proc char::plan_runs {spec vdd} {
                 # the evaluate edge twice more: straight from the DC state, and 2 ns after
                 # the last input pair resolved in precharge, for every high rail or the rails
                 # that the arc list names; the slowest history goes in the table
+                if {[dict exists $spec steady_cycle]} continue
                 set edge [expr {40e-12 + $r / 2}]
                 set times [list $edge 1e-6 2e-6 3e-6 $precharge $evaluate]
                 set params [char::run_params $spec $vdd $state $times {} $load $slew $moving]

@@ -11,6 +11,16 @@ namespace eval liberty {
     variable specify_point {1 1}
 }
 
+# Highest power of a listed overlap state and of every scanned state that holds it
+proc liberty::worst_holding {runs state power} {
+    foreach run $runs {
+        if {[dict get $run kind] eq "scan" && [char::state_holds [dict get $run state] $state]} {
+            set power [expr {max($power, [dict get $run measured power])}]
+        }
+    }
+    return $power
+}
+
 # Read one result file written by the characteriser
 proc liberty::read_result {path} {
     set text [views::slurp $path {characterisation result}]
@@ -159,6 +169,11 @@ proc liberty::cell {root result {constraints ""}} {
         if {[dict get $run kind] ni {leakage overlap}} continue
         set power [dict get $run measured power]
         if {[dict get $run kind] eq "leakage"} {lappend powers $power}
+
+        # an overlap state stands for every state that holds it, so it takes the worst scanned one
+        if {[dict get $run kind] eq "overlap"} {
+            set power [liberty::worst_holding $runs [dict get $run state] $power]
+        }
         append text "    leakage_power () {\n      when : \"[liberty::when [dict get $run state]]\";\n      value : [format %.5g [expr {$power * 1e12}]];\n    }\n"
     }
     if {[llength $powers] == 0} {
@@ -206,7 +221,7 @@ proc liberty::cell {root result {constraints ""}} {
     foreach output [dict get $spec outputs] {
         append text "    pin ($output) {\n      direction : output;\n      related_power_pin : VDD;\n      related_ground_pin : VSS;\n"
         append text "      function : \"[dict get $spec functions $output]\";\n"
-        append text "      max_capacitance : [lindex $char::clock_loads end];\n"
+        append text "      max_capacitance : [lindex [char::clock_loads $spec] end];\n"
 
         # which way the output moves at the evaluate edge
         set dirs {}
@@ -226,9 +241,13 @@ proc liberty::cell {root result {constraints ""}} {
         set fall_edge [expr {$eval_out eq "rise" ? "pre" : "eval"}]
 
         set slews $char::clock_slews
-        set loads $char::clock_loads
+        set loads [char::clock_loads $spec]
+        set size [llength $slews]x[llength $loads]
         # the evaluate edge takes the slowest of its three histories
         set kinds [dict create eval {clock cold arrival} pre clock]
+        if {[dict exists $spec steady_cycle]} {
+            dict set kinds eval clock
+        }
         set cell_rise [liberty::table $runs [dict get $kinds $rise_edge] $slews $loads [list liberty::field $output $rise_edge delay]]
         set rise_tran [liberty::table $runs [dict get $kinds $rise_edge] $slews $loads [list liberty::field $output $rise_edge slew]]
         set cell_fall [liberty::table $runs [dict get $kinds $fall_edge] $slews $loads [list liberty::field $output $fall_edge delay]]
@@ -237,16 +256,16 @@ proc liberty::cell {root result {constraints ""}} {
         if {[dict exists $spec conditional]} {
             append text "        when : \"[liberty::when [lindex [dict get $spec clock_arcs $output] 0]]\";\n"
         }
-        append text [liberty::group cell_rise delay_5x5 $cell_rise 1e9 $slews $loads]
-        append text [liberty::group rise_transition delay_5x5 $rise_tran 1e9 $slews $loads]
-        append text [liberty::group cell_fall delay_5x5 $cell_fall 1e9 $slews $loads]
-        append text [liberty::group fall_transition delay_5x5 $fall_tran 1e9 $slews $loads]
+        append text [liberty::group cell_rise delay_$size $cell_rise 1e9 $slews $loads]
+        append text [liberty::group rise_transition delay_$size $rise_tran 1e9 $slews $loads]
+        append text [liberty::group cell_fall delay_$size $cell_fall 1e9 $slews $loads]
+        append text [liberty::group fall_transition delay_$size $fall_tran 1e9 $slews $loads]
         append text "      }\n"
         set rise_power [liberty::table $runs clock $slews $loads [list liberty::field $output $rise_edge energy]]
         set fall_power [liberty::table $runs clock $slews $loads [list liberty::field $output $fall_edge energy]]
         append text "      internal_power () {\n        related_pin : \"$clock\";\n"
-        append text [liberty::group rise_power energy_5x5 $rise_power 1e12 $slews $loads]
-        append text [liberty::group fall_power energy_5x5 $fall_power 1e12 $slews $loads]
+        append text [liberty::group rise_power energy_$size $rise_power 1e12 $slews $loads]
+        append text [liberty::group fall_power energy_$size $fall_power 1e12 $slews $loads]
         append text "      }\n"
         lappend specify [list $clock $output \
             [format %.4f [expr {[lindex $cell_rise $si $li] * 1e9}]] [format %.4f [expr {[lindex $cell_fall $si $li] * 1e9}]]]
@@ -327,7 +346,14 @@ proc liberty::header {corner_name corner} {
     append text "  operating_conditions ($corner_name) {\n    process : 1;\n    temperature : $temp;\n    voltage : $vdd;\n  }\n"
     append text "  default_operating_conditions : $corner_name;\n"
     append text "  voltage_map (VDD, $vdd);\n  voltage_map (VSS, 0);\n"
-    foreach {name slews loads} [list 5x5 $char::clock_slews $char::clock_loads 3x3 $char::input_slews $char::input_loads] {
+    # one template for each clock-arc load grid that a cell's max_load can leave
+    set grids {}
+    for {set last 1} {$last < [llength $char::clock_loads]} {incr last} {
+        set loads [lrange $char::clock_loads 0 $last]
+        lappend grids [llength $char::clock_slews]x[llength $loads] $char::clock_slews $loads
+    }
+    lappend grids 3x3 $char::input_slews $char::input_loads
+    foreach {name slews loads} $grids {
         append text "  lu_table_template (delay_$name) {\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n"
         append text "    index_1 (\"[join $slews {, }]\");\n    index_2 (\"[join $loads {, }]\");\n  }\n"
         append text "  power_lut_template (energy_$name) {\n    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n"

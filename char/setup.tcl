@@ -74,7 +74,7 @@ proc char::read_arcs {path} {
     set spec [dict create clock {} precharge {} functions {} clock_arcs {} input_arcs {} \
         capacitance {} leakage {} overlap {} pairs {} inputs {} outputs {}]
     set sandbox [interp create -safe]
-    foreach command {clock inputs outputs function clockarc inputarc capacitance leakage overlap pair sides arrival constraint_point conditional} {
+    foreach command {clock inputs outputs function clockarc inputarc capacitance leakage overlap pair sides arrival constraint_point conditional max_load steady_cycle} {
         $sandbox alias $command char::arc_command $command
     }
     variable reading $spec
@@ -132,6 +132,9 @@ proc char::read_arcs {path} {
             if {$rail ni [dict get $spec inputs]} {error "$path: arrival rail $rail is no input"}
             if {$rail ni $high} {error "$path: arrival rail $rail is high in no clock-arc state"}
         }
+    }
+    if {[dict exists $spec steady_cycle] && [dict exists $spec arrival]} {
+        error "$path: steady_cycle runs no late rise, so it takes no arrival rails"
     }
     if {[dict exists $spec conditional]} {
         dict for {output states} [dict get $spec clock_arcs] {
@@ -203,6 +206,23 @@ proc char::arc_command {command args} {
             if {[llength $args] != 0} {error "usage: conditional"}
             dict set reading conditional 1
         }
+        steady_cycle {
+            if {[llength $args] != 0} {error "usage: steady_cycle"}
+            dict set reading steady_cycle 1
+        }
+        max_load {
+            if {[llength $args] != 1} {error "usage: max_load PF"}
+            if {[dict exists $reading clock_loads]} {error "max_load given twice"}
+            set limit [lindex $args 0]
+            set index -1
+            if {[string is double -strict $limit]} {
+                set index [lsearch -exact -real $char::clock_loads $limit]
+            }
+            if {$index < 1} {
+                error "max_load: '$limit' is not a load of the clock-arc grid past its first ([join $char::clock_loads {, }] pF)"
+            }
+            dict set reading clock_loads [lrange $char::clock_loads 0 $index]
+        }
         constraint_point {
             if {[llength $args] != 2} {error "usage: constraint_point CLOCK_SLEW RAIL_SLEW"}
             if {[dict exists $reading constraint_grid]} {error "constraint_point given twice"}
@@ -222,6 +242,14 @@ proc char::arc_command {command args} {
         }
     }
     return
+}
+
+# Clock-arc loads of a cell: the grid, or its part up to the cell's max_load
+proc char::clock_loads {spec} {
+    if {[dict exists $spec clock_loads]} {
+        return [dict get $spec clock_loads]
+    }
+    return $char::clock_loads
 }
 
 # A state is a list of pin and level pairs, levels 0 or 1

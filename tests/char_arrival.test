@@ -52,4 +52,29 @@ test arrival-empty {arrival without a rail fails} -body {
     char::read_arcs $cases/char_arcs_arrival_empty.arcs
 } -returnCodes error -match glob -result {*usage: arrival RAIL ...}
 
+# Evaluate tables from the clocked cycle alone
+
+test steady-runs {steady_cycle runs the clock arcs without cold starts or late rises} -body {
+    set kinds [dict create]
+    foreach run [char::plan_runs [char::read_arcs $cases/char_arcs_steady.arcs] 1.2] {
+        dict incr kinds [dict get $run kind]
+    }
+    list [dict exists $kinds cold] [dict exists $kinds arrival] [dict get $kinds clock]
+} -result {0 0 50}
+
+test steady-same-clock-runs {steady_cycle leaves the clock runs as they were} -body {
+    set steady [char::read_arcs $cases/char_arcs_steady.arcs]
+    set plain [dict remove $steady steady_cycle]
+    expr {[lmap run [char::plan_runs $steady 1.2] {expr {[dict get $run kind] eq "clock" ? $run : [continue]}}] eq
+          [lmap run [char::plan_runs $plain 1.2] {expr {[dict get $run kind] eq "clock" ? $run : [continue]}}]}
+} -result 1
+
+test steady-with-arrival {steady_cycle beside arrival rails fails} -body {
+    char::read_arcs $cases/char_arcs_steady_arrival.arcs
+} -returnCodes error -match glob -result {*steady_cycle runs no late rise, so it takes no arrival rails}
+
+test steady-argument {steady_cycle with an argument fails} -body {
+    char::read_arcs $cases/char_arcs_steady_argument.arcs
+} -returnCodes error -match glob -result {*usage: steady_cycle}
+
 cleanupTests

@@ -420,6 +420,80 @@ test liberty-leakage-mean {cell_leakage_power is the mean of the leakage states,
     list [regexp -all {leakage_power \(\)} $text] $mean $overlap
 } -result {4 30 7e+07}
 
+test liberty-overlap-worst {an overlap state takes the highest power of the scanned states that hold it} -body {
+    set result [cell_result rise]
+    set values {}
+    foreach order {{9e-5 5e-5} {5e-5 9e-5}} {
+        set runs [dict get $result runs]
+        foreach power $order {
+            lappend runs [dict create kind scan state {CLKB 1 AH 1} measured [dict create power $power current 6e-5]]
+        }
+        lappend runs [dict create kind scan state {CLKB 1 AH 0} measured {power 2e-4 current 0}]
+        set text [lindex [liberty::cell $scratch [dict replace $result runs $runs]] 0]
+        regexp {when : "CLKB & AH";\s+value : ([^;]*);} $text -> overlap
+        lappend values $overlap
+    }
+    set values
+} -result {9e+07 9e+07}
+
+test liberty-overlap-own {an overlap state that draws more than every scanned state keeps its own power} -body {
+    set result [cell_result rise]
+    set runs [dict get $result runs]
+    lappend runs [dict create kind scan state {CLKB 1 AH 1} measured {power 3e-5 current 2e-5}]
+    set text [lindex [liberty::cell $scratch [dict replace $result runs $runs]] 0]
+    regexp {when : "CLKB & AH";\s+value : ([^;]*);} $text -> overlap
+    set overlap
+} -result 7e+07
+
+test liberty-steady-cycle {with steady_cycle the evaluate delays come from the clocked cycle, though slower cold runs exist} -body {
+    set values {}
+    foreach steady {0 1} {
+        set result [cell_result rise]
+        if {$steady} {dict set result spec steady_cycle 1}
+        set runs [dict get $result runs]
+        foreach slew $char::clock_slews {
+            foreach load $char::clock_loads {
+                lappend runs [dict create kind cold state {AH 1} slew $slew load $load \
+                    measured {QH {eval_dir rise eval_delay 900e-12 eval_slew 30e-12}}]
+            }
+        }
+        set text [lindex [liberty::cell $scratch [dict replace $result runs $runs]] 0]
+        regexp {cell_rise \(delay_5x5\) \{[^\}]*values \( \\\s+"([^",]*),} $text -> first
+        lappend values $first
+    }
+    set values
+} -result {0.9 0.01}
+
+test liberty-max-load {a cell with max_load writes its shorter load grid and that max_capacitance} -body {
+    set result [cell_result rise]
+    dict set result spec clock_loads [lrange $char::clock_loads 0 3]
+    set text [lindex [liberty::cell $scratch $result] 0]
+    regexp {max_capacitance : ([^;]*);} $text -> limit
+    regexp {cell_rise \(delay_5x4\) \{\s+index_1 \([^)]*\);\s+index_2 \("([^"]*)"\)} $text -> loads
+    list $limit $loads [regexp -all {\(energy_5x4\)} $text] [regexp -all {_5x5\)} $text]
+} -result {0.02 {0.001, 0.003, 0.008, 0.02} 2 0}
+
+test liberty-max-load-templates {the header holds a template for every grid that max_load can leave} -body {
+    set text [liberty::header typ_1p20V_25C [dict create process tt vdd 1.2 temp 25]]
+    lmap size {5x2 5x3 5x4 5x5 3x3} {regexp -all "lu_table_template \\(delay_$size\\)" $text}
+} -result {1 1 1 1 1}
+
+test arcs-max-load {max_load keeps the grid's loads up to it} -body {
+    set spec [char::read_arcs $cases/char_arcs_max_load.arcs]
+    list [char::clock_loads $spec] [char::clock_loads [dict remove $spec clock_loads]]
+} -result [list {0.001 0.003 0.008 0.02} $char::clock_loads]
+
+foreach {name pattern} {
+    twice {*max_load given twice}
+    off_grid {*max_load: '0.021' is not a load of the clock-arc grid past its first*}
+    first {*max_load: '0.001' is not a load of the clock-arc grid past its first*}
+    garbled {*max_load: '20fF' is not a load of the clock-arc grid past its first*}
+} {
+    test arcs-max-load-$name "a max_load case ($name) fails" -body {
+        char::read_arcs $cases/char_arcs_max_load_$name.arcs
+    } -returnCodes error -match glob -result $pattern
+}
+
 test liberty-capacitance {the clock pin takes the mean over its runs, an input the mean of rise and fall} -body {
     set text [lindex [liberty::cell $scratch [cell_result rise]] 0]
     regexp {pin \(CLKB\) \{[^\}]*capacitance : ([0-9.]+)} $text -> clock

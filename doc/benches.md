@@ -16,7 +16,7 @@ Each bench is a `[[bench]]` of `signoff/sdl.toml`. `signoff run` runs it at `typ
 | `CELL_error_pct` | largest difference from the sizing script (%) |
 | `worst_error_pct` | largest over the cells (%) |
 
-The widths below come from `signoff sim signoff/sdl.toml width` on the commit that adds the bench; they are the same at both corners, and every error is 0. The SDL paper's table 3 gives the total width per gate in its 0.6 um process as background.
+The widths below come from `signoff sim signoff/sdl.toml width` at commit 907769a; they are the same at both corners, and every error is 0. The SDL paper's table 3 gives the total width per gate in its 0.6 um process as background.
 
 | Cell | NMOS (um) | PMOS (um) | Total (um) | NMOS / PMOS devices | SDL paper, table 3 (um) |
 |---|---|---|---|---|---|

@@ -21,6 +21,8 @@ Each cell has a short arc list, `cells/NAME/NAME.arcs`, read as a script of thes
 | `sides RAIL STATE ...` | the side states in which the rail's setup and hold are searched, in place of every other pair resolved either way |
 | `conditional` | each clock arc holds in its one clockarc state alone, which Liberty gives it as its `when` |
 | `constraint_point CLOCK_SLEW RAIL_SLEW` | the one pair of slews, in ns, at which every setup and hold of the cell is searched, in place of the 2 by 2 grid |
+| `steady_cycle` | the evaluate-edge tables come from the clocked cycle alone, without the cold start and the late rises; it takes no `arrival` |
+| `max_load PF` | the largest load of the clock-arc grid that the cell is characterised at, and its outputs' `max_capacitance`; it must be a load of the grid past its first |
 
 A state is a list of pins and levels, for example `{AH 1 AL 0 BH 1 BL 0}`. Leakage, overlap and capacitance states give the clock its level, and an overlap state gives it the precharge level.
 
@@ -109,7 +111,7 @@ The same target runs `bench/constraints_sta.tcl`, in which OpenSTA times two kit
 
 In sdl_and2_1 the equaliser N3 conducts while CLKB is high. When pair A is resolved low, or resolved high with pair B resolved, current flows from the high rail through the pass gates and N3 into the low rail. It flows from the input drivers, not from the cell's VDD, so it is in the leakage of those states but not in any energy.
 
-You list these states with `overlap` in the arc list. A listed state stands for every precharge state that holds it, that is, every state with the listed pins at the listed levels and any level on the pins it does not name. A pair that the state names at 0 and 0 must be empty. To cover pair A low whatever pair B does, you can therefore write `overlap {CLKB 1 AH 0 AL 1}` in place of three states. The listed state itself is run with the pins it does not name held low, and its Liberty condition names only its own pins. An overlap state that names a pin that is no input fails the arc list.
+You list these states with `overlap` in the arc list. A listed state stands for every precharge state that holds it, that is, every state with the listed pins at the listed levels and any level on the pins it does not name. A pair that the state names at 0 and 0 must be empty. To cover pair A low whatever pair B does, you can therefore write `overlap {CLKB 1 AH 0 AL 1}` in place of three states. The listed state itself is run with the pins it does not name held low, and its Liberty condition names only its own pins. Because that condition also covers states with more than one source of overlap current, its Liberty leakage is the highest power of the listed state and of every scanned state (below) that holds it. An overlap state that names a pin that is no input fails the arc list.
 
 The characteriser also runs a sample of the other precharge states, in which each pair is empty, high or low. The sample holds every state with one or two pairs resolved and every state with all pairs resolved (`char::scan_resolved` sets the two). For up to three pairs that is every state, and for the nine pairs of sdl_mcc4_1 it is 674 of 19682. The characteriser stops with an error when
 
