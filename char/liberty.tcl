@@ -304,7 +304,7 @@ proc liberty::cell {root result {constraints ""}} {
 }
 
 # The library header of one corner
-proc liberty::header {corner_name corner} {
+proc liberty::header {corner_name corner {load_grids {}}} {
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
     set name sdl_$corner_name
@@ -346,10 +346,10 @@ proc liberty::header {corner_name corner} {
     append text "  operating_conditions ($corner_name) {\n    process : 1;\n    temperature : $temp;\n    voltage : $vdd;\n  }\n"
     append text "  default_operating_conditions : $corner_name;\n"
     append text "  voltage_map (VDD, $vdd);\n  voltage_map (VSS, 0);\n"
-    # one template for each clock-arc load grid that a cell's max_load can leave
-    set grids {}
-    for {set last 1} {$last < [llength $char::clock_loads]} {incr last} {
-        set loads [lrange $char::clock_loads 0 $last]
+    # the full grid, and one template for each shorter load grid that a cell's max_load leaves
+    set grids [list [llength $char::clock_slews]x[llength $char::clock_loads] $char::clock_slews $char::clock_loads]
+    foreach loads [lsort -command {apply {{a b} {expr {[llength $a] - [llength $b]}}}} $load_grids] {
+        if {$loads eq $char::clock_loads} continue
         lappend grids [llength $char::clock_slews]x[llength $loads] $char::clock_slews $loads
     }
     lappend grids 3x3 $char::input_slews $char::input_loads
@@ -406,10 +406,18 @@ proc liberty::write {root corner_name cells {out_path ""}} {
         error "unknown corner: $corner_name"
     }
     if {$out_path eq ""} {set out_path $root/build/lib/sdl_$corner_name.lib}
-    set text [liberty::header $corner_name [dict get $corners $corner_name]]
-    set specify [dict create]
+    set results [dict create]
+    set grids {}
     foreach cell $cells {
         set result [liberty::read_result $root/build/char/$cell/$corner_name/result.tcl]
+        dict set results $cell $result
+        set loads [char::clock_loads [dict get $result spec]]
+        if {$loads ni $grids} {lappend grids $loads}
+    }
+    set text [liberty::header $corner_name [dict get $corners $corner_name] $grids]
+    set specify [dict create]
+    foreach cell $cells {
+        set result [dict get $results $cell]
 
         # a cell whose pairs must resolve before evaluation needs its setup and hold
         set constraints {}

@@ -473,10 +473,13 @@ test liberty-max-load {a cell with max_load writes its shorter load grid and tha
     list $limit $loads [regexp -all {\(energy_5x4\)} $text] [regexp -all {_5x5\)} $text]
 } -result {0.02 {0.001, 0.003, 0.008, 0.02} 2 0}
 
-test liberty-max-load-templates {the header holds a template for every grid that max_load can leave} -body {
-    set text [liberty::header typ_1p20V_25C [dict create process tt vdd 1.2 temp 25]]
-    lmap size {5x2 5x3 5x4 5x5 3x3} {regexp -all "lu_table_template \\(delay_$size\\)" $text}
-} -result {1 1 1 1 1}
+test liberty-max-load-templates {the header holds the full grid and every shorter grid that its cells use, once} -body {
+    set grids [list [lrange $char::clock_loads 0 3] $char::clock_loads [lrange $char::clock_loads 0 2]]
+    set text [liberty::header typ_1p20V_25C [dict create process tt vdd 1.2 temp 25] $grids]
+    set plain [liberty::header typ_1p20V_25C [dict create process tt vdd 1.2 temp 25]]
+    list [lmap size {5x2 5x3 5x4 5x5 3x3} {regexp -all "lu_table_template \\(delay_$size\\)" $text}] \
+        [lmap size {5x4 5x5} {regexp -all "lu_table_template \\(delay_$size\\)" $plain}]
+} -result {{0 1 1 1 1} {0 1}}
 
 test arcs-max-load {max_load keeps the grid's loads up to it} -body {
     set spec [char::read_arcs $cases/char_arcs_max_load.arcs]
