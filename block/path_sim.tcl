@@ -33,11 +33,11 @@ namespace eval path_sim {
     # corner of the simulation, whose Liberty the report reads
     variable corner typ_1p20V_25C
 
-    # completion margins: each stage's CMP against the rails of its input pairs
-    # that rise for A = 1, B = 0, C = 1
+    # completion margins: each stage and the CMPG that clocks it, timed in every cycle
+    # on the rails that rise there
     variable margins {
-        {stage 1} CMP1 {AH BL}
-        {stage 2} CMP2 {XL CH}
+        {stage 1} done_b stage_1
+        {stage 2} done_x stage_2
     }
 }
 
@@ -125,18 +125,74 @@ proc path_sim::net {instances pin} {
     return [dict get $instances $name pins $port]
 }
 
-# Completion margins in ps from an OpenSTA report: each CMPG's CMP against the rail it monitors
-proc path_sim::sta_margins {path} {
+# Completion arrivals in ns from an OpenSTA report: dict kind -> pin -> time, where kind
+# is arrival (a rail input rising) or completion (a CMP falling through one CMPG rail)
+proc path_sim::sta_arrivals {path} {
     set text [views::slurp $path {timing report}]
-    set margins {}
-    foreach {label cmpg} {{stage 1} done_b {stage 2} done_x} {
-        if {![regexp "(\[0-9.\]+)\\s+\\^\\s+$cmpg/Q\[HL\]\\s" $text -> rail]
-                || ![regexp "(\[0-9.\]+)\\s+v\\s+$cmpg/CMP\\s" $text -> cmp]} {
-            error "$path: the path does not pass through $cmpg"
-        }
-        lappend margins $label [expr {($cmp - $rail) * 1000.0}]
+    if {![regexp -line -indices {^Completion arrivals\s*$} $text heading]} {
+        error "$path has no completion arrivals"
     }
-    return $margins
+    set found [dict create arrival {} completion {}]
+    foreach line [split [string range $text [lindex $heading 1]+1 end] \n] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^(arrival|completion)\s+(\S+)\s+(\S+)\s*$} $line -> kind pin time]} {
+            error "$path: unparsed line '$line'"
+        }
+        if {![string is double -strict $time] || $time <= 0} {
+            error "$path: garbled time '$time' for $pin"
+        }
+        if {[dict exists $found $kind $pin]} {
+            error "$path: $kind of $pin twice"
+        }
+        dict set found $kind $pin $time
+    }
+    if {[dict size [dict get $found completion]] == 0} {
+        error "$path has no completion arrivals"
+    }
+    return $found
+}
+
+# Margin in ps that OpenSTA gives: the CMP's fall through one rail of its CMPG
+# after the latest of the stage's input pins
+proc path_sim::sta_margin {arrivals rail pins} {
+    if {![dict exists $arrivals completion $rail]} {
+        error "OpenSTA gives no completion through $rail"
+    }
+    set times {}
+    foreach pin $pins {
+        if {![dict exists $arrivals arrival $pin]} {
+            error "OpenSTA gives no arrival at $pin"
+        }
+        lappend times [dict get $arrivals arrival $pin]
+    }
+    set last [measure::worst $times]
+    return [expr {([dict get $arrivals completion $rail] - $last) * 1000.0}]
+}
+
+# Input pairs of a cell from its ports, each as {high low}, leaving out supplies,
+# the precharge pin and the outputs
+proc path_sim::pairs {ports precharge outputs} {
+    set names {}
+    foreach port $ports {
+        if {$port in {VDD VSS} || $port eq $precharge || $port in $outputs} continue
+        if {![regexp {^(.+)[HL]$} $port -> name]} {
+            error "port $port is no rail of a pair"
+        }
+        if {$name ni $names} {lappend names $name}
+    }
+    set pairs {}
+    foreach name $names {
+        foreach rail {H L} {
+            if {"$name$rail" ni $ports} {
+                error "pair $name has no rail $name$rail"
+            }
+        }
+        lappend pairs [list ${name}H ${name}L]
+    }
+    if {[llength $pairs] == 0} {
+        error "no input pairs among $ports"
+    }
+    return $pairs
 }
 
 # Percentage by which the simulation departs from STA, failing on a garbled pair
@@ -201,6 +257,34 @@ proc path_sim::arrival {times values cycle edge half} {
     return [expr {($at - $from) * 1e9}]
 }
 
+# The rail of each pair that rises inside a cycle; pairs hold names, waves maps name -> values
+proc path_sim::resolved {times waves pairs cycle half} {
+    lassign $cycle from to
+    set risen {}
+    foreach pair $pairs {
+        set rising {}
+        foreach rail $pair {
+            if {![catch {measure::cross $times [dict get $waves $rail] $half rise $from} at] && $at < $to} {
+                lappend rising $rail
+            }
+        }
+        if {[llength $rising] != 1} {
+            error "pair [join $pair /] resolves to [expr {[llength $rising] ? {both rails} : {neither rail}}] in the cycle from $from s"
+        }
+        lappend risen [lindex $rising 0]
+    }
+    return $risen
+}
+
+# Margin in ps from the latest of the rails rising to the CMP falling, inside a cycle
+proc path_sim::margin {times waves cmp rails cycle half} {
+    set last [measure::worst [lmap rail $rails {
+        path_sim::arrival $times [dict get $waves $rail] $cycle rise $half
+    }]]
+    set fall [path_sim::arrival $times [dict get $waves $cmp] $cycle fall $half]
+    return [expr {($fall - $last) * 1e3}]
+}
+
 # Mean current in uA over 500 ps that end 100 ps before the cycle does, failing unless it has settled
 proc path_sim::settled {times values cycle} {
     lassign $cycle from to
@@ -257,6 +341,17 @@ proc path_sim::simulate {root results folder sta} {
     foreach point $sta {
         lassign $point time pin rail
         lappend point_nets [path_sim::net $instances $pin] [path_sim::net $instances $rail]
+    }
+
+    # pins of each stage's margin: its CMPG's CMP and rails, and its own input pairs
+    set margin_pins {}
+    foreach {label cmpg stage} $margins {
+        if {[path_sim::net $instances $cmpg/CMP] ne [path_sim::net $instances $stage/$precharge]} {
+            error "$cmpg does not clock $stage"
+        }
+        set pairs [path_sim::pairs [dict get $ports [dict get $instances $stage type]] $precharge $outputs]
+        set pairs [lmap pair $pairs {lmap port $pair {string cat $stage/$port}}]
+        dict set margin_pins $label [list $cmpg $pairs]
     }
 
     set lines [list "* library block path at typical, second method beside OpenSTA"]
@@ -343,7 +438,12 @@ proc path_sim::simulate {root results folder sta} {
     lappend lines ".option noinit klu method=gear reltol=1e-3"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" [format "tran 1p %.4gn" [expr {$stop * 1e9}]]
     set nets [list CLK {*}$point_nets $probe_net]
-    foreach {label cmp rails} $margins {lappend nets $cmp {*}$rails}
+    dict for {label entry} $margin_pins {
+        lassign $entry cmpg pairs
+        foreach pin [list $cmpg/CMP $cmpg/QH $cmpg/QL {*}[concat {*}$pairs]] {
+            lappend nets [path_sim::net $instances $pin]
+        }
+    }
     set vectors_out [lsort -unique [lmap net $nets {string tolower v($net)}]]
     lappend lines "wrdata path.txt [join $vectors_out] i(vprobe) i(voverlap)" "quit" ".endc" ".end"
 
@@ -368,14 +468,22 @@ proc path_sim::simulate {root results folder sta} {
     }]]
     set settled [path_sim::settled $times [dict get $waves i(voverlap)] $cycle]
 
-    # margin of each stage, in ps: its CMP falling after the last of its pairs resolved
+    # margin of each stage in every cycle, in ps, on the CMPG rail and the pairs' rails that rise there
     set margin_values {}
-    foreach {label cmp rails} $margins {
-        set rail_waves [lmap rail $rails {path_sim::wave $waves $rail}]
-        set cycle [path_sim::rising_cycle $times $rail_waves $cycles $half]
-        set last [measure::worst [lmap values $rail_waves {path_sim::arrival $times $values $cycle rise $half}]]
-        set fall [path_sim::arrival $times [path_sim::wave $waves $cmp] $cycle fall $half]
-        lappend margin_values $label [expr {($fall - $last) * 1e3}]
+    dict for {label entry} $margin_pins {
+        lassign $entry cmpg pairs
+        set pin_waves [dict create]
+        foreach pin [list $cmpg/CMP $cmpg/QH $cmpg/QL {*}[concat {*}$pairs]] {
+            dict set pin_waves $pin [path_sim::wave $waves [path_sim::net $instances $pin]]
+        }
+        set index 0
+        foreach cycle $cycles {
+            incr index
+            set rail [lindex [path_sim::resolved $times $pin_waves [list [list $cmpg/QH $cmpg/QL]] $cycle $half] 0]
+            set rails [path_sim::resolved $times $pin_waves $pairs $cycle $half]
+            set value [path_sim::margin $times $pin_waves $cmpg/CMP $rails $cycle $half]
+            lappend margin_values [list $label $index $rail $rails $value]
+        }
     }
     return [list $arrivals $peak $settled $margin_values]
 }
@@ -402,7 +510,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {$limit eq ""} {set limit 20}
     if {[catch {
         set sta [path_sim::sta_path $report]
-        set sta_margins [path_sim::sta_margins $report]
+        set sta_arrivals [path_sim::sta_arrivals $report]
         foreach point $sta {
             puts "path_sim: OpenSTA passes [lindex $point 1] at [lindex $point 0] ns, measured in the cycle where [lindex $point 2] rises"
         }
@@ -425,11 +533,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     puts [format "path_sim: current into %s/%s peaks at %.1f uA, and settles at %.1f uA in a copy held in precharge" {*}$path_sim::probe $peak $settled]
     set margin_rows {}
-    foreach {label margin} $margins {label sta_margin} $sta_margins {
+    foreach row $margins {
+        lassign $row label cycle rail rails margin
+        if {[catch {path_sim::sta_margin $sta_arrivals $rail $rails} sta_margin]} {
+            puts stderr "path_sim: $report: $sta_margin"
+            exit 1
+        }
         set error [path_sim::error_pct $sta_margin $margin]
         lappend errors $error
-        lappend margin_rows [list $label $sta_margin $margin $error]
-        puts [format "path_sim: %s completion margin: OpenSTA %.1f ps, ngspice %.1f ps, %+.1f%%" $label $sta_margin $margin $error]
+        lappend margin_rows [list $label $cycle $rail $rails $sta_margin $margin $error]
+        puts [format "path_sim: %s completion margin in cycle %d on %s: OpenSTA %.1f ps, ngspice %.1f ps, %+.1f%%" \
+            $label $cycle $rail $sta_margin $margin $error]
     }
     set out [open $folder/compare.tcl w]
     puts $out [list limit $limit corner $path_sim::corner cycles [lmap vector $path_sim::vectors {list {*}$vector}] rows $rows \

@@ -122,17 +122,24 @@ proc block_report {root run compare reports} {
         }
         append text [format "| %s | \`%s\` | %.3f | %.3f | %+.1f%% |\n" $label $rail $sta $simulated $error]
     }
-    append text "\nEach stage's completion margin runs from its input pairs resolving to its CMP falling. "
-    append text "The simulation takes the last of the stage's pairs in the first cycle, and OpenSTA the rail that the stage's CMPG monitors on the path above.\n\n"
-    append text "| Stage | OpenSTA (ps) | ngspice (ps) | difference |\n|---|---|---|---|\n"
+    append text "\nEach stage's completion margin runs from the last of its input pairs resolving to its CMP falling, and is taken in every cycle on the rails that rise in that cycle. "
+    append text "The simulation times those rails and the CMP within the cycle. "
+    append text "OpenSTA takes the latest of its arrivals at the same input pins and the CMP's fall through the CMPG rail of that cycle.\n\n"
+    append text "| Stage | Cycle | CMPG rail | Rails resolved | OpenSTA (ps) | ngspice (ps) | difference |\n|---|---|---|---|---|---|---|\n"
+    set margin_past {}
     foreach row $margins {
-        lassign $row label sta simulated error
-        append text [format "| %s | %.0f | %.0f | %+.1f%% |\n" $label $sta $simulated $error]
+        if {[llength $row] != 7 || [lindex $row 2] eq ""} {
+            error "garbled path simulation: $compare has a margin row '$row'"
+        }
+        lassign $row label cycle rail rails sta simulated error
+        append text [format "| %s | %s | \`%s\` | %s | %.0f | %.0f | %+.1f%% |\n" $label $cycle $rail \
+            [join [lmap pin $rails {string cat \` $pin \`}] {, }] $sta $simulated $error]
+        lappend margin_past [list "$label in cycle $cycle" $sta $simulated $error]
     }
 
     # name every figure past the limit, which only a listed miss lets through
     set past {}
-    foreach row [concat $rows $margins] {
+    foreach row [concat [lmap row $rows {lrange $row 0 3}] $margin_past] {
         lassign $row label sta simulated error
         if {abs($error) > $limit} {
             lappend past [format "%s (%+.1f%%)" $label $error]

@@ -129,15 +129,107 @@ test settled-short {a cycle shorter than the window fails} -body {
     path_sim::settled $times $values {3.5e-9 4e-9}
 } -returnCodes error -match glob -result {*too short to settle}
 
-test sta-margins {margins from each CMPG's monitored rail to its CMP, in ps} -body {
-    lmap value [path_sim::sta_margins $cases/sta_path_margins.rpt] {
-        expr {[string is double $value] ? [format %.1f $value] : $value}
-    }
-} -result {{stage 1} 72.5 {stage 2} 121.1}
+# Completion margins from OpenSTA's arrivals
 
-test sta-margins-short {a path that misses a CMPG fails} -body {
-    path_sim::sta_margins $cases/sta_path.rpt
-} -returnCodes error -match glob -result {*does not pass through done_b}
+test sta-arrivals {each CMP's fall through each rail and every input's rise, in ns} -body {
+    set arrivals [path_sim::sta_arrivals $cases/sta_path_arrivals.rpt]
+    list [dict get $arrivals completion done_x/QL] [dict get $arrivals completion done_x/QH] \
+        [dict get $arrivals arrival stage_2/AH] [dict size [dict get $arrivals arrival]]
+} -result {0.4420 0.4577 0.3468 16}
+
+test sta-arrivals-missing {a report without the arrivals section, or no report, fails} -body {
+    list [catch {path_sim::sta_arrivals $cases/sta_path.rpt} first] [string match "*has no completion arrivals" $first] \
+        [catch {path_sim::sta_arrivals $cases/no_such.rpt} second] [string match "missing timing report*" $second]
+} -result {1 1 1 1}
+
+test sta-arrivals-garbled {a time that is no number fails} -body {
+    path_sim::sta_arrivals $cases/sta_path_arrivals_garbled.rpt
+} -returnCodes error -match glob -result {*garbled time 'fast' for stage_2/BH}
+
+test sta-arrivals-unparsed {a line without its time fails} -body {
+    path_sim::sta_arrivals $cases/sta_path_arrivals_unparsed.rpt
+} -returnCodes error -match glob -result {*unparsed line 'completion done_x/QL'}
+
+test sta-margin-latest {OpenSTA's margin runs from the later pin, in either order} -body {
+    set early [dict create completion {done_x/QH 0.4577} arrival {stage_2/AH 0.3468 stage_2/BH 0.0953}]
+    set late [dict create completion {done_x/QH 0.4577} arrival {stage_2/AH 0.0953 stage_2/BH 0.3468}]
+    lmap arrivals [list $early $late] {
+        lmap pins {{stage_2/AH stage_2/BH} {stage_2/BH stage_2/AH}} {
+            format %.1f [path_sim::sta_margin $arrivals done_x/QH $pins]
+        }
+    }
+} -result {{110.9 110.9} {110.9 110.9}}
+
+test sta-margin-missing {a rail or pin that OpenSTA does not time fails} -body {
+    set arrivals [path_sim::sta_arrivals $cases/sta_path_arrivals.rpt]
+    list [catch {path_sim::sta_margin $arrivals done_y/QH {stage_2/AH}} first] $first \
+        [catch {path_sim::sta_margin $arrivals done_x/QH {stage_3/AH}} second] $second
+} -result {1 {OpenSTA gives no completion through done_y/QH} 1 {OpenSTA gives no arrival at stage_3/AH}}
+
+test pairs {a stage's input pairs, without supplies, precharge or outputs} -body {
+    path_sim::pairs {AH AL BH BL CLKB QH QL VDD VSS} CLKB {QH QL}
+} -result {{AH AL} {BH BL}}
+
+test pairs-garbled {a port that is no rail, or a pair without its low rail, fails} -body {
+    list [catch {path_sim::pairs {AH AL CIN CLKB QH QL} CLKB {QH QL}} first] $first \
+        [catch {path_sim::pairs {AH BH BL CLKB QH QL} CLKB {QH QL}} second] $second
+} -result {1 {port CIN is no rail of a pair} 1 {pair A has no rail AL}}
+
+# Simulated margins on waveforms with 20 ps edges, two cycles from 1 ns and 3 ns
+
+proc edges_wave {times edges} {
+    lmap t $times {
+        set level 0.0
+        foreach {at direction} $edges {
+            if {$t < $at - 10e-12} break
+            set ramp [expr {min(1.0, ($t - $at + 10e-12) / 20e-12)}]
+            set level [expr {$direction eq "rise" ? 1.2 * $ramp : 1.2 * (1.0 - $ramp)}]
+        }
+        set level
+    }
+}
+
+set edge_times {}
+for {set step 0} {$step <= 500} {incr step} {lappend edge_times [expr {$step * 10e-12}]}
+set edge_cycles {{1e-9 2e-9} {3e-9 5e-9}}
+set edge_waves [dict create \
+    XH  [edges_wave $edge_times {3.35e-9 rise 4.5e-9 fall}] \
+    XL  [edges_wave $edge_times {1.30e-9 rise 1.5e-9 fall}] \
+    CH  [edges_wave $edge_times {1.10e-9 rise 1.5e-9 fall 3.40e-9 rise 4.5e-9 fall}] \
+    CL  [lrepeat 501 0.0] \
+    CMP [edges_wave $edge_times {0 rise 1.45e-9 fall 1.6e-9 rise 3.55e-9 fall}] \
+    BOTH [edges_wave $edge_times {1.2e-9 rise}]]
+
+test resolved-each-cycle {the rail of each pair that rises in each cycle} -body {
+    lmap cycle $edge_cycles {path_sim::resolved $edge_times $edge_waves {{XH XL} {CH CL}} $cycle 0.6}
+} -result {{XL CH} {XH CH}}
+
+test resolved-neither {a pair that resolves to neither rail fails} -body {
+    path_sim::resolved $edge_times $edge_waves {{CL CL}} [lindex $edge_cycles 0] 0.6
+} -returnCodes error -match glob -result {pair CL/CL resolves to neither rail*}
+
+test resolved-both {a pair that resolves to both rails fails} -body {
+    path_sim::resolved $edge_times $edge_waves {{XL BOTH}} [lindex $edge_cycles 0] 0.6
+} -returnCodes error -match glob -result {pair XL/BOTH resolves to both rails*}
+
+test margin-latest {the simulated margin runs from the later rail, in either order and either cycle} -body {
+    lmap cycle $edge_cycles rails {{XL CH} {XH CH}} {
+        lmap order [list $rails [lreverse $rails]] {
+            format %.1f [path_sim::margin $edge_times $edge_waves CMP $order $cycle 0.6]
+        }
+    }
+} -result {{150.0 150.0} {150.0 150.0}}
+
+test margin-no-fall {a CMP that does not fall inside the cycle fails} -body {
+    path_sim::margin $edge_times $edge_waves XH {XL} [lindex $edge_cycles 0] 0.6
+} -returnCodes error -match glob -result {no fall*}
+
+test margin-just-past {a margin 20.1% longer than OpenSTA's fails and one 19.9% longer passes} -body {
+    set past [path_sim::error_pct 110.9 133.2]
+    set inside [path_sim::error_pct 110.9 132.97]
+    list [format %.1f $past] [path_sim::verdict [list 5.2 $past] 20 0] [path_sim::verdict [list $past 5.2] 20 0] \
+        [format %.1f $inside] [path_sim::verdict [list $inside 5.2] 20 0]
+} -result {20.1 3 3 19.9 0}
 
 test error-sense {a later simulation is positive and an earlier one negative} -body {
     list [format %.1f [path_sim::error_pct 0.5 0.6]] [format %.1f [path_sim::error_pct 0.6 0.5]]
@@ -181,31 +273,39 @@ test report-garbled-sta {the report fails on a timing report with no arrival} -b
 test report-writes {the report holds both methods' figures, the rail and the pin's capacitance from Liberty} -body {
     set compare [makeFile [list limit 20 corner typ_1p20V_25C cycles {{A 1 B 0 C 1} {A 1 B 1 C 1}} \
         rows {{{first CMP falls} 0.29 0.40 38.0 done_b/QH}} probe {stage_1 BL} probe_cell sdl_and2_1 \
-        peak_ua 59.0 settled_ua 61.0 margins {{{stage 1} 72.5 71.4 -1.5}}] compare.tcl $scratch]
+        peak_ua 59.0 settled_ua 61.0 margins {{{stage 1} 1 done_b/QL {stage_1/AH stage_1/BL} 72.5 71.4 -1.5}}] compare.tcl $scratch]
     exec [info nameofexecutable] $root/block/report.tcl $scratch/report.md "a test run" $compare typ=$cases/sta_path.rpt
     set in [open $scratch/report.md]
     set text [read $in]
     close $in
     set cap [format %.2f [pin_capacitance $root/lib/sdl_typ_1p20V_25C.lib sdl_and2_1 BL]]
     list [string match "*| typ | 0.290 | 0.430 | 0.550 | 0.640 |*" $text] [string match "*| first CMP falls | `done_b/QH` | 0.290 | 0.400 | +38.0% |*" $text] \
-        [string match "*| stage 1 | 72 | 71 | -1.5% |*" $text] [string match "*peaks at 59 uA*" $text] [string match "*settles at 61 uA*" $text] \
+        [string match "*| stage 1 | 1 | `done_b/QL` | `stage_1/AH`, `stage_1/BL` | 72 | 71 | -1.5% |*" $text] [string match "*peaks at 59 uA*" $text] [string match "*settles at 61 uA*" $text] \
         [string match "*as its $cap fF*" $text] [string match "*0.8 fF*" $text] [string match "*A = 1, B = 0 and C = 1, then A = 1, B = 1 and C = 1*" $text]
 } -result {1 1 1 1 1 1 0 1}
 
 test report-past-limit {figures past the limit are named, one just inside is not} -body {
     set compare [makeFile [list limit 20 corner typ_1p20V_25C cycles {{A 1 B 0 C 1}} \
         rows {{{first CMP falls} 0.29 0.35 20.0 done_b/QH}} probe {stage_1 BL} probe_cell sdl_and2_1 \
-        peak_ua 59.0 settled_ua 61.0 margins {{{stage 1} 72.5 71.4 -1.5} {{stage 2} 100 121 21.0}}] past.tcl $scratch]
+        peak_ua 59.0 settled_ua 61.0 margins {{{stage 1} 1 done_b/QL {stage_1/AH stage_1/BL} 72.5 71.4 -1.5} \
+        {{stage 2} 2 done_x/QH {stage_2/AH stage_2/BH} 100 121 21.0}}] past.tcl $scratch]
     exec [info nameofexecutable] $root/block/report.tcl $scratch/report.md "a test run" $compare typ=$cases/sta_path.rpt
     set in [open $scratch/report.md]
     set text [read $in]
     close $in
-    list [string match "*Past the limit: stage 2 (+21.0%).*" $text] [string match "*Past the limit:*first CMP*" $text]
+    list [string match "*Past the limit: stage 2 in cycle 2 (+21.0%).*" $text] [string match "*Past the limit:*first CMP*" $text]
 } -result {1 0}
 
 test report-no-margins {a path simulation without margins is garbled} -body {
     set compare [makeFile [list limit 20 corner typ_1p20V_25C cycles {{A 1 B 0 C 1}} rows {} probe {stage_1 BL} probe_cell sdl_and2_1 peak_ua 59.0 settled_ua 61.0] old.tcl $scratch]
     catch {exec [info nameofexecutable] $root/block/report.tcl $scratch/report.md run $compare typ=$cases/sta_path.rpt}
+} -result 1
+
+test report-old-margins {margin rows without their cycle, rail and pins are garbled} -body {
+    set compare [makeFile [list limit 20 corner typ_1p20V_25C cycles {{A 1 B 0 C 1}} rows {} probe {stage_1 BL} probe_cell sdl_and2_1 \
+        peak_ua 59.0 settled_ua 61.0 margins {{{stage 1} 72.5 71.4 -1.5}}] old_margins.tcl $scratch]
+    catch {exec [info nameofexecutable] $root/block/report.tcl $scratch/report.md run $compare typ=$cases/sta_path.rpt} message
+    string match "*has a margin row*" $message
 } -result 1
 
 test report-no-settled {a path simulation without the settled current is garbled} -body {
