@@ -21,15 +21,17 @@ The same path is simulated in ngspice at typical, on the whole block with the ki
 | second CMP falls | `done_x/QH` | 0.458 | 0.469 | +2.6% |
 | stage 2 resolves | `stage_2/QH` | 0.541 | 0.550 | +1.5% |
 
-Each stage's completion margin runs from its input pairs resolving to its CMP falling. The simulation takes the last of the stage's pairs in the first cycle, and OpenSTA the rail that the stage's CMPG monitors on the path above.
+Each stage's completion margin runs from the last of its input pairs resolving to its CMP falling, and is taken in every cycle on the rails that rise in that cycle. The simulation times those rails and the CMP within the cycle. OpenSTA takes the latest of its arrivals at the same input pins and the CMP's fall through the CMPG rail of that cycle.
 
-| Stage | OpenSTA (ps) | ngspice (ps) | difference |
-|---|---|---|---|
-| stage 1 | 130 | 130 | -0.6% |
-| stage 2 | 111 | 144 | +29.9% |
+| Stage | Cycle | CMPG rail | Rails resolved | OpenSTA (ps) | ngspice (ps) | difference |
+|---|---|---|---|---|---|---|
+| stage 1 | 1 | `done_b/QL` | `stage_1/AH`, `stage_1/BL` | 123 | 130 | +5.2% |
+| stage 1 | 2 | `done_b/QH` | `stage_1/AH`, `stage_1/BH` | 122 | 127 | +4.7% |
+| stage 2 | 1 | `done_x/QL` | `stage_2/AL`, `stage_2/BH` | 106 | 144 | +36.3% |
+| stage 2 | 2 | `done_x/QH` | `stage_2/AH`, `stage_2/BH` | 111 | 126 | +13.7% |
 
-Past the limit: stage 2 (+29.9%). The miss stands in `signoff/pending` as `block:path_sim`, with its cause.
+Past the limit: stage 2 in cycle 1 (+36.3%). The miss stands in `signoff/pending` as `block:path_sim`, with its cause.
 
 While the first stage still precharges, its resolved pairs meet through the pass-gate tree and N3, so the rails that drive it also carry a resistive load. The current into `BL` of the first stage peaks at 30 uA in the path, where the stage's CMP falls within its completion margin. A copy of the stage held in precharge on the same rails settles at 61 uA, the overlap current that flows for as long as the CMP stays high. Liberty holds this pin only as its 0.69 fF (`lib/sdl_typ_1p20V_25C.lib`).
 
-These figures come from make on commit 6da65fc with uncommitted changes, 2026-12-20.
+These figures come from make on commit a7ca1d9, 2026-12-20.
