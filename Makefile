@@ -14,11 +14,11 @@ KIT_LIB_DIR := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib
 KIT_GDS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 RUN = $(shell git rev-parse --short HEAD 2>/dev/null || echo "an unversioned tree")$(shell git diff --quiet HEAD 2>/dev/null || echo " with uncommitted changes")
 
-.PHONY: all times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff drawn unresolved constraints fast delay update test tests clean
+.PHONY: all times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff drawn unresolved constraints fast delay energy update test tests clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff drawn unresolved constraints fast delay
+all: times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff drawn unresolved constraints fast delay energy
 
 # Start the step log afresh, unless make test has already begun it
 times:
@@ -198,6 +198,10 @@ build/constraints/sta.txt: lib/sdl_typ_1p20V_25C.lib bench/constraints_sta.tcl t
 delay:
 	@$(TIME) delay sh -c '$(foreach corner,$(CORNERS),tclsh bench/delay_check.tcl build/signoff/sdl/spec/delay/$(corner)/command.log \
 		lib/sdl_$(corner).lib $(KIT_LIB_DIR)/sg13g2_stdcell_$(corner).lib &&) true'
+
+# The energy bench's clock and overlap parts by second methods, at each corner
+energy:
+	@$(TIME) energy sh -c '$(foreach corner,$(CORNERS),tclsh bench/energy_check.tcl build/signoff/sdl/spec/energy/$(corner)/command.log $(corner) build/energy_check/$(corner) signoff/pending &&) true'
 
 # The two-load bench at the fast corner, which signoff does not run
 fast:
