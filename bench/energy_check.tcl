@@ -9,6 +9,9 @@ namespace eval check {
     # each comparison passes within this factor either way
     variable bound 1.2
 
+    # failures that stand in the pending list, counted by check::report
+    variable listed 0
+
     # cells with the short name of their figures, and where their legal expression lives
     variable cells {
         sdl_and2_1 {and2 signoff/sdl.toml}
@@ -194,6 +197,7 @@ proc check::report {rows {pending ""}} {
         set reason [expr {$pending eq "" ? "" : [listed::reason $pending $key]}]
         if {$verdict ne "pass" && $reason ne ""} {
             set verdict listed
+            incr check::listed
         } elseif {$reason ne ""} {
             puts "energy check: $key passes and must leave $pending"
         }
@@ -217,5 +221,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts "energy check: $failed comparisons fail at $corner"
         exit 1
     }
-    puts "energy check: every comparison passes at $corner"
+    if {$check::listed} {
+        puts "energy check: $check::listed listed in $pending, and every other comparison passes at $corner"
+    } else {
+        puts "energy check: every comparison passes at $corner"
+    }
 }
