@@ -163,6 +163,91 @@ N3 stays at 0.30 by 0.13 um. Every size equalises within 0.2 ns, a tenth of the 
 
 The table comes from `tclsh bench/n3_sweep.tcl` on the netlist extracted at commit be2a4f6.
 
+## Energy per cycle
+
+Signoff runs `bench/energy.tcl` at both corners as the bench `energy`, on the netlists that it extracts. The bench runs each SDL cell through every legal evaluation in turn in one transient and splits the energy of a cycle as in the SDL paper's power table (table 2). It runs the nearest kit cell through the same vectors, and it prints every figure as `NAME = VALUE` in fJ a cycle. The stretch rows `energy_*` of `signoff/sdl.toml` carry the main figures into the report, where they gate nothing.
+
+### Activity
+
+A cycle is 2 ns long, with CLKB high (precharge) for the first 1 ns and low for the second. Every edge of the clock and of the inputs takes 50 ps from 20% to 80%, and every output drives 3 fF. Each pair resolves at a fixed time before CLKB falls and goes empty with its 50% point at CLKB's rising 50% point. The first cycle runs the last vector to settle the cell and is not counted.
+
+| Cell | Vectors | Arrival of each pair's 50% point, from CLKB's falling 50% point |
+|---|---|---|
+| `sdl_and2_1`, `sdl_xor2_1` | all 4, pair A the more significant | A at -200 ps, B at -100 ps |
+| `sdl_mcc4_1` | all 162 legal evaluations of `signoff/sdl_mcc4_1.toml` | every P and G pair at -200 ps, C0 at -100 ps |
+| `sdl_cmpg_1` | QH high, then QL high | the rail rises 100 ps after CLK rises and falls with CLK |
+
+The vectors come from the `legal` expression of each cell's signoff entry, with the pairs taken in the order of the arc list. Every output must lie within 10% of its rail 100 ps before the end of each evaluation, or the bench stops with an error.
+
+### Split
+
+| Part | Definition |
+|---|---|
+| Input | Charge that the input sources deliver while their rails rise or stay high, times VDD. A rail that falls or stays low returns its charge to ground. |
+| Overlap | Charge that leaves through the low input rails from the 50% point of the first pair that opens an overlap path until CLKB's falling 50% point, times VDD. The paths are the `overlap` states of the arc list. This is the overlap current's share of the input part. |
+| Clock | Charge that the clock source delivers while CLKB (CLK for `sdl_cmpg_1`) rises or stays high, times VDD |
+| Load | The load capacitance times VDD times each output's rises, sampled at the start of each cycle, at the end of its evaluation and at the start of the next cycle |
+| Internal | Charge from VDD times VDD, less the load part. The clock has its own source, so VDD carries no clock charge. |
+| Total | Input, internal and clock parts. The load part is printed apart and is not in the total. |
+
+The overlap rate (`*_overlap_fj_per_ps`) is the overlap part over the mean open window (`*_overlap_ps`). You scale the overlap of a block by multiplying each gate's open window, from the first pair that opens a path to its CLKB falling, by this rate. In `sdl_and2_1` and `sdl_xor2_1` every open window holds one path, while in `sdl_mcc4_1` a window holds one path for each bit with P low and one more for bit 0 with P high, about three on average at this activity.
+
+Note that the load part counts a glitch that returns between two samples as internal energy. The kit's AND gate glitches once in four cycles here, when A rises 100 ps before B falls.
+
+### Kit cells
+
+Each kit cell gets the same vectors on single-rail inputs, the high rail of each pair, and an input moves only where the vector changes it, at its pair's arrival time. Signoff extracts the kit cells from the kit's layout for the bench.
+
+| SDL cell | Kit counterpart |
+|---|---|
+| `sdl_and2_1` | `sg13g2_and2_1` (A, B) |
+| `sdl_xor2_1` | `sg13g2_xor2_1` (A, B) |
+| `sdl_mcc4_1` | four `sg13g2_a21o_1` in a chain, bit k with A1 on Pk, A2 on the carry below it and B1 on Gk, 3 fF on each carry |
+| `sdl_cmpg_1` | none, because a static design has no completion signal to generate |
+
+### Figures
+
+Figures from `signoff sim signoff/sdl.toml energy --corner CORNER` at ed05682, in fJ a cycle:
+
+| Cell | Corner | Input | Overlap | Internal | Clock | Total | Load | Overlap rate (fJ/ps) | Open window (ps) | Kit total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `sdl_and2_1` | typ_1p20V_25C | 15.73 | 10.30 | 10.65 | 8.14 | 34.51 | 4.32 | 0.0687 | 150 | 9.48 |
+| `sdl_and2_1` | slow_1p08V_125C | 9.27 | 5.29 | 8.75 | 6.34 | 24.36 | 3.50 | 0.0353 | 150 | 6.60 |
+| `sdl_xor2_1` | typ_1p20V_25C | 16.49 | 6.57 | 10.72 | 8.14 | 35.35 | 4.32 | 0.0657 | 100 | 14.01 |
+| `sdl_xor2_1` | slow_1p08V_125C | 10.51 | 3.28 | 8.80 | 6.33 | 25.64 | 3.50 | 0.0328 | 100 | 10.16 |
+| `sdl_cmpg_1` | typ_1p20V_25C | 2.37 | | 15.13 | 3.19 | 20.69 | 4.32 | | | none |
+| `sdl_cmpg_1` | slow_1p08V_125C | 1.86 | | 12.44 | 2.47 | 16.77 | 3.50 | | | none |
+| `sdl_mcc4_1` | typ_1p20V_25C | 51.51 | 48.65 | 42.02 | 27.10 | 120.6 | 17.28 | 0.245 | 198.8 | 11.77 |
+| `sdl_mcc4_1` | slow_1p08V_125C | 28.66 | 26.51 | 34.85 | 21.11 | 84.63 | 14.00 | 0.133 | 198.8 | 9.44 |
+
+The overlap current carries 31 to 94% of the input energy, and in the carry cell 40% of the total at the typical corner. With these arrivals each SDL cell takes 2.5 to 10 times the energy of its kit counterpart. Each run took 69 s of wall time on one core at either corner, 48 s of it for `sdl_mcc4_1` and 12 to 14 s for its kit chain. The transient's longest step is 50 ps, and a run with 10 ps steps moved the carry cell's VDD charge by 1.2% at the typical corner.
+
+### Second methods
+
+`make energy` runs `bench/energy_check.tcl` on the bench's log of each corner in `build/signoff/sdl/spec/energy/`, and it fails when a comparison lies outside a factor of 1.2 either way, unless the comparison stands in `signoff/pending`.
+
+| Figure | Second method |
+|---|---|
+| Clock part | C(CLKB)·VDD², with the clock pin's capacitance from `lib/sdl_CORNER.lib` (C(CLK) for `sdl_cmpg_1`) |
+| Overlap part of `sdl_and2_1` and `sdl_xor2_1` | The DC current of each listed overlap state from `build/char/CELL/CORNER/overlap.tcl`, times VDD, over the time between arrivals in which the resolved pairs hold that state |
+| Overlap part of `sdl_mcc4_1` | An operating point of its own for each resolved state between arrivals (243 states), with the current that the high inputs drive in, times VDD and that state's time |
+
+The characteriser's table holds one path for each state, which fits the two-pair cells. The paths of the carry chain share equalisers through the bits with P high, so their currents do not add up, and the check runs the cell's own states instead.
+
+Results of `make energy` on the logs above:
+
+| Comparison | typ_1p20V_25C (bench / second) | slow_1p08V_125C (bench / second) |
+|---|---|---|
+| `sdl_and2_1` clock | 8.14 / 8.19 (0.994) | 6.34 / 6.39 (0.991) |
+| `sdl_xor2_1` clock | 8.14 / 8.19 (0.993) | 6.33 / 6.39 (0.990) |
+| `sdl_cmpg_1` clock | 3.19 / 3.60 (0.886) | 2.47 / 2.80 (0.882) |
+| `sdl_mcc4_1` clock | 27.10 / 27.22 (0.996) | 21.11 / 21.22 (0.995) |
+| `sdl_and2_1` overlap | 10.30 / 10.98 (0.938) | 5.29 / 5.24 (1.009) |
+| `sdl_xor2_1` overlap | 6.57 / 7.32 (0.898) | 3.28 / 3.50 (0.937) |
+| `sdl_mcc4_1` overlap | 48.65 / 44.42 (1.095) | 26.51 / 21.26 (1.247, listed) |
+
+The transient overlap of the two-pair cells lies below the DC figure because the current takes some tens of ps to build up after a pair resolves. The carry cell's overlap at the slow corner misses its bound and stands in `signoff/pending` as `plan:energy:sdl_mcc4_1/overlap/slow_1p08V_125C`. As a path opens, the precharged nodes of the chain behind it drain into the low rail, and that charge is in the transient but in no operating point. `make energy` took 110 s for both corners, most of it in the carry cell's operating points.
+
 ## Failures
 
 Each deck runs in its own folder, `build/char/NAME/CORNER/`, with one ngspice thread. A missing or garbled netlist, arc list, waveform or operating point, an ngspice error or a measurement that finds no crossing stops the run with an error, and no Liberty is written.
