@@ -10,7 +10,7 @@ namespace eval energy {
     variable slew 50e-12
     variable load 3e-15
 
-    # Longest time step; 10 ps moved the supply charge of sdl_mcc4_1 by 1.2% and took twice as long
+    # Longest time step; 10 ps raised the supply charge of sdl_mcc4_1 by 1.2% and took nearly four times as long
     variable max_step 50e-12
 
     # Arrival of each pair's 50% point from the evaluate edge's 50% point, first match wins
@@ -404,7 +404,8 @@ proc energy::deck {case header netlists} {
     return [join $lines \n]\n
 }
 
-# Charges and output samples from the log: dict charge -> {name coulombs}, samples -> {index output volts}
+# Charges, output samples and last levels from the log: dict charges -> {name coulombs},
+# samples -> {index {output {start end}}}, ends -> {output volts}
 proc energy::parse {log case} {
     set charges [dict create]
     foreach {line name value} [regexp -all -inline -line {^charge (\w+) (\S+)\s*$} $log] {

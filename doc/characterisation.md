@@ -220,7 +220,7 @@ Figures from `signoff sim signoff/sdl.toml energy --corner CORNER` at ed05682, i
 | `sdl_mcc4_1` | typ_1p20V_25C | 51.51 | 48.65 | 42.02 | 27.10 | 120.6 | 17.28 | 0.245 | 198.8 | 11.77 |
 | `sdl_mcc4_1` | slow_1p08V_125C | 28.66 | 26.51 | 34.85 | 21.11 | 84.63 | 14.00 | 0.133 | 198.8 | 9.44 |
 
-The overlap current carries 31 to 94% of the input energy, and in the carry cell 40% of the total at the typical corner. With these arrivals each SDL cell takes 2.5 to 10 times the energy of its kit counterpart. Each run took 69 s of wall time on one core at either corner, 48 s of it for `sdl_mcc4_1` and 12 to 14 s for its kit chain. The transient's longest step is 50 ps, and a run with 10 ps steps moved the carry cell's VDD charge by 1.2% at the typical corner.
+The overlap current carries 31 to 94% of the input energy, and in the carry cell 40% of the total at the typical corner. With these arrivals each SDL cell takes 2.5 to 10 times the energy of its kit counterpart. Each run took 69 s of wall time on one core at either corner, 48 s of it for `sdl_mcc4_1` and 12 to 14 s for its kit chain. The transient's longest step is 50 ps. A scratch run of the carry cell at the typical corner with 10 ps steps and tighter charge tolerances drew 1.2% more charge from VDD and took nearly four times as long.
 
 ### Second methods
 
