@@ -27,6 +27,7 @@ You need the tools of the chip machines on `PATH` (Magic 8.3, ngspice, Netgen, K
 | `make drawn` | runs signoff's drawn and logic checks and the planted fault of `sdl_mcc4_1`, which is not in the signed library yet |
 | `make orient` | places every cell in N, FN, S and FS beside itself and kit cells and runs the kit's DRC deck on the array |
 | `make constraints` | checks the setup of AH and the hold of BH of `sdl_and2_1` against a second simulation, and runs OpenSTA on a pair that arrives late |
+| `make delay`, `make energy` | check the delay and energy benches that `signoff run` ran against Liberty, the kit's for the kit cells, and against DC operating points (`doc/benches.md`, `doc/characterisation.md`) |
 | `make fast` | runs the two-load bench at the fast corner (1.32 V, -40 C), which signoff does not cover |
 | `make topology` | runs the carry chain's topology decks on the schematic of `sdl_mcc4_1` at the typical corner (`doc/mcc4.md`) |
 | `make update` | copies the rebuilt LEF, Liberty, Verilog and block report over the committed files. Run it after a change to a layout, a schematic, the characteriser or the block, then `make` again, because the block and signoff read the committed views and signoff holds them equal to the rebuilt ones |
@@ -46,4 +47,4 @@ The test command is `make test`. Only a last line of `SIGNOFF PASS` from `signof
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | tcltest files, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `scripts/` | shared readers, the ngspice runner and the checks of abstracts, node balance, orientations and density |
-| `doc/` | the template and characterisation guides, the design review table, the block timing report and the run-time budget |
+| `doc/` | the template, characterisation, carry-chain and bench guides, the design review table, the block timing report and the run-time budget |

@@ -32,7 +32,7 @@ A clock arc without a condition claims the slowest state of the cell, and signof
 
 | Figure | How |
 |---|---|
-| Clock arcs (5 slews by 5 loads) | The inputs are settled from the start. The clock makes one evaluate and precharge cycle of 2 ns phases with 50 ps edges, then a measured evaluate edge and, 2 ns later, a measured precharge edge, both with the grid slew. The evaluate edge is also run straight from the DC state and 2 ns after each high input rose during precharge, and the table takes the slowest of the three. `arrival` limits the late rise to the rails it names. |
+| Clock arcs (5 slews by 5 loads) | The inputs are settled from the start. The clock makes one evaluate and precharge cycle of 2 ns phases with 50 ps edges, then a measured evaluate edge and, 2 ns later, a measured precharge edge, both with the grid slew. The evaluate edge is also run straight from the DC state and 2 ns after each high input rose during precharge, and the table takes the slowest of the three. `arrival` limits the late rise to the rails it names, and `steady_cycle` leaves the cold start and the late rises out. |
 | Input arcs (3 by 3) | The clock enters evaluation, and 2 ns later the input rises with the grid slew. |
 | Delay and transition | 50% to 50%, and 20% to 80%, of VDD; inputs are straight ramps whose full swing takes the slew divided by 0.6. |
 | Side states | Every listed state is run, and each table entry is the slowest state at that point. |
@@ -43,7 +43,7 @@ A clock arc without a condition claims the slowest state of the cell, and signof
 | Leakage | Power from every source at the DC operating point of each listed leakage and overlap state, the input drivers included. This is also signoff's definition. `cell_leakage_power` is the mean of the leakage states alone. |
 | Overlap | Current that the input pins held high drive into the cell at the DC operating point of each overlap state, and the power from every source in that state in fJ/ps. |
 
-The late rises are most of the transients of a cell with many pairs, one for each high rail of each clock-arc state at each grid point. In sdl_mcc4_1 they are 450 of 568 and take 290 of the 532 s that ngspice runs on its schematic netlist at the typical corner on one core. There the rise of G0H or G0L set all 200 evaluate-edge delays of the tables, adding up to 8.0 ps to the clock run, while every other rail added at most 5.8 ps. The whole characterisation took 556 s, and 290 s with `arrival G0H G0L`. Its delay and energy tables were the same, and its rise transitions were up to 0.29 ps (0.3%) faster, because other rails had set a few of them. You name only the rails that set the table, after a run with every rail has shown which they are.
+The late rises are most of the transients of a cell with many pairs, one for each high rail of each clock-arc state at each grid point. In sdl_mcc4_1 they are 450 of 568 and take 290 of the 532 s that ngspice runs on its schematic netlist at the typical corner on one core. There the rise of G0H or G0L set all 200 evaluate-edge delays of the tables, adding up to 8.0 ps to the clock run, while every other rail added at most 5.8 ps. The whole characterisation took 556 s, and 290 s with `arrival G0H G0L`. Its delay and energy tables were the same, and its rise transitions were up to 0.29 ps (0.3%) faster, because other rails had set a few of them. You name only the rails that set the table, after a run with every rail has shown which they are. On the extracted sdl_mcc4_1 both the cold start and the late rise of G0 were slower than every history that signoff's `arcs` check runs, by up to 8%, so that cell now takes its evaluate tables from the clocked cycle alone (`steady_cycle`, see the carry-chain guide, Timing).
 
 Energy and capacitance do not depend on the window while the cell is settled, because the current that stands in the new state is taken out. Some nodes do not settle within a phase. After a precharge edge, vdd_v of sdl_and2_1 and nf of sdl_cmpg_1 creep up below threshold, and VDD still supplies some 30 nA 2 ns after the edge. The precharge energy therefore grows by about 0.05 fJ from a 1 ns window to the 1.9 ns one, and the energy that these nodes draw after 1.9 ns is not in Liberty. At the slow corner with a 0.4 ns slew and 50 fF, QH of sdl_and2_1 reaches only 1.04 V 1.8 ns after CLKB falls, so the load's charge is taken from the output's swing over the window and not from C·VDD².
 

@@ -56,17 +56,29 @@ The bands give the two nodes of a pair different neighbours. `nkh` lies beside t
 
 ## Timing
 
-The figures come from the characterised Liberty in `lib/`, at a 0.05 ns CLKB slew and 3 fF on the output. Liberty takes each clock arc from the slowest of the two states that the arc list names, a carry generated or killed at bit 0 and propagated to `C4`.
+The figures come from the characterised Liberty in `lib/` at commit 5763733, at a 0.05 ns CLKB slew and 3 fF on the output. Each clock arc holds in the one state that the arc list names for it, a carry generated or killed at bit 0 and propagated to `C4`.
 
 | Figure | Typical | Slow |
 |---|---|---|
-| CLKB falling to `C4H` rising (ps) | 143 | 226 |
-| CLKB falling to `C4H` rising, 50 fF (ps) | 711 | 1137 |
+| CLKB falling to `C4H` rising (ps) | 135 | 215 |
+| CLKB falling to `C4H` rising, 20 fF (ps) | 368 | 592 |
 | Setup of `C0` and `G0` rails (ps) | +6 to +9 | +47 to +55 |
 | Setup of `G1` to `G3` rails (ps) | -34 to -77 | -31 to -95 |
 | Hold of `C0` and `G` rails (ps) | -83 to -103 | -114 to -145 |
 
-A positive setup means that the rail must rise before CLKB falls. The P rails reach the end of their search window (setup -400 ps, hold -500 ps) except `P0H` and `P0L` at typical (-55 and -47 ps). Pin capacitance is 0.8 to 1.0 fF on the C and G rails, 2.4 to 2.6 fF on the P rails, which gate two pass devices each, and 18.9 fF on CLKB, four times a frame's. The output pull-ups are half those of `sdl_xor2_1`, so the delay grows fast with load, and you should keep the carry outputs local.
+A positive setup means that the rail must rise before CLKB falls. The P rails reach the end of their search window (setup -400 ps, hold -500 ps) except `P0H` and `P0L` at typical (-55 and -47 ps). Pin capacitance is 0.8 to 1.0 fF on the C and G rails, 2.4 to 2.6 fF on the P rails, which gate two pass devices each, and 18.9 fF on CLKB, four times a frame's.
+
+The output pull-ups are half those of `sdl_xor2_1`, so the delay grows fast with load. At the slow corner with 50 fF, `C4H` had not settled when the 2 ns evaluate phase of the characteriser ended, so the next precharge edge started from a lower level and its delay read 22% short of signoff's. The arc list therefore stops the load grid at 20 fF (`max_load 0.02`), which is also the outputs' `max_capacitance`, and you should keep the carry outputs local.
+
+The evaluate tables come from the clocked cycle alone (`steady_cycle`). Signoff's `arcs` check at e743c63 measured each evaluate delay 1 to 2 ps above the characteriser's clocked cycle, while the cold start from the DC state and a late rise of G0 2 ns before the edge were slower than anything signoff runs:
+
+| Point | Clocked cycle (ps) | Signoff (ps) | Cold start (ps) | Late G0 (ps) |
+|---|---|---|---|---|
+| `C3L`, typical, 200 ps slew, 1 fF | 125.5 | 127.0 | 135.1 | 138.4 |
+| `C2H`, slow, 100 ps slew, 1 fF | 150.1 | 152.3 | 159.3 | 162.0 |
+| `C3H`, slow, 200 ps slew, 8 fF | 361.3 | 364.4 | 373.3 | 377.4 |
+
+A block whose clock stops in precharge long enough for the nodes to reach their DC levels, or whose G0 pair resolves late in precharge, can therefore evaluate up to 8% later than Liberty says. The two-pair cells keep all three histories in their tables.
 
 ## Extracted cell
 
