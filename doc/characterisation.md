@@ -109,7 +109,7 @@ The same target runs `bench/constraints_sta.tcl`, in which OpenSTA times two kit
 
 ## Overlap current
 
-In sdl_and2_1 the equaliser N3 conducts while CLKB is high. When pair A is resolved low, or resolved high with pair B resolved, current flows from the high rail through the pass gates and N3 into the low rail. It flows from the input drivers, not from the cell's VDD, so it is in the leakage of those states but not in any energy.
+In sdl_and2_1 the equaliser N3 conducts while CLKB is high. When pair A is resolved low, or resolved high with pair B resolved, current flows from the high rail through the pass gates and N3 into the low rail. It flows from the input drivers, not from the cell's VDD, so it is in the leakage of those states but not in any Liberty energy. The energy bench (Energy per cycle, below) counts it in the input part.
 
 You list these states with `overlap` in the arc list. A listed state stands for every precharge state that holds it, that is, every state with the listed pins at the listed levels and any level on the pins it does not name. A pair that the state names at 0 and 0 must be empty. To cover pair A low whatever pair B does, you can therefore write `overlap {CLKB 1 AH 0 AL 1}` in place of three states. The listed state itself is run with the pins it does not name held low, and its Liberty condition names only its own pins. Because that condition also covers states with more than one source of overlap current, its Liberty leakage is the highest power of the listed state and of every scanned state (below) that holds it. An overlap state that names a pin that is no input fails the arc list.
 
