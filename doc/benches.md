@@ -1,6 +1,6 @@
 # Benches
 
-Each bench is a `[[bench]]` of `signoff/sdl.toml`. `signoff run` runs it at `typ_1p20V_25C` and `slow_1p08V_125C` on the netlists that `signoff extract` writes, and keeps the figures it prints (`name = number`) in `build/signoff/sdl/report.json`. You can run one bench alone with `signoff sim signoff/sdl.toml NAME --corner CORNER`, which prints the same figures without signing anything off.
+Each bench is a `[[bench]]` of `signoff/sdl.toml`. `signoff run` runs it at `typ_1p20V_25C` and `slow_1p08V_125C` on the netlists that `signoff extract` writes, and keeps the figures it prints (`name = number`) in `build/signoff/sdl/report.json`. You can run one bench alone with `signoff sim signoff/sdl.toml NAME --corner CORNER`, which prints the same figures without signing anything off. The setup and hold bench is described in `doc/characterisation.md`.
 
 ## Width
 
@@ -103,3 +103,82 @@ A figure passes when it lies within a factor of 1.15 of the Liberty delay either
 On the logs of the runs above, every SDL figure lies 0.8 to 3.6% below its Liberty delay, because Liberty takes the slowest of three histories before the clock edge. The kit figures lie 0.5 to 8.9% below the kit's Liberty, except B of xor2_1 falling at the slow corner (1.2% above), and the carry departs most. The kit's tables come from the kit's own characterisation, with its own input waveform and netlist, and not from this C-only extraction with straight ramps.
 
 The bound catches a factor of 2 in any figure. It also catches a swapped edge in every SDL figure, because at this point CLKB falling to an output takes 1.58 times as long in Liberty as CLKB rising to it at the typical corner, and 1.72 times at the slow one. Among the kit figures it catches a swapped edge of and2_1 and of the carry. It cannot catch one of xor2_1, whose rise and fall delays differ by 6 to 7% from A and by less than 0.1% from B in the kit's Liberty.
+
+## Precharge level
+
+While CLKB is high, the equaliser N3 of each SDL frame shorts the frame's node pair. The header is then off, and with the input pairs empty every pass device is off too, so the pair floats. The SDL paper (section 2) expects the shared nodes to precharge to about VDD/2. `bench/precharge.tcl` measures where each equalised pair settles after each evaluation, and how far it drifts while it floats.
+
+| Cell | Node pairs | Vectors run |
+|---|---|---|
+| `sdl_and2_1` | `nqh`/`nql` | all 4 legal evaluations |
+| `sdl_xor2_1` | `nqh`/`nql` | all 4 |
+| `sdl_mcc4_1` | `n1h`/`n1l` to `n4h`/`n4l` | 81 of 162, those with the carry-in low (`C0L` high) |
+
+`sdl_cmpg_1` has no equalised pair. The bench finds the pairs in the netlist as the devices whose gate is the clock and whose two other terminals are inner nets. The vectors are every resolved state of the arc list's pairs that satisfies the cell's `legal` expression in signoff's configuration (`signoff/sdl.toml`, and `signoff/sdl_mcc4_1.toml` for the carry cell), which for the carry cell are the 162 evaluations of its logic list.
+
+### Stimulus
+
+Each cell runs in one deck, its vectors one after the other. `sdl_and2_1` and `sdl_xor2_1` come from the netlist that signoff hands the bench (`$SIGNOFF_NETLIST`). `sdl_mcc4_1` is not in `library.cells`, so signoff does not extract it for the bench, and the bench reads `build/extracted/sdl_mcc4_1.spice`, which `make extract` writes with `signoff extract` under the carry cell's own configuration before `make signoff` runs. Each vector takes a cycle of 6.5 ns.
+
+| Time in the cycle (ns) | Event |
+|---|---|
+| 0.1 | the vector's high rails rise |
+| 0.3 | CLKB falls and the cell evaluates |
+| 1.3 | CLKB rises, and the high rails fall on the same edge, as the precharging driver of a chain empties them |
+| 1.3 to 6.5 | precharge with every input pair empty |
+
+Every edge is a 50 ps ramp from 0 to VDD from an ideal source. Each output carries 3 fF. The transient takes steps of at most 10 ps.
+
+### Figures
+
+Times are counted from CLKB's 50% rise, and a level is a node's voltage over VDD.
+
+| Figure | Definition |
+|---|---|
+| `CELL` | The node level furthest from 0.5 at 2 ns, over both nodes of every pair after every vector. 2 ns is the characteriser's precharge phase. The stretch rows `precharge_CELL` hold it to 0.4 to 0.6. |
+| `CELL_vI_PAIR_MARK` | The mean level of the pair at 0.5, 1, 2 and 5 ns after vector I (`sdl_and2_1_v3_nqh_nql_2ns`) |
+| `CELL_vI_PAIR_settle_ps` | The time after which the two nodes stay within 10 mV of each other |
+| `CELL_least_MARK`, `CELL_greatest_MARK` | The least and greatest node level at each mark |
+| `CELL_slowest_settle_ps` | The longest time to 10 mV |
+| `known_cap_fF`, `known_predicted`, `known_simulated` | The second method, at the typical corner only |
+
+Only the `CELL` figures are rows of the specification, so only they reach `report.json`. The bench prints the others into its log, `build/signoff/sdl/spec/precharge/CORNER/command.log`, and writes both nodes of every pair at every mark, with the node that the evaluation left high and the vector's high rails, as a table to `precharge.md` in the same folder. Vectors are numbered in the order they run, which counts up through the resolved states with the first pair of the arc list as the most significant bit.
+
+The bench stops with an error, and signoff reports the rows as not measured, when ngspice fails or aborts the transient, when a waveform or netlist is missing or garbled, when a pair is still more than 10 mV apart 5 ns into precharge, or when either check of the next section fails.
+
+### Second method
+
+At the typical corner the bench runs the first vector of `sdl_and2_1` again (`AL` and `BL` high, which leaves `nqh` high) with a known capacitor on the node that the evaluation left low. In this run the inputs go empty 0.2 ns before CLKB rises, so that the pair shares charge only within itself. The capacitor is 2·Ch − Cl, where Ch and Cl are the wiring capacitances of the high and the low node to every other net in the extracted netlist, the capacitor between the two aside. Charge sharing then predicts a third of VDD. The bench fails when the level at 2 ns lies more than 0.08 of VDD from that prediction. A capacitor placed on the high node, as a swapped sense would place it, gave 0.49 of VDD in a scratch run, so the bound catches it, and it catches a level off by a factor of 2 either way.
+
+| Ch (fF) | Cl (fF) | Added on `nql` (fF) | Charge sharing (of VDD) | Simulated (of VDD) |
+|---|---|---|---|---|
+| 1.599 | 1.634 | 1.565 | 0.333 | 0.337 |
+
+The prediction counts wiring alone, and the device capacitances on the nodes are left out. A capacitor sized the same way for two thirds on the high node gave 0.494 of VDD against 0.667 in a scratch run, because the high node loses charge at the edge (see Results), so the bench checks the third only.
+
+For the time to 10 mV, the bench also has ngspice measure the first vector's time with its own `meas` command on the same waveform, and fails when the two differ by more than 1 ps. They agree to 0.1 ps in every cell at both corners. `bench/n3_sweep.tcl` gives an independent deck of `sdl_and2_1` with 2 fF loads (`doc/characterisation.md`, Equaliser size). At N3's drawn size it found 182 and 178 ps and levels of 0.348 and 0.341 of VDD at 0.5 ns with `nql` and `nqh` left high, against 185 and 180 ps and 0.350 and 0.344 here.
+
+### Results
+
+Figures from `signoff run signoff/sdl.toml --only spec -j 1` at commit a49f00b. The levels are the least and greatest node level over every pair and vector.
+
+| Cell | Corner | `CELL` | 0.5 ns | 1 ns | 2 ns | 5 ns | Slowest to 10 mV (ps) |
+|---|---|---|---|---|---|---|---|
+| `sdl_and2_1` | typ_1p20V_25C | 0.342 | 0.344 to 0.350 | 0.343 to 0.349 | 0.342 to 0.349 | 0.341 to 0.347 | 185 |
+| `sdl_and2_1` | slow_1p08V_125C | 0.345 | 0.346 to 0.354 | 0.346 to 0.353 | 0.345 to 0.352 | 0.343 to 0.350 | 340 |
+| `sdl_xor2_1` | typ_1p20V_25C | 0.335 | 0.337 to 0.349 | 0.336 to 0.348 | 0.335 to 0.347 | 0.333 to 0.345 | 187 |
+| `sdl_xor2_1` | slow_1p08V_125C | 0.337 | 0.339 to 0.352 | 0.338 to 0.351 | 0.337 to 0.350 | 0.335 to 0.348 | 342 |
+| `sdl_mcc4_1` | typ_1p20V_25C | 0.298 | 0.299 to 0.421 | 0.298 to 0.421 | 0.298 to 0.421 | 0.298 to 0.420 | 338 |
+| `sdl_mcc4_1` | slow_1p08V_125C | 0.296 | 0.297 to 0.436 | 0.297 to 0.422 | 0.296 to 0.422 | 0.296 to 0.421 | 685 |
+
+No cell meets the stretch rows, and every pair precharges to between 0.30 and 0.42 of VDD, about a third, not a half. The drift is small, because the nodes leak slowly once the pass devices are off. From 1 to 5 ns no pair falls by more than 0.0033 of VDD (`sdl_xor2_1` at slow) and no pair of the carry cell by more than 0.0008. The slow corner takes about twice as long to reach 10 mV, and the greatest level of the carry cell at 0.5 ns at slow (0.436) is a pair that has not met yet.
+
+In a two-pair cell, the pair loses charge from its high node at the edge in two ways. The pass device that tied the high node to its high input rail is still on while that rail falls with CLKB's rise, and the node's own restorer, whose gate is the low node, is fully on and ties it to `vdd_v`, which the output pull-ups discharge into N1 and N5 once the header is off. In a scratch run of `sdl_and2_1` with `AH` and `BH` high, the inputs going empty 0.2 ns before CLKB rose raised the level from 0.350 to 0.406 of VDD.
+
+In the carry cell the level depends on the neighbouring pairs, whose bands couple to each other (`doc/mcc4.md`, Node balance). The least levels (0.298 at typical) come from `n2` and `n3` with the l node left high and the chain above them propagating it, for example `n2` in vector 44 (`P0L G0H P1L G1H P2H G2L P3H G3L`). The greatest (0.421) and the slowest to meet (338 ps) come from `n2` and `n3` with the h node left high under a bit that generates, for example `n2` in vector 58 (`P0H G0L P1L G1L P2L G2H P3L G3H`), where bit 1 kills the carry and bit 2 generates one. `n4` stays between 0.353 and 0.404.
+
+### Run time and accuracy
+
+On one core, `signoff sim signoff/sdl.toml precharge --corner CORNER` at a49f00b took 63.2 s at typ_1p20V_25C and 63.0 s at slow_1p08V_125C, and the carry cell takes all but about 6 s of that. Its 81 vectors are a subset because all 162 would take about twice as long. The carry-in reaches only `n1`, through the pass devices that `P0H` opens, as the `G0` rails do through `P0L`, so the subset leaves out only the states in which `n1` takes a high carry-in. A scratch run of all 162 at typical (with a 2 ns evaluate phase) gave the same least and greatest level at every mark within 0.0001 of VDD, and the same slowest time to 10 mV within 1 ps.
+
+The 10 ps step is close to converged. Against a 1 ps step, in scratch runs at typical, the levels of `sdl_and2_1` were 0.0013 of VDD higher and its times to 10 mV 2 ps longer, and on four vectors of the carry cell 0.0012 and up to 4 ps. A 50 ps step ran four times faster but was 0.004 of VDD low and up to 20 ps short.

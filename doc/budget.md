@@ -25,6 +25,8 @@ The first column is `taskset -c 0,1 bash .ci/run` on a fresh clone of commit c6b
 | Datasheets and report from report.json | 1 min | not built yet | |
 | Whole `.ci/run`, package install included | 60 min | 31 min 37 s | 14 min 9 s |
 
+The precharge bench came after these runs. It adds about 63 s of a core at each corner to `signoff run` (`doc/benches.md`), and `signoff run signoff/sdl.toml --only spec -j 1` at a49f00b took 222 s with it.
+
 ## Characterisation per cell
 
 Wall time of each deck in the run at c6b9a39, two decks at a time on the two cores, as `char/characterise.tcl` and `char/constraints.tcl` print it.
