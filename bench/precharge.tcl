@@ -508,6 +508,14 @@ proc precharge::within {simulated predicted bound} {
     return [expr {abs($simulated - $predicted) <= $bound}]
 }
 
+# Whether the bench's settling time and ngspice's agree within the bound
+proc precharge::agree {settle check bound} {
+    foreach value [list $settle $check $bound] {
+        if {![measure::finite $value]} {error "garbled settling time or bound: $value"}
+    }
+    return [expr {abs($check - $settle) <= $bound}]
+}
+
 # An aborted transient leaves no error line, only these
 proc precharge::check_log {log folder} {
     if {[regexp -line {^.*(Timestep too small|simulation\(s\) aborted).*$} $log line]} {
@@ -558,7 +566,7 @@ proc precharge::run_cell {root cell netlist header vdd folder} {
     set settle [dict get $first settle]
     set check [expr {$measured - [dict get $first start]}]
     puts [format "precharge bench: %s v0 %s settles in %.1f ps, ngspice's measure %.1f ps" $cell $one [expr {$settle * 1e12}] [expr {$check * 1e12}]]
-    if {abs($check - $settle) > $settle_check_bound} {
+    if {![precharge::agree $settle $check $settle_check_bound]} {
         error "$cell: settling time [format %.1f [expr {$settle * 1e12}]] ps against ngspice's [format %.1f [expr {$check * 1e12}]] ps"
     }
     return [list $vectors $results $pairs]

@@ -220,6 +220,12 @@ test within-garbled {a garbled level fails} -body {
     precharge::within x 0.333 0.08
 } -returnCodes error -match glob -result {garbled level*}
 
+test agree-bound {ngspice's settling time 0.9 ps off passes and 1.1 ps off fails, either way} -body {
+    list [precharge::agree 180e-12 180.9e-12 1e-12] [precharge::agree 180.9e-12 180e-12 1e-12] \
+        [precharge::agree 180e-12 181.1e-12 1e-12] [precharge::agree 181.1e-12 180e-12 1e-12] \
+        [catch {precharge::agree 180e-12 {} 1e-12}]
+} -result {1 1 0 0 1}
+
 # Runs
 
 test log-aborted {a transient that ngspice stopped fails} -body {
