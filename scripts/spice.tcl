@@ -26,10 +26,19 @@ proc spice::run {folder text} {
     cd $here
 
     set log [views::slurp $folder/run.log {ngspice log}]
-    set found [regexp -nocase -line {^.*(error|fatal).*$} $log line]
-    if {$status || $found} {
-        set detail [expr {$found ? $line : $message}]
+    set line [spice::failure $log]
+    if {$status || $line ne ""} {
+        set detail [expr {$line ne "" ? $line : $message}]
         error "ngspice failed: [string trim $detail] (see $folder/run.log)"
     }
     return $log
+}
+
+# First line of an ngspice log that shows a failed run, or empty; an aborted transient
+# ("timestep too small") exits 0 in batch mode and names no error, so it is matched too
+proc spice::failure {log} {
+    if {[regexp -nocase -line {^.*(error|fatal|timestep too small|simulation\(s\) aborted).*$} $log line]} {
+        return $line
+    }
+    return ""
 }
