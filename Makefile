@@ -14,11 +14,11 @@ KIT_LIB_DIR := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib
 KIT_GDS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 RUN = $(shell git rev-parse --short HEAD 2>/dev/null || echo "an unversioned tree")$(shell git diff --quiet HEAD 2>/dev/null || echo " with uncommitted changes")
 
-.PHONY: all times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff drawn unresolved constraints fast delay energy update test tests clean
+.PHONY: all times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff datasheets drawn unresolved constraints fast delay energy update test tests clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff drawn unresolved constraints fast delay energy
+all: times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff datasheets drawn unresolved constraints fast delay energy
 
 # Start the step log afresh, unless make test has already begun it
 times:
@@ -153,11 +153,12 @@ build/sta/report.md: $(CORNERS:%=build/sta/%.rpt) $(CELLS:%=build/extracted/%.sp
 	@tclsh block/path_sim.tcl $(BLOCK_RESULTS) build/sta/typ_1p20V_25C.rpt build/sta/path_sim signoff/pending
 	@tclsh block/report.tcl $@ "make on commit $(RUN), $(shell date -u +%Y-%m-%d)" build/sta/path_sim/compare.tcl $(foreach corner,$(CORNERS),$(corner)=build/sta/$(corner).rpt)
 
-# Copy rebuilt LEF, Liberty, Verilog and the block report over the committed files
+# Copy rebuilt LEF, Liberty, Verilog, the block report and the datasheets over the committed files
 update:
 	@for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 	@cp build/lib/*.lib lib/
 	@cp build/sta/report.md doc/report.md
+	@mkdir -p doc/datasheets && cp build/datasheets/* doc/datasheets/
 
 # S and FS placements beside the cells and kit rows, under the kit's DRC deck
 orient:
@@ -167,9 +168,17 @@ build/orient/done: $(CELLS:%=build/gds/%.gds) scripts/orientations.py
 	@$(PYTHON_EXE) scripts/orientations.py --threads $(JOBS) build/orient $(CELLS:%=build/gds/%.gds)
 	@touch $@
 
-# The project's sign-off; only a last line of SIGNOFF PASS is signed off
+# The project's sign-off; only a last line of SIGNOFF PASS is signed off. The commit and
+# command are kept beside its report for the datasheets (SIGNOFF_FLAGS, e.g. --only spec)
+SIGNOFF_COMMAND = $(strip signoff run signoff/sdl.toml $(SIGNOFF_FLAGS))
+
 signoff:
-	@$(TIME) signoff signoff run signoff/sdl.toml
+	@$(TIME) signoff $(SIGNOFF_COMMAND)
+	@printf 'commit %s\ncommand %s\n' '$(RUN)' '$(SIGNOFF_COMMAND)' > build/signoff/sdl/run.txt
+
+# A datasheet and layout picture a cell, from the signoff run's report and bench logs
+datasheets:
+	@$(TIME) datasheets tclsh scripts/datasheets.tcl build/signoff/sdl build/datasheets
 
 # Signoff's drawn and logic checks, and the planted fault, of the carry cell, which is not
 # in the signed library yet (signoff/pending, plan:cell:sdl_mcc4_1)
