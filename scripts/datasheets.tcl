@@ -156,7 +156,7 @@ proc datasheets::read_record {path} {
 
 # Whether a file is one that the run read: 1 when its hash matches, 0 when the run did not read it
 proc datasheets::same_input {report root path} {
-    set key [string range [file normalize $path] [string length $root/] end]
+    set key [datasheets::relative $root $path]
     if {![dict exists $report inputs $key]} {
         return 0
     }
@@ -200,18 +200,18 @@ proc datasheets::liberty_cell {libraries corner cell} {
 }
 
 # Read a Liberty file in ns, pF and pW
-proc datasheets::read_liberty {path} {
+proc datasheets::read_liberty {path {name ""}} {
     set library [second::parse_liberty [views::slurp $path Liberty]]
     set units [list time_unit 1ns leakage_power_unit 1pW]
-    foreach {name unit} $units {
-        if {[second::attribute $library $name] ne $unit} {
-            error "$path: $name is not $unit"
+    foreach {attribute unit} $units {
+        if {[second::attribute $library $attribute] ne $unit} {
+            error "$path: $attribute is not $unit"
         }
     }
     if {[string tolower [join [second::attribute $library capacitive_load_unit]]] ne "1 pf"} {
         error "$path: capacitive load unit is not 1 pf"
     }
-    dict set library path $path
+    dict set library path [expr {$name eq "" ? $path : $name}]
     return $library
 }
 
@@ -868,7 +868,7 @@ proc datasheets::sources {root run {overrides {}}} {
             dict set sources liberty_origin $corner "not read by the run, as committed at [lindex [dict get $sources record commit] 0]"
         }
         dict set sources liberty $corner [datasheets::relative $root $path]
-        dict set sources libraries $corner [datasheets::read_liberty $path]
+        dict set sources libraries $corner [datasheets::read_liberty $path [datasheets::relative $root $path]]
         set kit_path [string map [list @corner $corner] [dict get $sources kit_liberty_pattern]]
         dict set sources kit_liberty $corner $kit_path
         dict set sources kit_libraries $corner [datasheets::read_liberty $kit_path]
@@ -904,12 +904,24 @@ proc datasheets::picture {sources cell png} {
 proc datasheets::main {root run out} {
     variable cells
     set started [clock milliseconds]
+
+    # drop the last pages first, so that a failed run leaves none behind
+    foreach cell [dict keys $cells] {
+        file delete $out/$cell.md $out/$cell.png
+    }
     set sources [datasheets::sources $root [file normalize $run]]
     puts "datasheets: run [dict get $sources record commit], signoff [dict get $sources report version], verdict [dict get $sources report verdict]"
-    file mkdir $out
+
+    # every page before any file, then the pictures
+    set pages [dict create]
     foreach cell [dict keys $cells] {
-        set text [datasheets::page $sources $cell]
+        dict set pages $cell [datasheets::page $sources $cell]
+    }
+    file mkdir $out
+    dict for {cell text} $pages {
         datasheets::picture $sources $cell $out/$cell.png
+    }
+    dict for {cell text} $pages {
         set file [open $out/$cell.md w]
         puts -nonewline $file $text
         close $file
