@@ -132,10 +132,33 @@ proc datasheets::read_report {path} {
         if {![regexp {^spec\.(\w+)$} $name -> row] || ![dict exists $entry value] || ![measure::finite [dict get $entry value]]} {
             error "garbled spec figure $name in $path"
         }
-        dict set rows $row [dict get $entry value]
+        dict set rows $row [list [dict get $entry value] [datasheets::row_corner $report $row $path]]
     }
     return [dict create version [dict get $report version] verdict [dict get $report verdict] \
         inputs [dict get $report inputs] rows $rows]
+}
+
+# Corner of a spec row's value, from the text of its item or of its stretch-row note
+proc datasheets::row_corner {report row path} {
+    set texts {}
+    if {[dict exists $report checks spec items]} {
+        foreach item [dict get $report checks spec items] {
+            if {[dict exists $item name] && [dict get $item name] eq $row && [dict exists $item text]} {
+                lappend texts [dict get $item text]
+            }
+        }
+    }
+    if {[dict exists $report checks spec notes]} {
+        foreach note [dict get $report checks spec notes] {
+            if {[string match "stretch row $row, *" $note]} {
+                lappend texts $note
+            }
+        }
+    }
+    if {[llength $texts] != 1 || ![regexp {\) at (\w+);} [lindex $texts 0] -> corner]} {
+        error "signoff report $path names no single corner for spec row $row"
+    }
+    return $corner
 }
 
 # Commit and command of the run, written by make signoff beside the report
@@ -779,19 +802,20 @@ proc datasheets::spec_units {paths} {
 proc datasheets::rows_section {report units cell entry} {
     set short [dict get $entry short]
     set rows {}
-    dict for {row value} [dict get $report rows] {
+    dict for {row entry} [dict get $report rows] {
+        lassign $entry value corner
         if {[string match *_$cell $row] || [string match *_${short}_* $row] || [string match *_$short $row]} {
             if {![dict exists $units $row]} {
                 error "spec row $row of the run is in no signoff configuration"
             }
-            lappend rows [list $row [format %.4g $value] [expr {[dict get $units $row] eq "" ? "none" : [dict get $units $row]}]]
+            lappend rows [list $row [format %.4g $value] [expr {[dict get $units $row] eq "" ? "none" : [dict get $units $row]}] $corner]
         }
     }
     if {[llength $rows] == 0} {
         return "## Signoff rows\n\nNo spec row of the run names $cell.\n"
     }
-    set text "## Signoff rows\n\n[datasheets::table {Row {Worst value} Unit} [lsort -index 0 $rows]]\n\n"
-    append text "The worst value over the corners of each spec row of the run that names $cell or its kit counterpart, from the run's report.json.\n"
+    set text "## Signoff rows\n\n[datasheets::table {Row Value Unit Corner} [lsort -index 0 $rows]]\n\n"
+    append text "The value that the run's report.json keeps for each spec row that names $cell or its kit counterpart. For a row with a limit it is the worst over the corners, and a stretch row without a limit keeps the figure of the corner named.\n"
     return $text
 }
 
