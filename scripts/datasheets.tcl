@@ -819,6 +819,20 @@ proc datasheets::rows_section {report units cell entry} {
     return $text
 }
 
+# Rows of the pending list whose key names the cell
+proc datasheets::pending_section {path cell} {
+    set rows {}
+    foreach line [split [views::slurp $path {pending list}] \n] {
+        if {[regexp {^(\S+)\s+(\S.*)$} $line -> key reason] && [string first $cell $key] >= 0} {
+            lappend rows [list "`$key`" $reason]
+        }
+    }
+    if {[llength $rows] == 0} {
+        return "## Open items\n\nsignoff/pending lists nothing for $cell.\n"
+    }
+    return "## Open items\n\n[datasheets::table {Key Reason} $rows]\n\nRows of signoff/pending whose key names $cell, as they stand when the page is written.\n"
+}
+
 # The whole page of one cell
 proc datasheets::page {sources cell} {
     variable cells
@@ -861,7 +875,8 @@ proc datasheets::page {sources cell} {
     append text [datasheets::overlap_section $sources $corners $cell $spec] \n
     append text [datasheets::leakage_section $sources $libraries $corners $cell $spec] \n
     append text [datasheets::constraint_section $sources $libraries $corners $cell $spec] \n
-    append text [datasheets::rows_section $report [datasheets::spec_units [dict get $sources configs]] $cell $entry]
+    append text [datasheets::rows_section $report [datasheets::spec_units [dict get $sources configs]] $cell $entry] \n
+    append text [datasheets::pending_section [dict get $sources pending] $cell]
     return $text
 }
 
