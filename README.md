@@ -19,7 +19,7 @@ You need the tools of the chip machines on `PATH` (Magic 8.3, ngspice, Netgen, K
 
 | Command | What it does |
 |---|---|
-| `make` | draws every cell and checks its abstract, extracts it with `signoff extract` and checks its node balance, characterises it at both corners with the setup and hold of every input rail, writes Liberty and the Verilog specify blocks under `build/`, places and routes the library block, checks its netlist and times it, checks S and FS placements, runs `signoff run signoff/sdl.toml`, then runs the second simulations and benches that signoff does not. A second `make` with nothing changed runs only the cheap checks and `signoff run` again |
+| `make` | draws every cell and checks its abstract, extracts it with `signoff extract` and checks its node balance, characterises it at both corners with the setup and hold of every input rail, writes Liberty and the Verilog specify blocks under `build/`, places and routes the library block, checks its netlist and times it, checks S and FS placements, runs `signoff run signoff/sdl.toml` and writes the datasheets from that run, then runs the second simulations and benches that signoff does not. A second `make` with nothing changed runs only the cheap checks and `signoff run` again |
 | `make test` | runs the project's own tests (`tests/all.tcl`), then `make`, then prints `signoff/pending` and the wall time of each step |
 | `make tests` | runs only the project's own tests, in a few seconds apart from the orientation check's planted DRC runs |
 | `make build/gds/NAME.gds` | draws one cell |
@@ -30,7 +30,8 @@ You need the tools of the chip machines on `PATH` (Magic 8.3, ngspice, Netgen, K
 | `make delay`, `make energy` | check the delay and energy benches that `signoff run` ran against Liberty, the kit's for the kit cells, and against DC operating points (`doc/benches.md`, `doc/characterisation.md`) |
 | `make fast` | runs the two-load bench at the fast corner (1.32 V, -40 C), which signoff does not cover |
 | `make topology` | runs the carry chain's topology decks on the schematic of `sdl_mcc4_1` at the typical corner (`doc/mcc4.md`) |
-| `make update` | copies the rebuilt LEF, Liberty, Verilog and block report over the committed files. Run it after a change to a layout, a schematic, the characteriser or the block, then `make` again, because the block and signoff read the committed views and signoff holds them equal to the rebuilt ones |
+| `make datasheets` | writes a page and layout picture of each cell into `build/datasheets/` from the last signoff run, its bench logs, Liberty and the overlap tables (`doc/benches.md`, Datasheets) |
+| `make update` | copies the rebuilt LEF, Liberty, Verilog, block report and datasheets over the committed files. Run it after a change to a layout, a schematic, the characteriser or the block, then `make` again, because the block and signoff read the committed views and signoff holds them equal to the rebuilt ones |
 
 The test command is `make test`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, each with its reason.
 
@@ -47,4 +48,4 @@ The test command is `make test`. Only a last line of `SIGNOFF PASS` from `signof
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | tcltest files, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `scripts/` | shared readers, the ngspice runner and the checks of abstracts, node balance, orientations and density |
-| `doc/` | the template, characterisation, carry-chain and bench guides, the design review table, the block timing report and the run-time budget |
+| `doc/` | the template, characterisation, carry-chain and bench guides, the design review table, the block timing report, the run-time budget and the generated datasheets (`doc/datasheets/`) |

@@ -182,3 +182,24 @@ In the carry cell the level depends on the neighbouring pairs, whose bands coupl
 On one core, `signoff sim signoff/sdl.toml precharge --corner CORNER` at a49f00b took 63.2 s at typ_1p20V_25C and 63.0 s at slow_1p08V_125C, and the carry cell takes all but about 6 s of that. Its 81 vectors are a subset because all 162 would take about twice as long. The carry-in reaches only `n1`, through the pass devices that `P0H` opens, as the `G0` rails do through `P0L`, so the subset leaves out only the states in which `n1` takes a high carry-in. A scratch run of all 162 at typical (with a 2 ns evaluate phase) gave the same least and greatest level at every mark within 0.0001 of VDD, and the same slowest time to 10 mV within 1 ps.
 
 The 10 ps step is close to converged. Against a 1 ps step, in scratch runs at typical, the levels of `sdl_and2_1` were 0.0013 of VDD higher and its times to 10 mV 2 ps longer, and on four vectors of the carry cell 0.0012 and up to 4 ps. A 50 ps step ran four times faster but was 0.004 of VDD low and up to 20 ps short.
+
+## Datasheets
+
+`make datasheets` writes one page a cell, `build/datasheets/NAME.md`, for sdl_and2_1, sdl_xor2_1, sdl_cmpg_1 and sdl_mcc4_1, each with a layout picture `NAME.png` beside it. `make` runs it right after `signoff`, because it reads the run that signoff has just left in `build/signoff/sdl/` and runs no bench itself. `make update` copies the pages and pictures over `doc/datasheets/`. You can also point it at another run with `tclsh scripts/datasheets.tcl RUN_FOLDER OUT_FOLDER`.
+
+| Part of a page | Source |
+|---|---|
+| Run | `run.txt`, which `make signoff` writes beside the report with the commit and command, and the report's version and verdict |
+| Function, pins, timing arcs, leakage, setup and hold | `lib/sdl_CORNER.lib` |
+| Size | the cell's LEF and `tech/site.lef`, the area from Liberty, and the kit cell's from the kit's LEF and Liberty |
+| Transistor width, delay, energy, precharge | `spec/BENCH/CORNER/command.log` of the width, delay, energy and precharge benches in the run |
+| Overlap current | `build/char/NAME/CORNER/overlap.tcl` from the characteriser |
+| Signoff rows | the value that `report.json` keeps for every spec row naming the cell |
+| Open items | the rows of `signoff/pending` whose key names the cell |
+| Picture | `build/gds/NAME.gds`, drawn layers only, by `scripts/datasheet_picture.py` with KLayout's module under `$PYTHON_EXE` |
+
+The nearest kit cell stands beside the size, delay and energy figures: sg13g2_and2_1 and sg13g2_xor2_1 beside the two gates, four sg13g2_a21o_1 beside the carry cell, and none beside sdl_cmpg_1. Beside CLKB to an output stands the slower of the kit cell's inputs for the same edge of X.
+
+A Liberty file that the run read must have the hash that the report gives it. A run with `--only spec` reads no Liberty, so the file must then be the one of the run's commit. The generator stops with an error, and leaves no page, when a file, a bench log, a figure, a Liberty group or an overlap state that a page needs is missing or garbled, or when the width figures differ between the corners. A bench that the run does not hold also stops it, unless `signoff/pending` lists `plan:bench:BENCH`, and the page then gives that reason in place of the figures. Signoff runs a command bench only when a spec row reads one of its figures, so the delay bench has stretch rows on its CLKB figures for the datasheets.
+
+The pages in `doc/datasheets/` come from `make signoff SIGNOFF_FLAGS="--only spec -j 2"` at commit d877e21, which took 189 s of wall time with the kit cells and sdl_mcc4_1 extracted again first, then `make datasheets` at 0cd5393, which took 3.7 s. `tests/datasheets.test` checks a page of a small run of its own by hand and runs the generator on missing and garbled inputs.
