@@ -154,6 +154,12 @@ proc check::compare {root figures corner folder} {
     set limits [dict get [char::corners $root/signoff/sdl.limits.toml] $corner]
     set vdd [dict get $limits vdd]
     set liberty $root/lib/sdl_$corner.lib
+
+    # read every clock figure first, so a short log fails before any other input is read
+    dict for {cell entry} $cells {
+        check::figure $figures [lindex $entry 0]_clock_fj
+    }
+
     set rows {}
     dict for {cell entry} $cells {
         lassign $entry short config
