@@ -264,6 +264,11 @@ proc liberty::cell {root result {constraints ""}} {
         set rise_power [liberty::table $runs clock $slews $loads [list liberty::field $output $rise_edge energy]]
         set fall_power [liberty::table $runs clock $slews $loads [list liberty::field $output $fall_edge energy]]
         append text "      internal_power () {\n        related_pin : \"$clock\";\n"
+
+        # the energy was measured in the arc's one state, as its delay was
+        if {[dict exists $spec conditional]} {
+            append text "        when : \"[liberty::when [lindex [dict get $spec clock_arcs $output] 0]]\";\n"
+        }
         append text [liberty::group rise_power energy_$size $rise_power 1e12 $slews $loads]
         append text [liberty::group fall_power energy_$size $fall_power 1e12 $slews $loads]
         append text "      }\n"

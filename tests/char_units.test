@@ -561,13 +561,14 @@ test conditional-argument {a conditional command with an argument fails} -body {
     char::read_arcs $cases/char_arcs_conditional_argument.arcs
 } -returnCodes error -match glob -result {*usage: conditional}
 
-test conditional-liberty {a conditional cell's clock arc carries its state as when, and only then} -body {
+test conditional-liberty {a conditional cell's clock arc and its energy carry its state as when, and only then} -body {
     set result [cell_result rise]
     set plain [lindex [liberty::cell $scratch $result] 0]
     dict set result spec conditional 1
     set named [lindex [liberty::cell $scratch $result] 0]
-    list [regexp -all {when : "AH";} $named] [regexp -all {when : "AH";} $plain]
-} -result {1 0}
+    list [regexp -all {when : "AH";} $named] [regexp -all {when : "AH";} $plain] \
+        [regexp {timing \(\) \{[^\}]*when : "AH";} $named] [regexp {internal_power \(\) \{\s+related_pin : "CLKB";\s+when : "AH";} $named]
+} -result {2 0 1 1}
 
 # Specify entry
 
