@@ -38,7 +38,7 @@ The input rule is that of every SDL gate: each pair is empty or resolved while C
 
 ## Layout
 
-The cell is 36 sites (17.28 um) wide, four bits on a 4.32 um pitch. Each bit is the frame of `sdl_xor2_1` (`tech/frame.tcl`: lower half, restorers, straps and node risers) with two spare sites on its right. Four `sg13g2_a21o_1` take 32 sites.
+The cell is 36 sites (17.28 um) wide, four bits on a 4.32 um pitch. Each bit is the frame of `sdl_xor2_1` (`tech/frame.tcl`: lower half, restorers, straps and node risers) with two spare sites on its right. Four `sg13g2_a21o_1` take 28 sites of a single-height row (13.44 um, 50.8 um2), against 130.64 um2 here.
 
 The tree of each bit is two NMOS diffusions in the upper half, in the same place as the XOR2 tree.
 
