@@ -26,7 +26,17 @@ Each cell has a short arc list, `cells/NAME/NAME.arcs`, read as a script of thes
 
 A state is a list of pins and levels, for example `{AH 1 AL 0 BH 1 BL 0}`. Leakage, overlap and capacitance states give the clock its level, and an overlap state gives it the precharge level.
 
-A clock arc without a condition claims the slowest state of the cell, and signoff's `arcs` check looks for that state among every side state that the function allows. For sdl_mcc4_1 without conditions, its decks ran the cell through sequences of input states up to 2.4 us long and had not finished after 15 minutes on eight cores, so its arc list says `conditional`. Each of its clock arcs then carries its one state (a carry generated or killed at bit 0 and propagated to `C4`) as its `when`, and claims that state alone. OpenSTA times with conditional arcs as with any other, since it applies no condition without case analysis, so its delays are those of that state whatever the inputs are. Even so, signoff's `arcs` check on the cell took 18 minutes on eight cores (121 CPU-minutes, `signoff run --only arcs` at 6da65fc) and failed 47 items, so the cell is not yet in the signed library (`signoff/pending`, `plan:cell:sdl_mcc4_1`). The failures are the leakage of the overlap states, which name two pairs and so allow states with more than one source of overlap current, the capacitance of the G rails, which signoff also toggles where P is low and the pin drives the chain, the energies at the slow corner, and delays and slews at the slow corner and at a 200 ps clock slew, where the table's late-rise history is up to 9% slower than the straight run.
+A clock arc without a condition claims the slowest state of the cell, and signoff's `arcs` check looks for that state among every side state that the function allows. For sdl_mcc4_1 without conditions, its decks ran the cell through sequences of input states up to 2.4 us long and had not finished after 15 minutes on eight cores, so its arc list says `conditional`. Each of its clock arcs then carries its one state (a carry generated or killed at bit 0 and propagated to `C4`) as its `when`, and so does the arc's `internal_power`, and each claims that state alone. OpenSTA times with conditional arcs as with any other, since it applies no condition without case analysis, so its delays are those of that state whatever the inputs are.
+
+Signoff's `arcs` check on sdl_mcc4_1 still walks the cell through several hundred clock cycles a deck. With the cell in its own configuration (`signoff run signoff/sdl_mcc4_1_drawn.toml --only arcs -j 6`), it took 1232 s and 94 CPU-minutes at 2c1d391, more than CI's 60 minutes on 2 cores allow, so the cell waits outside the signed library (`signoff/pending`, `plan:cell:sdl_mcc4_1`). These runs at three commits show what each change of the arc list and the Liberty writer did:
+
+| Commit | Change | CPU-minutes | Items failed |
+|---|---|---|---|
+| e743c63 | conditional clock arcs | 145 | 47 of 174 |
+| 5763733 | `steady_cycle`, `max_load 0.02`, overlap leakage from the worst holding state | 87 | 19 of 126 |
+| 2c1d391 | energy conditional too | 94 | 20 of 126 |
+
+The 20 items that still fail are of two kinds. The capacitance of the eight G pins reads 6 to 20 fF in signoff at typical and 2.4 to 11 fF at slow, against 0.7 to 1.0 fF in Liberty, because signoff also toggles a G rail where its P pair is resolved low, so that the rail drives the chain and the overlap current through N3 flows during the swing, and the characteriser takes that DC current out. The energy of the four H outputs at slow reads 44.7 fJ in signoff, which takes every load's CV2 out, against 114.2 fJ in Liberty, while for the four L outputs in the mirror state signoff leaves the loads in (138.6 fJ) and they pass.
 
 ## What is measured
 
