@@ -29,21 +29,7 @@ namespace eval delay_check {
 
 # Figures printed as "name = number" in a bench log
 proc delay_check::figures {path} {
-    set text [views::slurp $path {bench log}]
-    set figures [dict create]
-    foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $text] {
-        if {![measure::finite $value]} {
-            error "garbled figure $name = $value in $path"
-        }
-        if {[dict exists $figures $name]} {
-            error "figure $name printed twice in $path"
-        }
-        dict set figures $name $value
-    }
-    if {[dict size $figures] == 0} {
-        error "no figures in $path"
-    }
-    return $figures
+    return [measure::log_figures $path]
 }
 
 # Read a Liberty file in ns and pF

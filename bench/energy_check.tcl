@@ -23,22 +23,7 @@ namespace eval check {
 
 # Figures of a bench log: dict name -> value, from its name = number lines
 proc check::figures {path} {
-    set text [views::slurp $path {bench log}]
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} continue
-        if {![measure::finite $value]} {
-            error "garbled figure $name '$value' in $path"
-        }
-        if {[dict exists $figures $name]} {
-            error "figure $name printed twice in $path"
-        }
-        dict set figures $name $value
-    }
-    if {[dict size $figures] == 0} {
-        error "no figures in $path"
-    }
-    return $figures
+    return [measure::log_figures $path]
 }
 
 proc check::figure {figures name} {

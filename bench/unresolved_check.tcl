@@ -22,21 +22,7 @@ namespace eval unresolved {
 
 # Figures printed as "name = number" in a bench's run log
 proc unresolved::figures {path} {
-    set text [views::slurp $path {bench log}]
-    set figures [dict create]
-    foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $text] {
-        if {![string is double -strict $value]} {
-            error "garbled figure $name = $value in $path"
-        }
-        if {[dict exists $figures $name]} {
-            error "figure $name printed twice in $path"
-        }
-        dict set figures $name $value
-    }
-    if {[dict size $figures] == 0} {
-        error "no figures in $path"
-    }
-    return $figures
+    return [measure::log_figures $path]
 }
 
 # One figure of a log's figures, failing when the bench did not print it

@@ -6,6 +6,25 @@ proc measure::finite {value} {
     return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
 }
 
+# Figures printed as "name = number" in a bench log: dict name -> value
+proc measure::log_figures {path} {
+    set text [views::slurp $path {bench log}]
+    set figures [dict create]
+    foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $text] {
+        if {![measure::finite $value]} {
+            error "garbled figure $name = $value in $path"
+        }
+        if {[dict exists $figures $name]} {
+            error "figure $name printed twice in $path"
+        }
+        dict set figures $name $value
+    }
+    if {[dict size $figures] == 0} {
+        error "no figures in $path"
+    }
+    return $figures
+}
+
 # Read an ngspice wrdata file (wr_singlescale, wr_vecnames): dict name -> list;
 # a DC sweep's file has the scale v-sweep instead of time
 proc measure::read_wrdata {path {scale time}} {
