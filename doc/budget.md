@@ -1,45 +1,61 @@
 # Run-time budget
 
-CI must finish within 60 minutes on a machine of 2 cores. `make test` prints the wall time of each step from `build/times.txt`, and this page records what those steps took against the plan's budget. The library holds four cells so far, three of them signed off, and one block.
+CI must finish within 60 minutes on a machine of 2 cores. `make test` prints the wall time of each step from `build/times.txt`, and this page records what those steps took against the plan's budget. The library holds four cells so far, three of them signed off, one block and four per-cell benches.
 
 ## Measured
 
-The first column is `taskset -c 0,1 bash .ci/run` on a fresh clone of commit c6b9a39, with `HOME` set to an empty folder, `CI=true` and nothing else in the environment but `PATH`, `PDK_ROOT`, `FLOW_HOME` and `PYTHON_EXE`. It characterises and checks `sdl_mcc4_1` beside the three signed cells. `JOBS` is 2, so characterisation runs two decks at a time, the block flow two threads and the orientation check two DRC passes at once. The second column is the same run at commit 5dc00ca, with two cells and no setup and hold searches.
+Each column is `taskset -c 0,1 bash .ci/run` on a fresh clone, with `HOME` set to an empty folder, `CI=true` and nothing else in the environment but `PATH`, `PDK_ROOT`, `FLOW_HOME` and `PYTHON_EXE`. `JOBS` is 2, so characterisation runs two decks at a time, the block flow two threads and the orientation check two DRC passes at once. The run at d94ec43 adds the width, delay, energy and precharge benches to `signoff run`, the delay and energy checks and the datasheets, and characterises `sdl_mcc4_1` on its clocked cycle up to 20 fF. Other jobs shared the machine's eight cores during that run (a `signoff run --only arcs -j 6` for its first 20 minutes and a helper's OpenROAD and ngspice runs throughout), so its steps ran slower than on a quiet machine: the clock arcs of `sdl_and2_1`, which did not change, took 1.5 times as long as at c6b9a39.
 
-| Step | Budget on 2 cores | c6b9a39 | 5dc00ca |
+| Step | Budget on 2 cores | d94ec43 | c6b9a39 |
 |---|---|---|---|
-| Own tests (`tests/all.tcl`) | | 54.8 s | 91.6 s |
-| Layout of every cell, and its LEF and GDS | 2 min | 2.5 s | 1.9 s |
-| Pin access and Metal2 budget | | 1.3 s | 0.3 s |
-| `signoff extract` of every cell | 2 min | 5.8 s | 7.1 s |
-| Node balance, carry chain topologies, offset and density | | 14.4 s | 2.9 s |
-| Characterisation, setup and hold at two corners | 10 min | 1277.5 s | 255.6 s |
-| Liberty, specify blocks and second methods | | 6.0 s | 4.2 s |
-| Blocks through OpenROAD (the library block so far) | 8 min | 61.6 s | 106.4 s |
-| Routed-netlist comparison and OpenSTA at both corners | | 0.4 s | 0.7 s |
-| Path simulation and block report | | 47.8 s | 94.0 s |
-| S and FS placements under the kit's DRC | | 162.5 s | 112.5 s |
-| `signoff run`, benches and planted faults included | 30 min | 98.4 s | 125.3 s |
-| Signoff's drawn and logic checks of `sdl_mcc4_1` (`make drawn`) | | 95.7 s | |
-| Unresolved bench, constraint checks and the fast-corner bench | | 63.4 s | 40.4 s |
-| Datasheets and report from report.json | 1 min | not built yet | |
-| Whole `.ci/run`, package install included | 60 min | 31 min 37 s | 14 min 9 s |
+| Own tests (`tests/all.tcl`) | | 82.1 s | 54.8 s |
+| Layout of every cell, and its LEF and GDS | 2 min | 4.1 s | 2.5 s |
+| Pin access and Metal2 budget | | 2.0 s | 1.3 s |
+| `signoff extract` of every cell and of the kit cells the benches run | 2 min | 6.6 s | 5.8 s |
+| Node balance, carry chain topologies, offset and density | | 22.9 s | 14.4 s |
+| Characterisation, setup and hold at two corners | 10 min | 1625.4 s | 1277.5 s |
+| Liberty, specify blocks and second methods | | 6.8 s | 6.0 s |
+| Blocks through OpenROAD (the library block so far) | 8 min | 67.4 s | 61.6 s |
+| Routed-netlist comparison and OpenSTA at both corners | | 0.5 s | 0.4 s |
+| Path simulation and block report | | 45.4 s | 47.8 s |
+| S and FS placements under the kit's DRC | | 154.1 s | 162.5 s |
+| `signoff run`, benches and planted faults included | 30 min | 251.5 s | 98.4 s |
+| Datasheets from report.json | 1 min | 6.0 s | not built yet |
+| Signoff's drawn and logic checks of `sdl_mcc4_1` (`make drawn`) | | 99.0 s | 95.7 s |
+| Unresolved bench, constraint checks and the fast-corner bench | | 60.2 s | 63.4 s |
+| Delay and energy checks against Liberty and operating points | | 104.3 s | not built yet |
+| Whole `.ci/run`, package install included | 60 min | 42 min 32 s | 31 min 37 s |
 
-The precharge bench came after these runs. It adds about 63 s of a core at each corner to `signoff run` (`doc/benches.md`), and `signoff run signoff/sdl.toml --only spec -j 1` at a49f00b took 222 s with it.
+## Benches
+
+Inside `signoff run`, the spec check ran the four benches and the setup and hold benches of `sdl_and2_1` and `sdl_xor2_1` at both corners in 237 s at d94ec43, two at a time. One corner of each bench on one core, from `signoff sim signoff/sdl.toml NAME --corner CORNER` on a quieter machine (`doc/benches.md`, `doc/characterisation.md`):
+
+| Bench | Typical (s) | Slow (s) | Most of it |
+|---|---|---|---|
+| `width` | under 1 | under 1 | |
+| `delay` | 42 | 38 | one transient of all 42 delays |
+| `energy` | 70 | 69 | the 162 evaluations of `sdl_mcc4_1` (48 s) |
+| `precharge` | 63 | 63 | the 81 vectors of `sdl_mcc4_1` (55 to 66 s) |
+
+`make energy` adds 104 s after `signoff run`, mostly the 243 operating points of the carry cell's overlap check.
 
 ## Characterisation per cell
 
-Wall time of each deck in the run at c6b9a39, two decks at a time on the two cores, as `char/characterise.tcl` and `char/constraints.tcl` print it.
+Wall time of each deck, two decks at a time on the two cores, as `char/characterise.tcl` and `char/constraints.tcl` print it. At d94ec43 `sdl_mcc4_1` runs its evaluate edge on the clocked cycle alone and stops its load grid at 20 fF (`doc/mcc4.md`), so its clock arcs take 40 transients a corner in place of 150. The busy machine slowed that run, so compare a cell with the others of its own column.
 
-| Cell | Pairs | Clock arcs, typical (s) | Clock arcs, slow (s) | Setup and hold, typical (s) | Setup and hold, slow (s) |
-|---|---|---|---|---|---|
-| `sdl_and2_1` | 2 | 62 | 59 | 168 | 174 |
-| `sdl_xor2_1` | 2 | 68 | 64 | 219 | 222 |
-| `sdl_cmpg_1` | input arcs | 16 | 14 | none | none |
-| `sdl_mcc4_1` | 9 | 274 | 269 | 479 | 458 |
+| Cell | Pairs | Clock arcs, typical (s) | Clock arcs, slow (s) | Setup and hold, typical (s) | Setup and hold, slow (s) | Run |
+|---|---|---|---|---|---|---|
+| `sdl_and2_1` | 2 | 93 | 89 | 320 | 312 | d94ec43 |
+| `sdl_xor2_1` | 2 | 81 | 85 | 286 | 300 | d94ec43 |
+| `sdl_cmpg_1` | input arcs | 21 | 19 | none | none | d94ec43 |
+| `sdl_mcc4_1` | 9 | 325 | 299 | 507 | 497 | d94ec43 |
+| `sdl_and2_1` | 2 | 62 | 59 | 168 | 174 | c6b9a39 |
+| `sdl_xor2_1` | 2 | 68 | 64 | 219 | 222 | c6b9a39 |
+| `sdl_cmpg_1` | input arcs | 16 | 14 | none | none | c6b9a39 |
+| `sdl_mcc4_1` | 9 | 274 | 269 | 479 | 458 | c6b9a39 |
 
-The two-pair cells search every rail in every side state at four grid points (64 searches a corner). `sdl_mcc4_1` searches its 18 rails in one named side state each at one point (36 searches), and runs the late-rise history for `G0` only (`doc/characterisation.md`), yet it costs 25 minutes of a core over both corners against 9 for a two-pair cell.
+The two-pair cells search every rail in every side state at four grid points (64 searches a corner). `sdl_mcc4_1` searches its 18 rails in one named side state each at one point (36 searches). Most of the carry cell's clock-arc time is now its 674 overlap operating points and not its transients.
 
 ## The eleven cells
 
-Projected from these figures, the plan's eleven cells would cost about 126 minutes of a core in characterisation: 9 minutes for each two-pair SDL or domino cell (`sdl_and2_1`, `sdl_xor2_1`, `sdl_or2_1`, `dom_and2_1`, `dom_xor2_1`), 25 for each cell the size of the carry chain (`sdl_mcc4_1`, `sdl_ggp4_1`, `dom_mcc4_1`), and about 6 for `sdl_cmpg_1`, `cmos_fa_1` and `dual_in_1` together, if the last two cost what the clock arcs of a two-pair cell do and have no setup and hold. That is 63 minutes on 2 cores, which alone overruns the budget. Signoff's `arcs` check adds more, because it took 121 minutes of a core for `sdl_mcc4_1` alone (`doc/characterisation.md`), which is why that cell waits outside the signed library. The eleven-cell library therefore needs cheaper setup and hold searches and a cheaper `arcs` check for the wide cells before it fits in CI on 2 cores. The three signed cells and the checks of the carry cell fit with 28 minutes to spare.
+Projected from the run at c6b9a39, the quieter of the two, the plan's eleven cells would cost about 120 minutes of a core in characterisation: 9 minutes for each two-pair SDL or domino cell (`sdl_and2_1`, `sdl_xor2_1`, `sdl_or2_1`, `dom_and2_1`, `dom_xor2_1`), about 22 for each cell the size of the carry chain (`sdl_mcc4_1`, `sdl_ggp4_1`, `dom_mcc4_1`, with the carry cell's clocked cycle counted as 0.8 of its time at c6b9a39, the ratio that the run at d94ec43 shows against `sdl_and2_1`), and about 6 for `sdl_cmpg_1`, `cmos_fa_1` and `dual_in_1` together, if the last two cost what the clock arcs of a two-pair cell do and have no setup and hold. That is 60 minutes on 2 cores, which alone fills the budget. Signoff's `arcs` check adds more, because it took 94 minutes of a core for `sdl_mcc4_1` alone at 2c1d391 (`doc/characterisation.md`), which is why that cell waits outside the signed library. The eleven-cell library therefore needs cheaper setup and hold searches and a cheaper `arcs` check for the wide cells before it fits in CI on 2 cores. The three signed cells, the four benches and the checks of the carry cell fit with 17 minutes to spare on a busy machine.
