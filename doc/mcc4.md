@@ -66,7 +66,7 @@ The figures come from the characterised Liberty in `lib/` at commit 5763733, at 
 | Setup of `G1` to `G3` rails (ps) | -34 to -77 | -31 to -95 |
 | Hold of `C0` and `G` rails (ps) | -83 to -103 | -114 to -145 |
 
-A positive setup means that the rail must rise before CLKB falls. The P rails reach the end of their search window (setup -400 ps, hold -500 ps) except `P0H` and `P0L` at typical (-55 and -47 ps). Pin capacitance is 0.8 to 1.0 fF on the C and G rails, 2.4 to 2.6 fF on the P rails, which gate two pass devices each, and 18.9 fF on CLKB, four times a frame's.
+A positive setup means that the rail must rise before CLKB falls. `make drawn` runs the setup and hold bench of `bench/constraints.tcl` on the cell under `signoff sim` (`constraints_mcc4` in `signoff/sdl_mcc4_1_drawn.toml`): with each rail exactly at its Liberty figure in its named side state, the output that must stay low peaks at 0.0999 of VDD at typical and 0.1000 at slow (at most 0.1), and 30% short of the figures at a knee it reaches at least 0.101 and 0.106 (at least 0.1), at 536bb4c with the bench added. The P rails reach the end of their search window (setup -400 ps, hold -500 ps) except `P0H` and `P0L` at typical (-55 and -47 ps). Pin capacitance is 0.8 to 1.0 fF on the C and G rails, 2.4 to 2.6 fF on the P rails, which gate two pass devices each, and 18.9 fF on CLKB, four times a frame's.
 
 The output pull-ups are half those of `sdl_xor2_1`, so the delay grows fast with load. At the slow corner with 50 fF, `C4H` had not settled when the 2 ns evaluate phase of the characteriser ended, so the next precharge edge started from a lower level and its delay read 22% short of signoff's. The arc list therefore stops the load grid at 20 fF (`max_load 0.02`), which is also the outputs' `max_capacitance`, and you should keep the carry outputs local.
 
