@@ -46,7 +46,7 @@ The plan went through one design review before any design work (findings R1 to R
      - The precharge cross-check could not tell a swapped sense from a correct one.
      - medium
      - At typical, the precharge bench runs the first vector of ``sdl_and2_1`` again with a capacitor of 2·Ch − Cl on the node left low, Ch and Cl being the extracted wiring capacitances of the nodes left high and low, so that charge sharing predicts 1/3 of VDD. The bench fails when the level 2 ns into precharge lies more than 0.08 of VDD from that.
-     - Bench ``precharge`` in ``signoff run --only spec`` at a49f00b: 0.337 of VDD against 0.333. The same capacitor on the node left high, where a swapped sense would put it, gave 0.489 in a scratch run (``doc/benches.md``).
+     - Bench ``precharge`` in ``signoff run --only spec`` at a49f00b of a helper's clone (main 7f99aee): 0.337 of VDD against 0.333. The same capacitor on the node left high, where a swapped sense would put it, gave 0.489 in a scratch run (``doc/benches.md``).
    * - R8
      - ``dual_in_1`` fed by a kit flip-flop on ``CLK`` fires both rails.
      - medium

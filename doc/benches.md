@@ -52,7 +52,7 @@ In the ripple carry, bits 1 to 3 pass their carry from A2 to X with A1 (propagat
 
 ### Figures
 
-From `signoff sim signoff/sdl.toml delay --corner CORNER` on commit 5ffb4ee, in ps:
+From `signoff sim signoff/sdl.toml delay --corner CORNER` on commit 5ffb4ee of a helper's clone, the delay bench as cherry-picked to main in 5af80f9, in ps:
 
 | Cell | Path | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|---|
@@ -160,7 +160,7 @@ For the time to 10 mV, the bench also has ngspice measure the first vector's tim
 
 ### Results
 
-Figures from `signoff run signoff/sdl.toml --only spec -j 1` at commit a49f00b. The levels are the least and greatest node level over every pair and vector.
+Figures from `signoff run signoff/sdl.toml --only spec -j 1` at commit a49f00b of a helper's clone, the bench as cherry-picked to main in 7f99aee. The levels are the least and greatest node level over every pair and vector.
 
 | Cell | Corner | `CELL` | 0.5 ns | 1 ns | 2 ns | 5 ns | Slowest to 10 mV (ps) |
 |---|---|---|---|---|---|---|---|
@@ -179,7 +179,7 @@ In the carry cell the level depends on the neighbouring pairs, whose bands coupl
 
 ### Run time and accuracy
 
-On one core, `signoff sim signoff/sdl.toml precharge --corner CORNER` at a49f00b took 63.2 s at typ_1p20V_25C and 63.0 s at slow_1p08V_125C, and the carry cell takes all but about 6 s of that. Its 81 vectors are a subset because all 162 would take about twice as long. The carry-in reaches only `n1`, through the pass devices that `P0H` opens, as the `G0` rails do through `P0L`, so the subset leaves out only the states in which `n1` takes a high carry-in. A scratch run of all 162 at typical (with a 2 ns evaluate phase) gave the same least and greatest level at every mark within 0.0001 of VDD, and the same slowest time to 10 mV within 1 ps.
+On one core, `signoff sim signoff/sdl.toml precharge --corner CORNER` at a49f00b (main 7f99aee) took 63.2 s at typ_1p20V_25C and 63.0 s at slow_1p08V_125C, and the carry cell takes all but about 6 s of that. Its 81 vectors are a subset because all 162 would take about twice as long. The carry-in reaches only `n1`, through the pass devices that `P0H` opens, as the `G0` rails do through `P0L`, so the subset leaves out only the states in which `n1` takes a high carry-in. A scratch run of all 162 at typical (with a 2 ns evaluate phase) gave the same least and greatest level at every mark within 0.0001 of VDD, and the same slowest time to 10 mV within 1 ps.
 
 The 10 ps step is close to converged. Against a 1 ps step, in scratch runs at typical, the levels of `sdl_and2_1` were 0.0013 of VDD higher and its times to 10 mV 2 ps longer, and on four vectors of the carry cell 0.0012 and up to 4 ps. A 50 ps step ran four times faster but was 0.004 of VDD low and up to 20 ps short.
 
@@ -202,4 +202,4 @@ The nearest kit cell stands beside the size, delay and energy figures: sg13g2_an
 
 A Liberty file that the run read must have the hash that the report gives it. A run with `--only spec` reads no Liberty, so the file must then be the one of the run's commit. The generator stops with an error, and leaves no page, when a file, a bench log, a figure, a Liberty group or an overlap state that a page needs is missing or garbled, or when the width figures differ between the corners. A bench that the run does not hold also stops it, unless `signoff/pending` lists `plan:bench:BENCH`, and the page then gives that reason in place of the figures. Signoff runs a command bench only when a spec row reads one of its figures, so the delay bench has stretch rows on its CLKB figures for the datasheets.
 
-The pages in `doc/datasheets/` come from `make signoff SIGNOFF_FLAGS="--only spec -j 2"` at commit d877e21, which took 189 s of wall time with the kit cells and sdl_mcc4_1 extracted again first, then `make datasheets` at 0cd5393, which took 3.7 s. `tests/datasheets.test` checks a page of a small run of its own by hand and runs the generator on missing and garbled inputs.
+The pages in `doc/datasheets/` come from `.ci/run` on a fresh clone of commit d94ec43, whose `make test` ran `signoff run signoff/sdl.toml` whole and then `make datasheets` in 6.0 s. `tests/datasheets.test` checks a page of a small run of its own by hand and runs the generator on missing and garbled inputs.

@@ -217,7 +217,7 @@ Each kit cell gets the same vectors on single-rail inputs, the high rail of each
 
 ### Figures
 
-Figures from `signoff sim signoff/sdl.toml energy --corner CORNER` at ed05682, in fJ a cycle:
+Figures from `signoff sim signoff/sdl.toml energy --corner CORNER` at ed05682 of a helper's clone (the bench as cherry-picked to main in 9109c84 and dc32a38), in fJ a cycle:
 
 | Cell | Corner | Input | Overlap | Internal | Clock | Total | Load | Overlap rate (fJ/ps) | Open window (ps) | Kit total |
 |---|---|---|---|---|---|---|---|---|---|---|
