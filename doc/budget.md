@@ -59,3 +59,7 @@ The two-pair cells search every rail in every side state at four grid points (64
 ## The eleven cells
 
 Projected from the run at c6b9a39, the quieter of the two, the plan's eleven cells would cost about 120 minutes of a core in characterisation: 9 minutes for each two-pair SDL or domino cell (`sdl_and2_1`, `sdl_xor2_1`, `sdl_or2_1`, `dom_and2_1`, `dom_xor2_1`), about 22 for each cell the size of the carry chain (`sdl_mcc4_1`, `sdl_ggp4_1`, `dom_mcc4_1`, with the carry cell's clocked cycle counted as 0.8 of its time at c6b9a39, the ratio that the run at d94ec43 shows against `sdl_and2_1`), and about 6 for `sdl_cmpg_1`, `cmos_fa_1` and `dual_in_1` together, if the last two cost what the clock arcs of a two-pair cell do and have no setup and hold. That is 60 minutes on 2 cores, which alone fills the budget. Signoff's `arcs` check adds more, because it took 94 minutes of a core for `sdl_mcc4_1` alone at 2c1d391 (`doc/characterisation.md`), which is why that cell waits outside the signed library. The eleven-cell library therefore needs cheaper setup and hold searches and a cheaper `arcs` check for the wide cells before it fits in CI on 2 cores. The three signed cells, the four benches and the checks of the carry cell fit with 17 minutes to spare on a busy machine.
+
+## The SDL slice testbench
+
+A prototype of the SDL slice's testbench walks the 256 operand pairs in one transient at each corner (`doc/slice_sdl.md`, Prototype testbench). On the RC extraction of the routed slice, with the two corners side by side on the two cores, it takes about 33 minutes, more than the 17 that CI had left at d94ec43. With a C-only extraction it takes about 8 minutes, and the two extractions agree on the wrong sums, within 1.5% on the least margin and the slowest pair and within 0.004 of VDD on the wrong rail peaks. A larger time step halves the cost of the RC run at typical, and two ngspice threads save only 5%.
