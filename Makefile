@@ -10,15 +10,16 @@ CHAR_SOURCES := char/characterise.tcl char/setup.tcl char/measure.tcl scripts/sp
 RESULTS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),build/char/$(cell)/$(corner)/result.tcl))
 CONSTRAINTS := $(foreach cell,$(PAIRED),$(foreach corner,$(CORNERS),build/constraints/$(cell)/$(corner)/result.tcl))
 BLOCK_RESULTS := build/orfs/library/results/ihp-sg13g2/library/base
+SLICE_RESULTS := build/orfs/slice_sdl/results/ihp-sg13g2/slice_sdl/base
 KIT_LIB_DIR := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib
 KIT_GDS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 RUN = $(shell git rev-parse --short HEAD 2>/dev/null || echo "an unversioned tree")$(shell git diff --quiet HEAD 2>/dev/null || echo " with uncommitted changes")
 
-.PHONY: all times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff datasheets drawn unresolved constraints fast delay energy update test tests clean
+.PHONY: all times views access extract balance topology offset density char lib second block netcheck slice sta pathsim orient signoff datasheets drawn unresolved constraints fast delay energy update test tests clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: times views access extract balance topology offset density char lib second block netcheck sta pathsim orient signoff datasheets drawn unresolved constraints fast delay energy
+all: times views access extract balance topology offset density char lib second block netcheck slice sta pathsim orient signoff datasheets drawn unresolved constraints fast delay energy
 
 # Start the step log afresh, unless make test has already begun it
 times:
@@ -134,6 +135,22 @@ build/block/flow.done: $(CELLS:%=build/gds/%.gds) $(foreach cell,$(CELLS),cells/
 # The routed netlist holds exactly the hand-written instances, fill aside
 netcheck:
 	@$(TIME) netcheck tclsh scripts/netlist.tcl block/library.v $(BLOCK_RESULTS)/6_final.v library
+
+# The SDL slice through the same flow, its routed netlist against the hand-written one, and
+# signoff's drawn checks of its layout, which wait outside the signed library (plan:block:slice_sdl)
+slice:
+	@$(TIME) slice sh -c '$(MAKE) --no-print-directory build/slice/flow.done && \
+		tclsh scripts/netlist.tcl block/slice_sdl.v $(SLICE_RESULTS)/6_final.v slice_sdl && \
+		signoff run signoff/slice_sdl.toml --only drc,lvs,pex'
+
+build/slice/flow.done: build/block/flow.done block/slice_sdl.v block/slice_sdl/config.mk block/slice_sdl/flow.sdc
+	@rm -rf build/orfs/slice_sdl && mkdir -p build/orfs/slice_sdl $(@D)
+	@echo "orfs: slice_sdl"
+	@cd build/orfs/slice_sdl && env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS $(MAKE) -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/block/slice_sdl/config.mk PROJECT=$(CURDIR) \
+		WORK_HOME=$(CURDIR)/build/orfs/slice_sdl NUM_CORES=$(JOBS) >flow.log 2>&1 \
+		|| { tail -30 flow.log; exit 1; }
+	@touch $@
 
 # OpenSTA on the routed block at each corner
 sta:

@@ -25,6 +25,7 @@ You need the tools of the chip machines on `PATH` (Magic 8.3, ngspice, Netgen, K
 | `make build/gds/NAME.gds` | draws one cell |
 | `make access`, `make balance`, `make offset`, `make density` | check pin access and the Metal2 budget, the balance of the equalised nodes and the offset it leaves, and measure transistor width per area beside kit cells |
 | `make drawn` | runs signoff's drawn and logic checks and the planted fault of `sdl_mcc4_1`, which is not in the signed library yet, and its setup and hold bench under `signoff sim`, whose two rows must be met at both corners |
+| `make slice` | places and routes the SDL adder slice (`doc/slice_sdl.md`), holds its routed netlist to the hand-written one and runs signoff's drc, lvs and pex on it in a partial run |
 | `make orient` | places every cell in N, FN, S and FS beside itself and kit cells and runs the kit's DRC deck on the array |
 | `make constraints` | checks the setup of AH and the hold of BH of `sdl_and2_1` against a second simulation, and runs OpenSTA on a pair that arrives late |
 | `make delay`, `make energy` | check the delay and energy benches that `signoff run` ran against Liberty, the kit's for the kit cells, and against DC operating points (`doc/benches.md`, `doc/characterisation.md`) |

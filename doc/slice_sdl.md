@@ -29,7 +29,7 @@ A CMPG evaluates while its `CLK` is high, so the slice makes `CLK` from `CLKB` w
 
 OpenROAD-flow-scripts places and routes the slice from `block/slice_sdl/config.mk` in the same way as the library block: no synthesis, no port buffers, no repair, no clock tree and fill cells only. The core holds four double rows of 56 sites (26.88 um by 30.24 um) in a die of 36.48 um by 42.84 um. The cells take 577 um2, so the core is 71% full, and `PLACE_DENSITY` is 0.70 as in the library block.
 
-You run the flow from the repository's root as the `block` target of the `Makefile` runs it for the library block, with `DESIGN_CONFIG=block/slice_sdl/config.mk`. It needs `build/block/sdl_cells.lef` with all four cells, which the `block` target writes.
+`make slice` runs the flow after the library block, whose target writes `build/block/sdl_cells.lef` with all four cells. It then holds the routed netlist to `block/slice_sdl.v` with `scripts/netlist.tcl` and runs signoff's `drc`, `lvs` and `pex` on the routed GDS as a partial run of `signoff/slice_sdl.toml` (`SIGNOFF PARTIAL`, not a sign-off). The slice is not in `signoff/sdl.toml` yet, because signoff's checks of a layout need every cell in it in `library.cells`, and `sdl_mcc4_1` waits outside the signed library (`signoff/pending`).
 
 A scratch run at 46f88c9 with `NUM_CORES=2` gave these results:
 
@@ -42,7 +42,7 @@ A scratch run at 46f88c9 with `NUM_CORES=2` gave these results:
 | Signoff `lvs` on the routed GDS against `block/slice_sdl.cdl` | pass, 261 devices and 31 ports |
 | `signoff extract`, `parasitics = "rc"` | 279 devices, 1830 resistors, 6311 capacitors, 4 s |
 
-Signoff judged the slice as a `[[cell]]` of a scratch configuration that is not in the repository. It listed the four SDL cells in `[library]` so that their subcircuits are found, and gave the slice `row = false`, the routed GDS as `layout`, `block/slice_sdl.cdl` as `schematic`, `lef = ""`, `joined = []`, `parasitics = "rc"` and its port order as `ports`, because the CDL holds only the slice's own subcircuit.
+Signoff judged the slice as a `[[cell]]` of a scratch configuration, now `signoff/slice_sdl.toml`. It lists the four SDL cells in `[library]` so that their subcircuits are found, and gives the slice `row = false`, the routed GDS as `layout`, `block/slice_sdl.cdl` as `schematic`, `lef = ""`, `joined = []`, `parasitics = "rc"` and its port order as `ports`, because the CDL holds only the slice's own subcircuit.
 
 ## Prototype testbench
 
@@ -89,7 +89,7 @@ The machine was shared with other jobs during every run (load average 2 to 9 on 
 
 ## Findings
 
-- With a 20 ps step, ngspice stopped at a rising edge of `CLKB` with "Timestep too small" at 176.4 ns and 190.4 ns at typical (with a PULSE and a PWL clock) and at 130.5 ns at slow, both times. The same decks with a 19 ps step ran to the end, but the cause was not found, so a 19 ps step is no proof against it. ngspice still exits with 0 after "tran simulation(s) aborted", and neither that line nor the one before it holds "error" or "fatal", which are the only words `spice::run` in `scripts/spice.tcl` looks for, so a testbench run through it must also check that the waveform reaches the last cycle.
+- With a 20 ps step, ngspice stopped at a rising edge of `CLKB` with "Timestep too small" at 176.4 ns and 190.4 ns at typical (with a PULSE and a PWL clock) and at 130.5 ns at slow, both times. The same decks with a 19 ps step ran to the end, but the cause was not found, so a 19 ps step is no proof against it. ngspice still exits with 0 after "tran simulation(s) aborted", and neither that line nor the one before it held "error" or "fatal", the only words that `spice::run` in `scripts/spice.tcl` looked for; it now fails on the aborted line too.
 - `CMP1` falls about 315 ps after `P0` resolves at typical, because `done_carry` drives the 18.9 fF `CLKB` pin of the carry cell (Liberty gives 132 ps from `QH` to `CMP` at 3 fF).
 - `C1` to `C3` resolve about 680 to 800 ps after `CMP1` at typical, against 230 ps for `C4`. Their sum XOR2 still precharges while `Pk` is resolved on its A side, so its tree and N3 join `CkH` to `CkL`, and the carry cell's 0.42 um output pull-ups work against the other rail's pull-down until `CMPSk` falls, 490 to 540 ps later. On the slowest pair, 1.46 ns of the 1.90 ns pass between `CMP1` falling and the last sum rail rising.
 - The wrong rail peak from `CLKB` falling is past the 0.1 of VDD of `slice_sdl_wrong_rail` at both corners. It is the bump of the stage-1 outputs in their first 110 ps, while both output inverters of a frame conduct as `vdd_v` comes up. From 300 ps after each gate's clock, the window of the two-load bench, it stays under 0.1. The testbench must state which window the row takes.
