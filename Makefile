@@ -122,7 +122,7 @@ block:
 	@$(TIME) block $(MAKE) --no-print-directory build/block/flow.done
 
 build/block/flow.done: $(CELLS:%=build/gds/%.gds) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) $(CORNERS:%=lib/sdl_%.lib) \
-		block/library.v block/library/config.mk block/library/flow.sdc block/make_tracks.tcl block/pdn.tcl
+		block/library.v block/library/config.mk block/flow.mk block/library/flow.sdc block/make_tracks.tcl block/pdn.tcl
 	@tclsh block/cells_lef.tcl build/block/sdl_cells.lef tech/site.lef $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef)
 	@rm -rf build/orfs/library && mkdir -p build/orfs/library
 	@echo "orfs: library"
@@ -143,7 +143,7 @@ slice:
 		tclsh scripts/netlist.tcl block/slice_sdl.v $(SLICE_RESULTS)/6_final.v slice_sdl && \
 		signoff run signoff/slice_sdl.toml --only drc,lvs,pex'
 
-build/slice/flow.done: build/block/flow.done block/slice_sdl.v block/slice_sdl/config.mk block/slice_sdl/flow.sdc
+build/slice/flow.done: build/block/flow.done block/slice_sdl.v block/slice_sdl/config.mk block/flow.mk block/slice_sdl/flow.sdc
 	@rm -rf build/orfs/slice_sdl && mkdir -p build/orfs/slice_sdl $(@D)
 	@echo "orfs: slice_sdl"
 	@cd build/orfs/slice_sdl && env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS $(MAKE) -f $(FLOW_HOME)/Makefile \

@@ -1,35 +1,13 @@
 # ORFS configuration of the library block
 export DESIGN_NAME = library
 export DESIGN_NICKNAME = library
-export PLATFORM = ihp-sg13g2
 
 # hand-written netlist, no synthesis
 export SYNTH_NETLIST_FILES = $(PROJECT)/block/library.v
 export SDC_FILE = $(PROJECT)/block/library/flow.sdc
 
-# the project's cells beside the kit's
-export ADDITIONAL_LEFS = $(PROJECT)/build/block/sdl_cells.lef
-export ADDITIONAL_TYP_LIBS = $(PROJECT)/lib/sdl_typ_1p20V_25C.lib
-export ADDITIONAL_SLOW_LIBS = $(PROJECT)/lib/sdl_slow_1p08V_125C.lib
-export ADDITIONAL_GDS = $(wildcard $(PROJECT)/build/gds/sdl_*.gds)
-export ADDITIONAL_SITES = DoubleSite
-
 # floorplan on the site and track grids: x in 0.48 um sites, y in 0.42 um tracks
 export DIE_AREA = 0 0 43.2 36.54
 export CORE_AREA = 4.8 5.04 38.4 31.5
-export MAKE_TRACKS = $(PROJECT)/block/make_tracks.tcl
-export PDN_TCL = $(PROJECT)/block/pdn.tcl
-export PLACE_DENSITY = 0.70
 
-# fill cells only: the decap cells break M1.b
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-
-# keep the netlist as written: no port buffers, no repair, no clock tree, no antenna diodes
-export DONT_BUFFER_PORTS = 1
-export SKIP_INCREMENTAL_REPAIR = 1
-export SKIP_CTS_REPAIR_TIMING = 1
-export REMOVE_ABC_BUFFERS = 0
-export SKIP_LAST_GASP = 1
-export SKIP_ANTENNA_REPAIR = 1
-export GPL_TIMING_DRIVEN = 0
-export GPL_ROUTABILITY_DRIVEN = 0
+include $(PROJECT)/block/flow.mk
