@@ -49,4 +49,4 @@ The test command is `make test`. Only a last line of `SIGNOFF PASS` from `signof
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | tcltest files, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `scripts/` | shared readers, the ngspice runner and the checks of abstracts, node balance, orientations and density |
-| `doc/` | the template, characterisation, carry-chain and bench guides, the design review table, the block timing report, the run-time budget and the generated datasheets (`doc/datasheets/`) |
+| `doc/` | the template, characterisation, carry-chain, bench and slice guides, the design review table, the block timing report, the run-time budget and the generated datasheets (`doc/datasheets/`) |
