@@ -43,47 +43,11 @@ proc check::pin_capacitance {path cell pin} {
     return $value
 }
 
-# Overlap energy per cycle in fJ from DC currents: between one arrival and the next, every
-# listed overlap state that the resolved pairs hold passes its DC current times VDD
-proc check::overlap_from_dc {spec vectors arrivals table vdd} {
-    set clock [dict get $spec clock]
-    set order [lsort -real -stride 2 -index 1 $arrivals]
-    set listed [dict get $table overlap]
-    if {[dict size $listed] == 0} {
-        error "the overlap table holds no state"
-    }
-    set total 0.0
-    foreach state $vectors {
-        set resolved [dict create $clock [dict get $spec precharge]]
-        set count [expr {[llength $order] / 2}]
-        for {set index 0} {$index < $count} {incr index} {
-            set name [lindex $order [expr {2 * $index}]]
-            set at [lindex $order [expr {2 * $index + 1}]]
-            foreach pair [dict get $spec pairs] {
-                if {[energy::pair_name $pair] ne $name} continue
-                foreach pin $pair {dict set resolved $pin [dict get $state $pin]}
-            }
-            set next [expr {$index + 1 < $count ? min(0.0, [lindex $order [expr {2 * $index + 3}]]) : 0.0}]
-            if {$at >= 0 || $next <= $at} continue
-            dict for {listed_state values} $listed {
-                if {[char::state_holds $resolved $listed_state]} {
-                    set total [expr {$total + [lindex $values 0] * $vdd * ($next - $at)}]
-                }
-            }
-        }
-    }
-    return [expr {$total * 1e15 / [llength $vectors]}]
-}
-
-# Overlap energy per cycle in fJ from operating points of the cell's own resolved states:
-# between one arrival and the next, the current that the high inputs drive in times VDD
-proc check::overlap_from_op {spec vectors arrivals corner netlist cell folder} {
-    set clock [dict get $spec clock]
-    set vdd [dict get $corner vdd]
+# Time in s that each resolved state stands before CLKB falls, summed over the vectors:
+# dict state -> span, a state giving every input a level and leaving the clock out
+proc check::state_spans {spec vectors arrivals} {
     set order [lsort -real -stride 2 -index 1 $arrivals]
     set count [expr {[llength $order] / 2}]
-
-    # time that each distinct state stands over all vectors
     set spans [dict create]
     foreach state $vectors {
         set resolved [dict create]
@@ -101,6 +65,34 @@ proc check::overlap_from_op {spec vectors arrivals corner netlist cell folder} {
             dict set spans $resolved [expr {$before + $next - $at}]
         }
     }
+    return $spans
+}
+
+# Overlap energy per cycle in fJ from DC currents: while a state stands, every listed
+# overlap state that it holds passes its DC current times VDD
+proc check::overlap_from_dc {spec vectors arrivals table vdd} {
+    set listed [dict get $table overlap]
+    if {[dict size $listed] == 0} {
+        error "the overlap table holds no state"
+    }
+    set total 0.0
+    dict for {state span} [check::state_spans $spec $vectors $arrivals] {
+        dict set state [dict get $spec clock] [dict get $spec precharge]
+        dict for {listed_state values} $listed {
+            if {[char::state_holds $state $listed_state]} {
+                set total [expr {$total + [lindex $values 0] * $vdd * $span}]
+            }
+        }
+    }
+    return [expr {$total * 1e15 / [llength $vectors]}]
+}
+
+# Overlap energy per cycle in fJ from operating points of the cell's own resolved states:
+# while a state stands, the current that the high inputs drive in times VDD
+proc check::overlap_from_op {spec vectors arrivals corner netlist cell folder} {
+    set clock [dict get $spec clock]
+    set vdd [dict get $corner vdd]
+    set spans [check::state_spans $spec $vectors $arrivals]
 
     # one operating point a state, the clock precharging
     set ports [char::netlist_ports $netlist $cell]

@@ -194,6 +194,12 @@ test overlap-unequal {a state with three times the current counts in its own int
     format %.4g [check::overlap_from_dc $and2 $vectors $two_pairs [char::read_overlap $cases/energy_overlap_unequal.tcl] 1.0]
 } -result 20
 
+test state-spans {each state stands from its pair's arrival to the next, summed over the four vectors} -body {
+    set vectors [energy::vectors $and2 [energy::read_legal $root/signoff/sdl.toml sdl_and2_1]]
+    set spans [check::state_spans $and2 $vectors $two_pairs]
+    list [dict size $spans] [lsort -unique [lmap {state span} $spans {format %.3g [expr {$span * 1e12}]}]]
+} -result {6 {100 200}}
+
 test overlap-swapped {with pair B first, A low opens at -100 ps and the overlap falls to 10 fJ} -body {
     set vectors [energy::vectors $and2 [energy::read_legal $root/signoff/sdl.toml sdl_and2_1]]
     format %.4g [check::overlap_from_dc $and2 $vectors {A -100e-12 B -200e-12} [char::read_overlap $cases/energy_overlap.tcl] 1.0]
