@@ -116,11 +116,12 @@ proc bench::constraint_type {type} {
     return [expr {$type in {setup_falling hold_rising setup_rising hold_falling}}]
 }
 
-# Whether a run of the same rail, kind and state is already planned
+# Whether a run of the same rail, kind, state and history is already planned
 proc bench::seen {runs search} {
     foreach run $runs {
         if {[dict get $run kind] eq [dict get $search kind] && [dict get $run pin] eq [dict get $search pin]
-                && [dict get $run state] eq [dict get $search state] && [dict get $run case] eq "at"} {
+                && [dict get $run state] eq [dict get $search state] && [dict get $run case] eq "at"
+                && [dict get $run history name] eq [dict get $search history name]} {
             return 1
         }
     }
@@ -142,9 +143,11 @@ proc bench::at_window {kind value} {
 }
 
 # Every run of the bench: each constraint at its value and short of it, in each side state
+# and each history
 proc bench::plan {spec constraints} {
     set runs {}
     set searches [constraints::searches $spec]
+    set histories [constraints::histories $spec]
     foreach constraint $constraints {
         dict with constraint {}
         set cases [list at 0]
@@ -157,10 +160,13 @@ proc bench::plan {spec constraints} {
             if {[dict get $search kind] ne $kind || [dict get $search pin] ne $pin} continue
             dict set search clock_slew $clock_slew
             dict set search data_slew $data_slew
-            if {[bench::seen $runs $search]} continue
-            foreach {case share} $cases {
-                lappend runs [dict merge $search [dict create case $case value $value \
-                    offset [bench::offset $kind $value $share]]]
+            foreach history $histories {
+                dict set search history $history
+                if {[bench::seen $runs $search]} continue
+                foreach {case share} $cases {
+                    lappend runs [dict merge $search [dict create case $case value $value \
+                        offset [bench::offset $kind $value $share]]]
+                }
             }
         }
     }
@@ -170,18 +176,22 @@ proc bench::plan {spec constraints} {
     return $runs
 }
 
-# The figures of the runs' peaks: dict name -> value
+# The figures of the runs' peaks: dict name -> value. The runs settled at DC give
+# at_limit_peak, the clocked and cold histories history_peak.
 proc bench::figures {runs peaks} {
-    set figures [dict create at_limit_peak 0.0 window_bound 0]
+    set figures [dict create at_limit_peak 0.0 history_peak 0.0 window_bound 0]
     set short_worst [dict create]
     set window [dict create]
+    set histories 0
     foreach run $runs peak $peaks {
         set name [dict get $run kind]_[dict get $run pin]_[dict get $run case]
         if {![dict exists $figures $name] || $peak > [dict get $figures $name]} {
             dict set figures $name $peak
         }
         if {[dict get $run case] eq "at"} {
-            dict set figures at_limit_peak [expr {max([dict get $figures at_limit_peak], $peak)}]
+            set figure [expr {[dict get $run history name] eq "dc" ? "at_limit_peak" : "history_peak"}]
+            if {$figure eq "history_peak"} {incr histories}
+            dict set figures $figure [expr {max([dict get $figures $figure], $peak)}]
             if {[bench::at_window [dict get $run kind] [dict get $run value]]} {
                 dict set window [dict get $run kind]_[dict get $run pin] 1
             }
@@ -191,6 +201,9 @@ proc bench::figures {runs peaks} {
     }
     if {[dict size $short_worst] == 0} {
         error "no constraint lies at a knee, so no short run shows a failure"
+    }
+    if {$histories == 0} {
+        error "no run after a clocked evaluation or a cold start"
     }
     dict set figures short_least_peak [tcl::mathfunc::min {*}[dict values $short_worst]]
     dict set figures window_bound [dict size $window]
@@ -205,12 +218,12 @@ proc bench::simulate {cell spec corner_vdd header netlist folder runs} {
     lappend lines ".control"
     set index 0
     foreach run $runs {
-        lassign [constraints::params $spec $corner_vdd $run] params stop
+        lassign [constraints::params $spec $corner_vdd $run] params stop from
         dict for {name value} $params {
             lappend lines "alterparam $name=$value"
         }
         lappend lines "alterparam toff=[dict get $run offset]"
-        lappend lines {*}[constraints::run_lines $run $corner_vdd $stop]
+        lappend lines {*}[constraints::run_lines $run $corner_vdd $stop $from]
         lappend lines "echo \"case $index \$&peak\""
         incr index
     }

@@ -20,12 +20,17 @@ namespace eval constraints {
     variable windows {setup {-400e-12 400e-12} hold {300e-12 -500e-12}}
     variable halvings 9
 
-    # Clock edges: the falling edge of a setup run, and both edges of a hold run 1.5 ns apart
-    variable setup_fall 1.0e-9
-    variable hold_fall 0.5e-9
+    # Clock edges of every run: a previous evaluation where the history has one, 2 ns of
+    # precharge, then the measured fall and, 1.5 ns later, the rise
+    variable previous_fall 0.1e-9
     variable evaluation 1.5e-9
+    variable precharge 2e-9
     variable settle 0.6e-9
+
+    # Pairs that the history empties resolve this long before CLKB's falling 50% point
+    variable resolve_lead 1e-9
 }
+
 
 # Level of a Liberty function, such as "!CLKB & (AL | BL)", in a state
 proc constraints::level {function levels} {
@@ -132,44 +137,122 @@ proc constraints::side_levels {pairs own state} {
     return $side
 }
 
-# Parameters of one search: every input's levels and edge, the clock edges, the stop time
+# Times of every run: the previous evaluation's edges, the measured fall and rise
+proc constraints::clock_times {} {
+    set previous_rise [expr {$constraints::previous_fall + $constraints::evaluation}]
+    set fall [expr {$previous_rise + $constraints::precharge}]
+    return [list $constraints::previous_fall $previous_rise $fall [expr {$fall + $constraints::evaluation}]]
+}
+
+# Histories before the measured edge: the pairs settled at their levels from the DC point,
+# a long precharge with every pair empty, and a clocked evaluation of each previous vector.
+# The last two empty every pair and resolve it again during precharge.
+proc constraints::histories {spec} {
+    set histories [list [dict create name dc] [dict create name cold]]
+    foreach vector [constraints::previous_vectors $spec] {
+        lappend histories [dict create name after_[constraints::vector_name $spec $vector] previous $vector]
+    }
+    return $histories
+}
+
+# Previous vectors: those that the arc list names, or every pair resolved either way
+proc constraints::previous_vectors {spec} {
+    if {[dict exists $spec previous]} {
+        return [dict get $spec previous]
+    }
+    set vectors [list {}]
+    foreach pair [dict get $spec pairs] {
+        lassign $pair high low
+        set grown {}
+        foreach vector $vectors {
+            lappend grown [concat $vector [list $high 1 $low 0]] [concat $vector [list $high 0 $low 1]]
+        }
+        set vectors $grown
+    }
+    return $vectors
+}
+
+# Short name of a vector: the resolved rail of each pair, such as AH_BL
+proc constraints::vector_name {spec vector} {
+    set rails {}
+    foreach pair [dict get $spec pairs] {
+        lassign $pair high low
+        if {![dict exists $vector $high] || ![dict exists $vector $low]} {
+            error "vector '$vector' does not name $high and $low"
+        }
+        set levels [list [dict get $vector $high] [dict get $vector $low]]
+        if {$levels eq {1 0}} {
+            lappend rails $high
+        } elseif {$levels eq {0 1}} {
+            lappend rails $low
+        } else {
+            error "vector '$vector' leaves the pair $high $low unresolved"
+        }
+    }
+    return [join $rails _]
+}
+
+# Parameters of one run: every input's levels and edges, the clock edges, the stop time and
+# the time from which the outputs are judged. The search's history (default dc) sets each
+# input's level from the DC point (p_), while the pairs are empty (e_) and once they resolve (a_).
 proc constraints::params {spec vdd search} {
     set kind [dict get $search kind]
     set target [dict get $search pin]
+    set history [expr {[dict exists $search history] ? [dict get $search history] : {name dc}}]
     set clock_ramp [char::ramp [expr {[dict get $search clock_slew] * 1e-9}]]
     set data_ramp [char::ramp [expr {[dict get $search data_slew] * 1e-9}]]
+    set prep_ramp [char::ramp $char::prep_slew]
+    lassign [constraints::clock_times] previous_fall previous_rise fall rise
+
     if {$kind eq "setup"} {
-        set fall $constraints::setup_fall
-        set rise 9e-9
         set edge [expr {$fall + $clock_ramp / 2}]
         set stop [expr {$edge + [lindex [dict get $constraints::windows setup] 1] + $data_ramp + $constraints::settle}]
     } else {
-        set fall $constraints::hold_fall
-        set rise [expr {$fall + $constraints::evaluation}]
         set edge [expr {$rise + $clock_ramp / 2}]
         set stop [expr {$edge + [lindex [dict get $constraints::windows hold] 0] + $data_ramp + $constraints::settle}]
     }
-    set params [dict create rc $clock_ramp tf $fall tr $rise]
+    set clocked [dict exists $history previous]
+    set params [dict create rc $clock_ramp tf $fall tr $rise rp $prep_ramp hc $clocked \
+        hf $previous_fall hr $previous_rise ha [expr {$fall + $clock_ramp / 2 - $constraints::resolve_lead - $prep_ramp / 2}]]
+
     foreach pin [dict get $spec inputs] {
         set level [expr {[dict exists $search state $pin] ? [dict get $search state $pin] : 0}]
         if {$pin eq $target} {
             # the target rail rises into a setup edge and falls after a hold edge
-            set from [expr {$kind eq "setup" ? 0 : $vdd}]
-            set to [expr {$kind eq "setup" ? $vdd : 0}]
-            dict set params a_$pin $from
-            dict set params b_$pin $to
+            set level [expr {$kind eq "setup" ? 0 : 1}]
+        }
+        switch -- [dict get $history name] {
+            dc {
+                set previous $level
+                set empty $level
+            }
+            cold {
+                set previous 0
+                set empty 0
+            }
+            default {
+                if {![dict exists $history previous $pin]} {
+                    error "history [dict get $history name] gives $pin no previous level"
+                }
+                set previous [dict get $history previous $pin]
+                set empty 0
+            }
+        }
+        dict set params p_$pin [expr {$previous * $vdd}]
+        dict set params e_$pin [expr {$empty * $vdd}]
+        dict set params a_$pin [expr {$level * $vdd}]
+        dict set params r_$pin $data_ramp
+        if {$pin eq $target} {
+            dict set params b_$pin [expr {$kind eq "setup" ? $vdd : 0}]
             dict set params s_$pin [expr {$edge - $data_ramp / 2}]
             dict set params k_$pin 1
-            dict set params r_$pin $data_ramp
         } else {
-            dict set params a_$pin [expr {$level * $vdd}]
             dict set params b_$pin [expr {$level * $vdd}]
-            dict set params s_$pin 0.1e-9
+            dict set params s_$pin $fall
             dict set params k_$pin 0
-            dict set params r_$pin $data_ramp
         }
     }
-    return [list $params $stop]
+    return [list $params $stop $fall]
 }
 
 # The cell, its sources and loads, with the parameters of a first run as defaults
@@ -184,9 +267,13 @@ proc constraints::circuit {cell spec vdd ports first} {
     lappend lines "xdut [join $ports] $cell"
     lappend lines "vvdd VDD 0 $vdd"
     lappend lines "vvss VSS 0 0"
-    lappend lines "v_$clock $clock 0 PWL(0 $vdd {tf} $vdd {tf+rc} 0 {tr} 0 {tr+rc} $vdd 20n $vdd)"
+
+    # a clocked history lowers CLKB for the previous evaluation; the others keep it high
+    lappend lines "v_$clock $clock 0 PWL(0 $vdd {hf} $vdd {hf+rp} {$vdd*(1-hc)} {hr} {$vdd*(1-hc)} {hr+rp} $vdd\
+        {tf} $vdd {tf+rc} 0 {tr} 0 {tr+rc} $vdd 40n $vdd)"
     foreach pin [dict get $spec inputs] {
-        lappend lines "v_$pin $pin 0 PWL(0 {a_$pin} {s_$pin+k_$pin*toff} {a_$pin} {s_$pin+k_$pin*toff+r_$pin} {b_$pin} 20n {b_$pin})"
+        lappend lines "v_$pin $pin 0 PWL(0 {p_$pin} {hr} {p_$pin} {hr+rp} {e_$pin} {ha} {e_$pin} {ha+rp} {a_$pin}\
+            {s_$pin+k_$pin*toff} {a_$pin} {s_$pin+k_$pin*toff+r_$pin} {b_$pin} 40n {b_$pin})"
     }
     foreach pin [dict get $spec outputs] {
         lappend lines "c_$pin $pin 0 $constraints::load"
@@ -197,13 +284,13 @@ proc constraints::circuit {cell spec vdd ports first} {
 }
 
 # Lines of one run at the current offset, leaving in peak the highest of the outputs
-# that must stay low
-proc constraints::run_lines {search vdd stop} {
+# that must stay low from the measured fall on; a previous evaluation may raise them before
+proc constraints::run_lines {search vdd stop from} {
     set rails [dict get $search rails]
     if {[llength $rails] == 0} {
         error "[dict get $search pin] in '[dict get $search state]' leaves no output low"
     }
-    set lines [list "reset" "tran 1p $stop 0 2p" "let peak = vecmax(v([lindex $rails 0])) / $vdd"]
+    set lines [list "reset" "tran 1p $stop $from 2p" "let peak = vecmax(v([lindex $rails 0])) / $vdd"]
     foreach rail [lrange $rails 1 end] {
         lappend lines "let other = vecmax(v($rail)) / $vdd" "if other > peak" "let peak = other" "end"
     }
@@ -224,9 +311,9 @@ proc constraints::deck {cell corner spec netlist ports searches} {
 
     set index 0
     foreach search $searches {
-        lassign [constraints::params $spec $vdd $search] params stop
+        lassign [constraints::params $spec $vdd $search] params stop from
         lassign [dict get $constraints::windows [dict get $search kind]] safe unsafe
-        set run [constraints::run_lines $search $vdd $stop]
+        set run [constraints::run_lines $search $vdd $stop $from]
 
         lappend lines "* search $index: [dict get $search kind] of [dict get $search pin] in [dict get $search state]"
         dict for {name value} $params {

@@ -74,7 +74,7 @@ proc char::read_arcs {path} {
     set spec [dict create clock {} precharge {} functions {} clock_arcs {} input_arcs {} \
         capacitance {} leakage {} overlap {} pairs {} inputs {} outputs {}]
     set sandbox [interp create -safe]
-    foreach command {clock inputs outputs function clockarc inputarc capacitance leakage overlap pair sides arrival constraint_point conditional max_load steady_cycle} {
+    foreach command {clock inputs outputs function clockarc inputarc capacitance leakage overlap pair sides previous arrival constraint_point conditional max_load steady_cycle} {
         $sandbox alias $command char::arc_command $command
     }
     variable reading $spec
@@ -140,6 +140,13 @@ proc char::read_arcs {path} {
         dict for {output states} [dict get $spec clock_arcs] {
             if {[llength $states] != 1} {
                 error "$path: a conditional cell's clockarc of $output names [llength $states] states, not one"
+            }
+        }
+    }
+    if {[dict exists $spec previous]} {
+        foreach vector [dict get $spec previous] {
+            if {[catch {char::check_vector [dict get $spec pairs] $vector} message]} {
+                error "$path: $message"
             }
         }
     }
@@ -233,6 +240,12 @@ proc char::arc_command {command args} {
             }
             dict set reading constraint_grid [dict create clock [lindex $args 0] data [lindex $args 1]]
         }
+        previous {
+            if {[llength $args] < 1} {error "usage: previous VECTOR ..."}
+            if {[dict exists $reading previous]} {error "previous given twice"}
+            foreach state $args {char::check_state $state}
+            dict set reading previous $args
+        }
         sides {
             if {[llength $args] < 2} {error "usage: sides RAIL STATE ..."}
             set rail [lindex $args 0]
@@ -290,6 +303,28 @@ proc char::check_sides {pairs rail states} {
             if {$pin ni $others} {
                 error "sides of $rail: state '$state' names $pin, which is no rail of another pair"
             }
+        }
+    }
+}
+
+# A previous vector resolves every pair and names no other pin
+proc char::check_vector {pairs vector} {
+    set rails {}
+    foreach pair $pairs {
+        lassign $pair high low
+        lappend rails $high $low
+        foreach pin $pair {
+            if {![dict exists $vector $pin]} {
+                error "previous vector '$vector' does not name $pin"
+            }
+        }
+        if {[list [dict get $vector $high] [dict get $vector $low]] ni {{1 0} {0 1}}} {
+            error "previous vector '$vector' leaves the pair $high $low unresolved"
+        }
+    }
+    foreach pin [dict keys $vector] {
+        if {$pin ni $rails} {
+            error "previous vector '$vector' names $pin, which is no rail of a pair"
         }
     }
 }

@@ -44,16 +44,16 @@ test low-rails-mcc4 {mcc4 keeps one rail of each carry pair low} -body {
 
 # Peak of the outputs that must stay low
 
-test run-lines-one {one output that must stay low gives its own peak} -body {
-    constraints::run_lines {pin AH state {AH 1 AL 0} rails QL} 1.2 2e-9
-} -result {reset {tran 1p 2e-9 0 2p} {let peak = vecmax(v(QL)) / 1.2}}
+test run-lines-one {one output that must stay low gives its own peak from the measured fall on} -body {
+    constraints::run_lines {pin AH state {AH 1 AL 0} rails QL} 1.2 2e-9 1e-9
+} -result {reset {tran 1p 2e-9 1e-9 2p} {let peak = vecmax(v(QL)) / 1.2}}
 
 test run-lines-two {two outputs that must stay low give the higher peak} -body {
-    lrange [constraints::run_lines {pin AH state {AH 1 AL 0} rails {C1L C2L}} 1.2 2e-9] 2 end
+    lrange [constraints::run_lines {pin AH state {AH 1 AL 0} rails {C1L C2L}} 1.2 2e-9 1e-9] 2 end
 } -result {{let peak = vecmax(v(C1L)) / 1.2} {let other = vecmax(v(C2L)) / 1.2} {if other > peak} {let peak = other} end}
 
 test run-lines-none {a search with no output that must stay low fails} -body {
-    constraints::run_lines {pin AH state {AH 1 AL 0} rails {}} 1.2 2e-9
+    constraints::run_lines {pin AH state {AH 1 AL 0} rails {}} 1.2 2e-9 1e-9
 } -returnCodes error -result {AH in 'AH 1 AL 0' leaves no output low}
 
 test searches-count {each rail, side state, kind and grid point is searched once} -body {
@@ -148,6 +148,88 @@ test sides-twice {side states of one rail given twice fail} -body {
 test sides-levels-unnamed {a side state that lost a rail after reading fails in the search too} -body {
     constraints::side_levels {{AH AL} {BH BL}} {AH AL} {BH 1}
 } -returnCodes error -result {side state 'BH 1' does not name BL}
+
+# Histories and the parameters of a run
+
+test histories-two-pairs {a two-pair cell runs settled at DC, cold and after each of its four vectors} -body {
+    lmap history [constraints::histories $and2] {dict get $history name}
+} -result {dc cold after_AH_BH after_AH_BL after_AL_BH after_AL_BL}
+
+test histories-named {the carry cell runs after the two vectors its arc list names} -body {
+    set mcc4 [char::read_arcs $root/cells/sdl_mcc4_1/sdl_mcc4_1.arcs]
+    llength [constraints::histories $mcc4]
+} -result 4
+
+test vector-name {a vector is named by the resolved rail of each pair} -body {
+    list [constraints::vector_name $and2 {AH 0 AL 1 BH 1 BL 0}] \
+        [catch {constraints::vector_name $and2 {AH 1 AL 1 BH 1 BL 0}} message] $message
+} -result {AL_BH 1 {vector 'AH 1 AL 1 BH 1 BL 0' leaves the pair AH AL unresolved}}
+
+test previous-unresolved {a previous vector with a pair both high fails} -body {
+    char::read_arcs $cases/char_arcs_previous_unresolved.arcs
+} -returnCodes error -match glob -result {*previous vector 'AH 1 AL 1 BH 1 BL 0' leaves the pair AH AL unresolved}
+
+test previous-unnamed {a previous vector that misses a rail fails} -body {
+    char::read_arcs $cases/char_arcs_previous_unnamed.arcs
+} -returnCodes error -match glob -result {*previous vector 'AH 1 AL 0 BH 1' does not name BL}
+
+test previous-other-pin {a previous vector that names a pin of no pair fails} -body {
+    char::read_arcs $cases/char_arcs_previous_other.arcs
+} -returnCodes error -match glob -result {*previous vector 'AH 1 AL 0 BH 1 BL 0 CLKB 1' names CLKB, which is no rail of a pair}
+
+test previous-twice {previous vectors given twice fail} -body {
+    char::read_arcs $cases/char_arcs_previous_twice.arcs
+} -returnCodes error -match glob -result {*previous given twice}
+
+# Levels of each input in a run: from the DC point, while empty, and once resolved
+proc levels {search} {
+    global and2
+    lassign [constraints::params $and2 1.2 $search] params
+    list [dict get $params hc] {*}[lmap pin {AH AL BH BL} {
+        lmap key {p e a b} {format %g [dict get $params ${key}_$pin]}
+    }]
+}
+
+set setup_ah [dict create kind setup pin AH state {AH 1 AL 0 BH 1 BL 0} rails QL clock_slew 0.05 data_slew 0.05]
+
+test params-dc {settled at DC, every rail holds its level until the target's edge} -body {
+    levels $setup_ah
+} -result {0 {0 0 0 1.2} {0 0 0 0} {1.2 1.2 1.2 1.2} {0 0 0 0}}
+
+test params-cold {after a cold start, every pair is empty until it resolves} -body {
+    levels [dict merge $setup_ah {history {name cold}}]
+} -result {0 {0 0 0 1.2} {0 0 0 0} {0 0 1.2 1.2} {0 0 0 0}}
+
+test params-clocked {after a clocked evaluation, every rail starts at its previous level and empties} -body {
+    levels [dict merge $setup_ah {history {name after_AL_BL previous {AH 0 AL 1 BH 0 BL 1}}}]
+} -result {1 {0 0 0 1.2} {1.2 0 0 0} {0 0 1.2 1.2} {1.2 0 0 0}}
+
+test params-hold {a hold run resolves its target with the other pairs and drops it after the edge} -body {
+    levels [dict create kind hold pin BH state {BH 1 BL 0 AH 1 AL 0} rails QL clock_slew 0.05 data_slew 0.05 history {name cold}]
+} -result {0 {0 0 1.2 1.2} {0 0 0 0} {0 0 1.2 0} {0 0 0 0}}
+
+test params-previous-missing {a history without a rail's previous level fails} -body {
+    constraints::params $and2 1.2 [dict merge $setup_ah {history {name after_x previous {AH 1 AL 0}}}]
+} -returnCodes error -result {history after_x gives BH no previous level}
+
+# Every edge of a source must follow the one before it, at the window's safe end and with the
+# slowest slews of the grid, where the target's edge comes closest to the pairs resolving
+test params-edges-ordered {the history's edges come before the target's at every corner of the grid} -body {
+    set ordered 1
+    foreach kind {setup hold} {
+        lassign [dict get $constraints::windows $kind] safe
+        foreach clock_slew {0.05 0.2} data_slew {0.05 0.2} {
+            set search [dict create kind $kind pin AH state {AH 1 AL 0 BH 1 BL 0} rails QL clock_slew $clock_slew \
+                data_slew $data_slew history {name after_AH_BH previous {AH 1 AL 0 BH 1 BL 0}}]
+            lassign [constraints::params $and2 1.2 $search] params stop from
+            dict with params {}
+            set times [list $hf [expr {$hf + $rp}] $hr [expr {$hr + $rp}] $ha [expr {$ha + $rp}] [expr {$s_AH + $safe}] \
+                [expr {$s_AH + $safe + $r_AH}] $stop]
+            if {[lsort -real $times] ne $times || $from > $tf} {set ordered 0}
+        }
+    }
+    set ordered
+} -result 1
 
 # Reading the log of the searches
 
@@ -261,22 +343,43 @@ test plan-window-no-short {a constraint at the window's end gets no short run} -
     lsort -unique [lmap r $runs {string cat [dict get $r pin] _ [dict get $r case]}]
 } -result {AH_at BH_at BH_short}
 
+test plan-histories {each side state runs in every history, once each} -body {
+    set runs [bench::plan $and2 [list [found setup AH {} -11e-12]]]
+    list [llength $runs] [llength [lsort -unique [lmap r $runs {list [dict get $r state] [dict get $r history name] [dict get $r case]}]]]
+} -result {24 24}
+
+# A bench run as bench::plan leaves it, for the figures
+proc run {kind pin case value {history dc}} {
+    dict create kind $kind pin $pin case $case value $value history [dict create name $history]
+}
+
 test figures-both-orders {the at figure is the highest peak and the short figure the least worst, in either order} -body {
-    set runs [list [dict create kind setup pin AH case at value -1e-11] [dict create kind setup pin AH case short value -1e-11] \
-        [dict create kind hold pin BH case at value -6e-11] [dict create kind hold pin BH case short value -6e-11]]
-    set first [bench::figures $runs {0.08 0.15 0.05 0.30}]
-    set second [bench::figures [lreverse $runs] [lreverse {0.08 0.15 0.05 0.30}]]
+    set runs [list [run setup AH at -1e-11] [run setup AH short -1e-11] [run hold BH at -6e-11] [run hold BH short -6e-11] \
+        [run setup AH at -1e-11 cold]]
+    set peaks {0.08 0.15 0.05 0.30 0.02}
+    set first [bench::figures $runs $peaks]
+    set second [bench::figures [lreverse $runs] [lreverse $peaks]]
     list [dict get $first at_limit_peak] [dict get $first short_least_peak] [dict get $second at_limit_peak] [dict get $second short_least_peak]
 } -result {0.08 0.15 0.08 0.15}
 
-test figures-side-states {a short figure takes the worst side state of its rail} -body {
-    set runs [list [dict create kind setup pin BH case short value -5e-11] [dict create kind setup pin BH case short value -5e-11] \
-        [dict create kind setup pin BH case at value -5e-11]]
-    dict get [bench::figures $runs {0.012 0.6 0.05}] short_least_peak
+test figures-histories {the clocked and cold runs give the history figure, the DC-settled ones the at figure} -body {
+    set runs [list [run setup AH at -1e-11] [run setup AH at -1e-11 cold] [run setup AH at -1e-11 after_AH_BH] [run setup AH short -1e-11]]
+    set first [bench::figures $runs {0.09 0.1001 0.12 0.3}]
+    set second [bench::figures [lreverse $runs] [lreverse {0.09 0.1001 0.12 0.3}]]
+    list [dict get $first at_limit_peak] [dict get $first history_peak] [dict get $second history_peak] [dict get $first setup_AH_at]
+} -result {0.09 0.12 0.12 0.12}
+
+test figures-no-history {figures without a clocked or cold run fail} -body {
+    bench::figures [list [run setup AH at -1e-11] [run setup AH short -1e-11]] {0.09 0.2}
+} -returnCodes error -result {no run after a clocked evaluation or a cold start}
+
+test figures-side-states {a short figure takes the worst side state and history of its rail} -body {
+    set runs [list [run setup BH short -5e-11] [run setup BH short -5e-11 cold] [run setup BH at -5e-11] [run setup BH at -5e-11 cold]]
+    dict get [bench::figures $runs {0.012 0.6 0.05 0.05}] short_least_peak
 } -result 0.6
 
 test figures-all-window {figures with no knee at all fail} -body {
-    bench::figures [list [dict create kind hold pin AH case at value -5e-10]] {0.01}
+    bench::figures [list [run hold AH at -5e-10] [run hold AH at -5e-10 cold]] {0.01 0.01}
 } -returnCodes error -match glob -result {no constraint lies at a knee*}
 
 test bench-no-signoff {the bench run outside signoff fails} -body {
