@@ -217,11 +217,11 @@ build/drawn/constraints_mcc4.txt: build/extracted/sdl_mcc4_1.spice lib/sdl_typ_1
 unresolved:
 	@$(TIME) unresolved sh -c '$(foreach corner,$(CORNERS),tclsh bench/unresolved_check.tcl build/signoff/sdl/spec/unresolved/$(corner)/run.log build/unresolved_check/$(corner) &&) true'
 
-# Setup and hold of sdl_and2_1 by a second method, and OpenSTA on a late pair
+# Setup and hold of sdl_xor2_1 at the slow corner by a second method, and OpenSTA on a late pair
 constraints:
 	@$(TIME) constraints $(MAKE) --no-print-directory build/constraints/check/compare.txt build/constraints/sta.txt
 
-build/constraints/check/compare.txt: lib/sdl_typ_1p20V_25C.lib build/extracted/sdl_and2_1.spice bench/constraints_check.tcl bench/constraints.tcl char/constraints.tcl
+build/constraints/check/compare.txt: lib/sdl_slow_1p08V_125C.lib build/extracted/sdl_xor2_1.spice bench/constraints_check.tcl bench/constraints.tcl char/constraints.tcl
 	@tclsh bench/constraints_check.tcl build/constraints/check
 
 build/constraints/sta.txt: lib/sdl_typ_1p20V_25C.lib bench/constraints_sta.tcl tests/cases/constraints_demo.v tests/cases/constraints_demo.sdc

@@ -15,6 +15,10 @@ namespace eval constraints {
     variable load 3e-15
     variable limit 0.1
 
+    # Longest time step: against 2 ps it moved no peak by more than 0.0003 of VDD, less
+    # than 0.5 ps of a knee, and runs three times as fast (characterisation guide, Search)
+    variable step 10e-12
+
     # Offsets of the input rail's 50% point from CLKB's 50% point: the safe end of each
     # search first, then the end that breaks the cell, and the number of halvings
     variable windows {setup {-400e-12 400e-12} hold {300e-12 -500e-12}}
@@ -30,7 +34,6 @@ namespace eval constraints {
     # Pairs that the history empties resolve this long before CLKB's falling 50% point
     variable resolve_lead 1e-9
 }
-
 
 # Level of a Liberty function, such as "!CLKB & (AL | BL)", in a state
 proc constraints::level {function levels} {
@@ -290,15 +293,128 @@ proc constraints::run_lines {search vdd stop from} {
     if {[llength $rails] == 0} {
         error "[dict get $search pin] in '[dict get $search state]' leaves no output low"
     }
-    set lines [list "reset" "tran 1p $stop $from 2p" "let peak = vecmax(v([lindex $rails 0])) / $vdd"]
+    set lines [list "reset" "tran 1p $stop $from $constraints::step" "let peak = vecmax(v([lindex $rails 0])) / $vdd"]
     foreach rail [lrange $rails 1 end] {
         lappend lines "let other = vecmax(v($rail)) / $vdd" "if other > peak" "let peak = other" "end"
     }
     return $lines
 }
 
-# The deck: each search halves its window in ngspice's control language
-proc constraints::deck {cell corner spec netlist ports searches} {
+# Tasks: one a rail, kind and grid point, with every side state in every history as its
+# candidates, the first grid point first
+proc constraints::tasks {spec} {
+    set histories [constraints::histories $spec]
+    set tasks {}
+    set order {}
+    foreach search [constraints::searches $spec] {
+        set key [list [dict get $search kind] [dict get $search pin] [dict get $search clock_slew] [dict get $search data_slew]]
+        if {![dict exists $tasks $key]} {
+            lappend order $key
+            dict set tasks $key [dict create kind [dict get $search kind] pin [dict get $search pin] \
+                clock_slew [dict get $search clock_slew] data_slew [dict get $search data_slew] candidates {}]
+        }
+        foreach history $histories {
+            dict with tasks $key {
+                lappend candidates [dict merge $search [dict create history $history]]
+            }
+        }
+    }
+    lassign [constraints::grid $spec] clock_slews data_slews
+    set first {}
+    set rest {}
+    foreach key $order {
+        lassign $key kind pin clock_slew data_slew
+        if {$clock_slew == [lindex $clock_slews 0] && $data_slew == [lindex $data_slews 0]} {
+            lappend first [dict get $tasks $key]
+        } else {
+            lappend rest [dict get $tasks $key]
+        }
+    }
+    return [concat $first $rest]
+}
+
+# Index of the candidate with the same side state and history as another task's result
+proc constraints::same_candidate {task found} {
+    set index 0
+    foreach candidate [dict get $task candidates] {
+        if {[char::same_state [dict get $candidate state] [dict get $found state]]
+                && [dict get $candidate history name] eq [dict get $found history]} {
+            return $index
+        }
+        incr index
+    }
+    error "[dict get $task kind] of [dict get $task pin] has no candidate in '[dict get $found state]' after [dict get $found history]"
+}
+
+# Halvings that bring a window down to the resolution of the full one
+proc constraints::halvings {safe unsafe} {
+    set width [expr {abs($unsafe - $safe)}]
+    if {$width <= [constraints::resolution]} {
+        return 1
+    }
+    return [expr {max(1, int(ceil(log($width / [constraints::resolution]) / log(2) - 1e-9)))}]
+}
+
+# First job of a task: its start candidate over the whole window, every other one checked
+proc constraints::first_job {task start} {
+    lassign [dict get $constraints::windows [dict get $task kind]] safe unsafe
+    set count [llength [dict get $task candidates]]
+    set checks [lsearch -all -inline -not -exact [constraints::indices $count] $start]
+    return [dict create candidate $start safe $safe unsafe $unsafe \
+        halvings $constraints::halvings checks $checks]
+}
+
+proc constraints::indices {count} {
+    set list {}
+    for {set index 0} {$index < $count} {incr index} {lappend list $index}
+    return $list
+}
+
+# Lines of one job: the search of one candidate by halving, then each check at its knee,
+# or at the window's far end when nothing breaks there
+proc constraints::job_lines {spec vdd task job index} {
+    set limit $constraints::limit
+    set candidates [dict get $task candidates]
+    set search [lindex $candidates [dict get $job candidate]]
+    lassign [constraints::params $spec $vdd $search] params stop from
+    set run [constraints::run_lines $search $vdd $stop $from]
+    set safe [dict get $job safe]
+    set unsafe [dict get $job unsafe]
+
+    set lines [list "* job $index: [dict get $search kind] of [dict get $search pin] in [dict get $search state] after [dict get $search history name]"]
+    dict for {name value} $params {
+        lappend lines "alterparam $name=$value"
+    }
+    lappend lines "set lo = $safe" "set hi = $unsafe" "set at = $unsafe"
+    lappend lines "alterparam toff=$safe" {*}$run "echo \"job $index safe \$&peak\""
+    lappend lines "alterparam toff=$unsafe" {*}$run "echo \"job $index unsafe \$&peak\""
+    lappend lines "if peak > $limit"
+    lappend lines "  repeat [dict get $job halvings]"
+    lappend lines "    let mid = (\$lo + \$hi) / 2"
+    lappend lines "    set mid = \"\$&mid\""
+    lappend lines "    alterparam toff=\$mid"
+    foreach line $run {lappend lines "    $line"}
+    lappend lines "    if peak > $limit" "      set hi = \"\$mid\"" "    else" "      set lo = \"\$mid\"" "    end"
+    lappend lines "  end"
+    lappend lines "  set at = \"\$lo\""
+    lappend lines "end"
+    lappend lines "echo \"job $index knee \$lo \$hi\""
+
+    # every other candidate at the offset just found
+    foreach check [dict get $job checks] {
+        set other [lindex $candidates $check]
+        lassign [constraints::params $spec $vdd $other] params stop from
+        dict for {name value} $params {
+            lappend lines "alterparam $name=$value"
+        }
+        lappend lines "alterparam toff=\$at" {*}[constraints::run_lines $other $vdd $stop $from]
+        lappend lines "echo \"job $index check $check \$&peak\""
+    }
+    return $lines
+}
+
+# The deck of one round: every job in ngspice's control language, one model load
+proc constraints::deck {cell corner spec netlist ports tasks jobs} {
     global env
     set vdd [dict get $corner vdd]
     set lines {}
@@ -306,75 +422,99 @@ proc constraints::deck {cell corner spec netlist ports searches} {
     lappend lines ".lib $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_[dict get $corner process]"
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".include $netlist"
-    lappend lines {*}[constraints::circuit $cell $spec $vdd $ports [lindex $searches 0]]
+    set first [dict get [lindex $jobs 0] task]
+    lappend lines {*}[constraints::circuit $cell $spec $vdd $ports [lindex [dict get [lindex $tasks $first] candidates] 0]]
     lappend lines ".control"
-
     set index 0
-    foreach search $searches {
-        lassign [constraints::params $spec $vdd $search] params stop from
-        lassign [dict get $constraints::windows [dict get $search kind]] safe unsafe
-        set run [constraints::run_lines $search $vdd $stop $from]
-
-        lappend lines "* search $index: [dict get $search kind] of [dict get $search pin] in [dict get $search state]"
-        dict for {name value} $params {
-            lappend lines "alterparam $name=$value"
-        }
-        lappend lines "set lo = $safe" "set hi = $unsafe"
-        lappend lines "alterparam toff=$safe" {*}$run "echo \"search $index safe \$&peak\""
-        lappend lines "alterparam toff=$unsafe" {*}$run "echo \"search $index unsafe \$&peak\""
-        lappend lines "if peak > $constraints::limit"
-        lappend lines "  repeat $constraints::halvings"
-        lappend lines "    let mid = (\$lo + \$hi) / 2"
-        lappend lines "    set mid = \"\$&mid\""
-        lappend lines "    alterparam toff=\$mid"
-        foreach line $run {lappend lines "    $line"}
-        lappend lines "    if peak > $constraints::limit" "      set hi = \"\$mid\"" "    else" "      set lo = \"\$mid\"" "    end"
-        lappend lines "  end"
-        lappend lines "end"
-        lappend lines "echo \"search $index knee \$lo \$hi\""
+    foreach job $jobs {
+        lappend lines {*}[constraints::job_lines $spec $vdd [lindex $tasks [dict get $job task]] $job $index]
         incr index
     }
-    lappend lines "quit"
-    lappend lines ".endc"
-    lappend lines ".end"
+    lappend lines "quit" ".endc" ".end"
     return [join $lines \n]\n
 }
 
-# Read each search's end points and knee from the log into the searches
-proc constraints::parse {log searches} {
-    set index 0
-    set found {}
-    foreach search $searches {
-        foreach end {safe unsafe} {
-            if {![regexp -line "^search $index $end (\\S+)\\s*$" $log -> peak] || ![measure::finite $peak]} {
-                error "search $index has no $end peak in the log"
-            }
-            dict set search ${end}_peak $peak
+# What one job left in the log: its end peaks, its knee and each check's peak
+proc constraints::parse_job {log index job} {
+    set outcome [dict create]
+    foreach end {safe unsafe} {
+        if {![regexp -line "^job $index $end (\\S+)\\s*$" $log -> peak] || ![measure::finite $peak]} {
+            error "job $index has no $end peak in the log"
         }
-        if {![regexp -line "^search $index knee (\\S+) (\\S+)\\s*$" $log -> lo hi] \
-                || ![measure::finite $lo] || ![measure::finite $hi]} {
-            error "search $index has no knee in the log"
-        }
-        if {[dict get $search safe_peak] > $constraints::limit} {
-            error "[dict get $search kind] of [dict get $search pin] in '[dict get $search state]':\
-                the rail that must stay low reaches [format %.3f [dict get $search safe_peak]] of VDD at the safe end of the window"
-        }
-
-        # the knee is the safe end of the last interval, or the far end of the window when
-        # nothing breaks there, so that Liberty claims no more than was run
-        if {[dict get $search unsafe_peak] > $constraints::limit} {
-            dict set search bound knee
-            dict set search offset $lo
-        } else {
-            dict set search bound window
-            dict set search offset [lindex [dict get $constraints::windows [dict get $search kind]] 1]
-        }
-        set lo [dict get $search offset]
-        dict set search value [constraints::value [dict get $search kind] $lo]
-        lappend found $search
-        incr index
+        dict set outcome ${end}_peak $peak
     }
-    return $found
+    if {![regexp -line "^job $index knee (\\S+) (\\S+)\\s*$" $log -> lo hi] \
+            || ![measure::finite $lo] || ![measure::finite $hi]} {
+        error "job $index has no knee in the log"
+    }
+    dict set outcome lo $lo
+    dict set outcome hi $hi
+    set checks {}
+    foreach check [dict get $job checks] {
+        if {![regexp -line "^job $index check $check (\\S+)\\s*$" $log -> peak] || ![measure::finite $peak]} {
+            error "job $index has no peak of check $check in the log"
+        }
+        lappend checks $check $peak
+    }
+    dict set outcome checks $checks
+    return $outcome
+}
+
+# Settle one job's outcome into its task: the knee it found, and the next job when a check
+# breaks there. That job searches the check with the highest peak between the safe end and
+# this knee, so the task ends on the earliest knee of all its candidates.
+proc constraints::settle_job {task job outcome} {
+    set candidates [dict get $task candidates]
+    set search [lindex $candidates [dict get $job candidate]]
+    set limit $constraints::limit
+    if {[dict get $outcome safe_peak] > $limit} {
+        error "[dict get $task kind] of [dict get $task pin] in '[dict get $search state]' after [dict get $search history name]:\
+            the rail that must stay low reaches [format %.3f [dict get $outcome safe_peak]] of VDD at the safe end of the window"
+    }
+
+    # the knee keeps the safe end of the last interval; with nothing broken, the far end
+    if {[dict get $outcome unsafe_peak] > $limit} {
+        set offset [dict get $outcome lo]
+        set bound knee
+        set resolution [expr {abs([dict get $outcome hi] - [dict get $outcome lo])}]
+    } else {
+        set offset [dict get $job unsafe]
+        set bound window
+        set resolution 0.0
+    }
+    dict set task found [dict create state [dict get $search state] history [dict get $search history name] \
+        offset $offset bound $bound resolution $resolution]
+    dict incr task rounds
+
+    set worst ""
+    set worst_peak $limit
+    foreach {check peak} [dict get $outcome checks] {
+        if {$peak > $worst_peak} {
+            set worst $check
+            set worst_peak $peak
+        }
+    }
+    if {$worst eq ""} {
+        return [list $task {}]
+    }
+    if {[dict get $task rounds] >= [llength $candidates]} {
+        error "[dict get $task kind] of [dict get $task pin]: a check still breaks after [dict get $task rounds] searches,\
+            so the peak does not rise with the offset"
+    }
+    lassign [dict get $constraints::windows [dict get $task kind]] safe
+    set checks [lsearch -all -inline -not -exact [constraints::indices [llength $candidates]] $worst]
+    set next [dict create task [dict get $job task] candidate $worst safe $safe unsafe $offset \
+        halvings [constraints::halvings $safe $offset] checks $checks]
+    return [list $task $next]
+}
+
+# The result entry of a settled task, as Liberty and the bench read it
+proc constraints::entry {task} {
+    set found [dict get $task found]
+    return [dict create kind [dict get $task kind] pin [dict get $task pin] state [dict get $found state] \
+        history [dict get $found history] value [constraints::value [dict get $task kind] [dict get $found offset]] \
+        bound [dict get $found bound] resolution [dict get $found resolution] rounds [dict get $task rounds] \
+        clock_slew [dict get $task clock_slew] data_slew [dict get $task data_slew]]
 }
 
 # Width of the last interval of a search, in seconds
@@ -388,7 +528,7 @@ proc constraints::value {kind offset} {
     return [expr {$kind eq "setup" ? -$offset : $offset}]
 }
 
-# The worst figure of one pin, kind and grid point over its side states
+# The worst figure of one pin, kind and grid point over the entries given
 proc constraints::worst {searches kind pin clock_slew data_slew} {
     set worst {}
     foreach search $searches {
@@ -411,7 +551,7 @@ proc constraints::read_result {path} {
         error "garbled constraints result: $path"
     }
     foreach search [dict get $text searches] {
-        foreach key {kind pin state value bound clock_slew data_slew} {
+        foreach key {kind pin state history value bound clock_slew data_slew} {
             if {[catch {dict exists $search $key} present] || !$present} {
                 error "garbled constraints result: $path has a search without $key"
             }
@@ -423,7 +563,31 @@ proc constraints::read_result {path} {
     return $text
 }
 
-# Run every search of one cell at one corner and write the result
+# Run rounds of jobs until every task has settled, one deck a round
+proc constraints::rounds {cell corner spec netlist ports folder tasks jobs label} {
+    set round 0
+    while {[llength $jobs] > 0} {
+        incr round
+        set checks 0
+        foreach job $jobs {incr checks [llength [dict get $job checks]]}
+        puts "constraints: $cell: $label, round $round: [llength $jobs] searches and $checks checks"
+        set log [spice::run $folder/$label-$round [constraints::deck $cell $corner $spec $netlist $ports $tasks $jobs]]
+
+        set next {}
+        set index 0
+        foreach job $jobs {
+            set outcome [constraints::parse_job $log $index $job]
+            lassign [constraints::settle_job [lindex $tasks [dict get $job task]] $job $outcome] task follow
+            lset tasks [dict get $job task] $task
+            if {$follow ne ""} {lappend next $follow}
+            incr index
+        }
+        set jobs $next
+    }
+    return $tasks
+}
+
+# Run every task of one cell at one corner and write the result
 proc constraints::characterise {root cell corner_name {netlist ""} {folder ""}} {
     set corners [char::corners $root/signoff/sdl.limits.toml]
     if {![dict exists $corners $corner_name]} {
@@ -432,6 +596,7 @@ proc constraints::characterise {root cell corner_name {netlist ""} {folder ""}} 
     set corner [dict get $corners $corner_name]
     if {$netlist eq ""} {set netlist $root/build/extracted/$cell.spice}
     if {$folder eq ""} {set folder $root/build/constraints/$cell/$corner_name}
+    set netlist [file normalize $netlist]
     set spec [char::read_arcs $root/cells/$cell/$cell.arcs]
     set ports [char::netlist_ports $netlist $cell]
 
@@ -441,23 +606,54 @@ proc constraints::characterise {root cell corner_name {netlist ""} {folder ""}} 
             error "$netlist: $cell has no port $pin"
         }
     }
-    set searches [constraints::searches $spec]
-    puts "constraints: $cell $corner_name: [llength $searches] searches"
-    set log [spice::run $folder/sim [constraints::deck $cell $corner $spec [file normalize $netlist] $ports $searches]]
-    set searches [constraints::parse $log $searches]
+    set tasks [constraints::tasks $spec]
+    set histories [llength [constraints::histories $spec]]
+    puts "constraints: $cell $corner_name: [llength $tasks] tasks, each over its side states in $histories histories"
+    file delete -force $folder
+    file mkdir $folder
 
+    # search the first grid point from its first side state as settled at DC
     lassign [constraints::grid $spec] clock_slews data_slews
+    set jobs {}
+    set later {}
+    set index 0
+    foreach task $tasks {
+        if {[dict get $task clock_slew] == [lindex $clock_slews 0] && [dict get $task data_slew] == [lindex $data_slews 0]} {
+            lappend jobs [dict merge [constraints::first_job $task 0] [dict create task $index]]
+        } else {
+            lappend later $index
+        }
+        incr index
+    }
+    set tasks [constraints::rounds $cell $corner $spec $netlist $ports $folder $tasks $jobs first]
+
+    # start every other grid point from the candidate that the first point found worst
+    set jobs {}
+    foreach index $later {
+        set task [lindex $tasks $index]
+        set first [constraints::worst [lmap settled $tasks {
+            expr {[dict exists $settled found] ? [constraints::entry $settled] : [continue]}
+        }] [dict get $task kind] [dict get $task pin] [lindex $clock_slews 0] [lindex $data_slews 0]]
+        set start [constraints::same_candidate $task $first]
+        lappend jobs [dict merge [constraints::first_job $task $start] [dict create task $index]]
+    }
+    if {[llength $jobs] > 0} {
+        set tasks [constraints::rounds $cell $corner $spec $netlist $ports $folder $tasks $jobs grid]
+    }
+
+    set entries [lmap task $tasks {constraints::entry $task}]
     set result [dict create cell $cell corner $corner_name vdd [dict get $corner vdd] \
-        clock_slews $clock_slews data_slews $data_slews \
-        load $constraints::load limit $constraints::limit windows $constraints::windows searches $searches]
+        clock_slews $clock_slews data_slews $data_slews load $constraints::load limit $constraints::limit \
+        windows $constraints::windows histories [lmap history [constraints::histories $spec] {dict get $history name}] \
+        searches $entries]
     set out [open $folder/result.tcl w]
     puts $out $result
     close $out
     foreach kind {setup hold} {
         foreach pin [dict get $spec inputs] {
-            set worst [constraints::worst $searches $kind $pin [lindex $clock_slews 0] [lindex $data_slews 0]]
-            puts [format "constraints: %s %s: %s of %s %.1f ps (%s, %s)" $cell $corner_name $kind $pin \
-                [expr {[dict get $worst value] * 1e12}] [dict get $worst bound] [dict get $worst state]]
+            set worst [constraints::worst $entries $kind $pin [lindex $clock_slews 0] [lindex $data_slews 0]]
+            puts [format "constraints: %s %s: %s of %s %.1f ps (%s, %s, after %s)" $cell $corner_name $kind $pin \
+                [expr {[dict get $worst value] * 1e12}] [dict get $worst bound] [dict get $worst state] [dict get $worst history]]
         }
     }
     puts "constraints: $cell $corner_name: done"

@@ -160,6 +160,10 @@ proc liberty::cell {root result {constraints ""}} {
         append text "  /* Setup and hold of [join [dict keys [dict get $spec sides]] {, }] are the worst over the side states that\n"
         append text "     the arc list names, not over every other pair resolved either way. */\n"
     }
+    if {$constraints ne "" && [dict exists $spec previous]} {
+        append text "  /* Its clocked histories run after the [llength [dict get $spec previous]] previous vectors that the arc list names,\n"
+        append text "     not after every vector. */\n"
+    }
     append text "  cell ($cell) {\n"
     append text "    area : $area;\n"
 
@@ -327,7 +331,11 @@ proc liberty::header {corner_name corner {load_grids {}}} {
     append text "   current that the pin draws at the same voltage, over VDD; the clock pin's is taken over the\n"
     append text "   energy window, less its current at the operating point of the new state.\n"
     append text "   Setup and hold of every rail of an input pair are taken at the knee, with [format %.3g [expr {$constraints::load * 1e15}]] fF on each output and\n"
-    append text "   every other pair resolved either way. Setup to CLKB falling is the negative of the latest\n"
+    append text "   every other pair resolved either way, as the worst of three histories: every pair settled at\n"
+    append text "   its level from the DC point; every pair empty from the DC point and the other pairs resolving\n"
+    append text "   [format %.3g [expr {$constraints::resolve_lead * 1e9}]] ns before CLKB falls (a cold start); and a clocked evaluation of each previous vector,\n"
+    append text "   [format %.3g [expr {$constraints::precharge * 1e9}]] ns of precharge with every pair empty and the other pairs resolving as before.\n"
+    append text "   Setup to CLKB falling is the negative of the latest\n"
     append text "   arrival of the rail's rising 50% point, from CLKB's 50% point, at which the output that must stay\n"
     append text "   low peaks at no more than [format %.3g $constraints::limit] of VDD. Hold to CLKB rising is the earliest time of the\n"
     append text "   rail's falling 50% point, from CLKB's 50% point, at which that output stays as low. The search\n"

@@ -8,7 +8,7 @@ set xor2 [char::read_arcs $root/cells/sdl_xor2_1/sdl_xor2_1.arcs]
 
 # A search as parse leaves it
 proc found {kind pin state value {clock_slew 0.05} {data_slew 0.05} {bound knee}} {
-    dict create kind $kind pin $pin state $state value $value bound $bound \
+    dict create kind $kind pin $pin state $state history dc value $value bound $bound \
         clock_slew $clock_slew data_slew $data_slew
 }
 
@@ -46,7 +46,7 @@ test low-rails-mcc4 {mcc4 keeps one rail of each carry pair low} -body {
 
 test run-lines-one {one output that must stay low gives its own peak from the measured fall on} -body {
     constraints::run_lines {pin AH state {AH 1 AL 0} rails QL} 1.2 2e-9 1e-9
-} -result {reset {tran 1p 2e-9 1e-9 2p} {let peak = vecmax(v(QL)) / 1.2}}
+} -result {reset {tran 1p 2e-9 1e-9 10e-12} {let peak = vecmax(v(QL)) / 1.2}}
 
 test run-lines-two {two outputs that must stay low give the higher peak} -body {
     lrange [constraints::run_lines {pin AH state {AH 1 AL 0} rails {C1L C2L}} 1.2 2e-9 1e-9] 2 end
@@ -149,6 +149,131 @@ test sides-levels-unnamed {a side state that lost a rail after reading fails in 
     constraints::side_levels {{AH AL} {BH BL}} {AH AL} {BH 1}
 } -returnCodes error -result {side state 'BH 1' does not name BL}
 
+# Reading the log of a round
+
+# A task of two candidates, and its first job over the whole setup window
+proc two_task {} {
+    set candidate [dict create kind setup pin AH state {AH 1 AL 0 BH 1 BL 0} rails QL clock_slew 0.05 data_slew 0.05]
+    dict create kind setup pin AH clock_slew 0.05 data_slew 0.05 candidates [list \
+        [dict merge $candidate {history {name dc}}] [dict merge $candidate {history {name cold}}] \
+        [dict merge $candidate {history {name after_AH_BH previous {AH 1 AL 0 BH 1 BL 0}}}]]
+}
+
+test parse-jobs {each job's ends, knee and checks are read} -body {
+    set jobs [list [dict create checks {1 2}] [dict create checks {0}]]
+    set log [views::slurp $cases/constraints_jobs_log.txt]
+    lmap job $jobs index {0 1} {
+        set outcome [constraints::parse_job $log $index $job]
+        list [dict get $outcome unsafe_peak] [dict get $outcome lo] [dict get $outcome checks]
+    }
+} -result {{0.492 -1.5625e-11 {1 0.0981 2 0.1312}} {0.1 3e-10 {0 0.0131}}}
+
+test parse-garbled {a peak that is no number fails} -body {
+    constraints::parse_job [views::slurp $cases/constraints_jobs_log_garbled.txt] 0 [dict create checks 1]
+} -returnCodes error -result {job 0 has no unsafe peak in the log}
+
+test parse-no-knee {a log without the knee line fails} -body {
+    constraints::parse_job [views::slurp $cases/constraints_jobs_log_no_knee.txt] 0 [dict create checks 1]
+} -returnCodes error -result {job 0 has no knee in the log}
+
+test parse-no-check {a log that lacks a check's peak fails} -body {
+    constraints::parse_job [views::slurp $cases/constraints_jobs_log_no_check.txt] 0 [dict create checks {1 2}]
+} -returnCodes error -result {job 0 has no peak of check 2 in the log}
+
+test parse-missing-job {a log with fewer jobs than planned fails} -body {
+    constraints::parse_job [views::slurp $cases/constraints_jobs_log.txt] 2 [dict create checks {}]
+} -returnCodes error -result {job 2 has no safe peak in the log}
+
+# Settling a job into its task
+
+proc outcome {safe unsafe lo hi checks} {
+    dict create safe_peak $safe unsafe_peak $unsafe lo $lo hi $hi checks $checks
+}
+
+test settle-knee {a knee keeps the safe end and its interval, and ends the task when no check breaks} -body {
+    set job [constraints::first_job [two_task] 0]
+    lassign [constraints::settle_job [two_task] $job [outcome 0.01 0.5 20e-12 21.5e-12 {1 0.1 2 0.05}]] task next
+    list [dict get $task found bound] [format %.4g [dict get $task found offset]] \
+        [format %.3g [dict get $task found resolution]] [dict get $task found history] $next
+} -result {knee 2e-11 1.5e-12 dc {}}
+
+test settle-window {a far end at exactly the limit leaves the window's end} -body {
+    set job [constraints::first_job [two_task] 0]
+    lassign [constraints::settle_job [two_task] $job [outcome 0.01 0.1 -400e-12 400e-12 {1 0.05 2 0.05}]] task
+    list [dict get $task found bound] [format %g [dict get $task found offset]] [format %g [constraints::value setup [dict get $task found offset]]]
+} -result {window 4e-10 -4e-10}
+
+test settle-check-breaks {a check just past the limit is searched next, from the safe end to the knee} -body {
+    set job [constraints::first_job [two_task] 0]
+    lassign [constraints::settle_job [two_task] [dict merge $job {task 3}] [outcome 0.01 0.5 100e-12 101.5e-12 {1 0.1001 2 0.1}]] task next
+    list [dict get $next task] [dict get $next candidate] [format %g [dict get $next safe]] [format %g [dict get $next unsafe]] \
+        [dict get $next halvings] [dict get $next checks]
+} -result {3 1 -4e-10 1e-10 9 {0 2}}
+
+test settle-worst-check {the check with the higher peak is searched, in either order} -body {
+    set job [dict merge [constraints::first_job [two_task] 0] {task 0}]
+    lassign [constraints::settle_job [two_task] $job [outcome 0.01 0.5 0 1e-12 {1 0.2 2 0.3}]] task first
+    lassign [constraints::settle_job [two_task] $job [outcome 0.01 0.5 0 1e-12 {2 0.3 1 0.2}]] task second
+    list [dict get $first candidate] [dict get $second candidate]
+} -result {2 2}
+
+test settle-safe-broken {a safe end just past the limit fails} -body {
+    constraints::settle_job [two_task] [constraints::first_job [two_task] 0] [outcome 0.1001 0.5 0 1e-12 {}]
+} -returnCodes error -match glob -result {setup of AH*after dc*0.100 of VDD at the safe end*}
+
+test settle-safe-at-limit {a safe end at exactly the limit is no failure} -body {
+    lassign [constraints::settle_job [two_task] [constraints::first_job [two_task] 0] [outcome 0.1 0.5 0 1e-12 {}]] task
+    dict get $task found bound
+} -result knee
+
+test settle-rounds {a check that still breaks after as many searches as candidates fails} -body {
+    set task [dict merge [two_task] {rounds 2}]
+    constraints::settle_job $task [constraints::first_job $task 0] [outcome 0.01 0.5 0 1e-12 {1 0.2}]
+} -returnCodes error -match glob -result {setup of AH: a check still breaks after 3 searches*}
+
+test halvings-width {a narrower window needs fewer halvings for the same resolution} -body {
+    list [constraints::halvings -400e-12 400e-12] [constraints::halvings -400e-12 -300e-12] \
+        [constraints::halvings -400e-12 -299.9e-12] [constraints::halvings 0 1e-12] [format %.5g [constraints::resolution]]
+} -result {9 6 7 1 1.5625e-12}
+
+test first-job {a first job searches its start candidate over the window and checks every other} -body {
+    set job [constraints::first_job [two_task] 1]
+    list [dict get $job candidate] [format %g [dict get $job safe]] [format %g [dict get $job unsafe]] [dict get $job halvings] [dict get $job checks]
+} -result {1 -4e-10 4e-10 9 {0 2}}
+
+test same-candidate {the candidate in the same side state and history is found, and a missing one fails} -body {
+    set found [dict create state {AH 1 AL 0 BH 1 BL 0} history cold]
+    list [constraints::same_candidate [two_task] $found] \
+        [catch {constraints::same_candidate [two_task] [dict replace $found history after_AL_BL]} message] $message
+} -result {1 1 {setup of AH has no candidate in 'AH 1 AL 0 BH 1 BL 0' after after_AL_BL}}
+
+test entry-fields {a settled task gives Liberty's value, its bound, state and history} -body {
+    set job [constraints::first_job [two_task] 0]
+    lassign [constraints::settle_job [two_task] $job [outcome 0.01 0.5 20e-12 21.5e-12 {}]] task
+    set entry [constraints::entry $task]
+    list [dict get $entry value] [dict get $entry history] [dict get $entry rounds]
+} -result {-2e-11 dc 1}
+
+test rounds-cold-start {on sdl_and2_1 at typical, the cold start breaks at the DC knee of AH and moves it earlier} -body {
+    set corner [dict get [char::corners $root/signoff/sdl.limits.toml] typ_1p20V_25C]
+    set netlist $cases/char_and2.spice
+    set state {AH 1 AL 0 BH 0 BL 1}
+    set search [dict create kind setup pin AH state $state rails QH clock_slew 0.05 data_slew 0.05]
+    set task [dict create kind setup pin AH clock_slew 0.05 data_slew 0.05 candidates [list \
+        [dict merge $search {history {name dc}}] [dict merge $search {history {name cold}}]]]
+    set jobs [list [dict merge [constraints::first_job $task 0] {task 0}]]
+    set folder [makeDirectory rounds]
+    set ports [char::netlist_ports $netlist sdl_and2_1]
+    set tasks [constraints::rounds sdl_and2_1 $corner $and2 $netlist $ports $folder [list $task] $jobs first]
+    set entry [constraints::entry [lindex $tasks 0]]
+
+    # the DC knee from the first round's log, for comparison
+    set log [views::slurp $folder/first-1/run.log]
+    set dc [constraints::value setup [dict get [constraints::parse_job $log 0 [lindex $jobs 0]] lo]]
+    set shift [expr {([dict get $entry value] - $dc) * 1e12}]
+    list [dict get $entry history] [dict get $entry rounds] [expr {$shift > 0.5 && $shift < 5}] [dict get $entry bound]
+} -result {cold 2 1 knee}
+
 # Histories and the parameters of a run
 
 test histories-two-pairs {a two-pair cell runs settled at DC, cold and after each of its four vectors} -body {
@@ -157,8 +282,15 @@ test histories-two-pairs {a two-pair cell runs settled at DC, cold and after eac
 
 test histories-named {the carry cell runs after the two vectors its arc list names} -body {
     set mcc4 [char::read_arcs $root/cells/sdl_mcc4_1/sdl_mcc4_1.arcs]
-    llength [constraints::histories $mcc4]
-} -result 4
+    list [llength [constraints::histories $mcc4]] [llength [dict get [lindex [constraints::tasks $mcc4] 0] candidates]]
+} -result {4 4}
+
+test tasks-two-pairs {a two-pair cell has one task a rail, kind and grid point, the first point first} -body {
+    set tasks [constraints::tasks $and2]
+    list [llength $tasks] [llength [dict get [lindex $tasks 0] candidates]] \
+        [lsort -unique [lmap task [lrange $tasks 0 7] {list [dict get $task clock_slew] [dict get $task data_slew]}]] \
+        [lsort -unique [lmap task [lrange $tasks 8 end] {expr {[dict get $task clock_slew] == 0.05 && [dict get $task data_slew] == 0.05}}]]
+} -result {32 12 {{0.05 0.05}} 0}
 
 test vector-name {a vector is named by the resolved rail of each pair} -body {
     list [constraints::vector_name $and2 {AH 0 AL 1 BH 1 BL 0}] \
@@ -230,35 +362,6 @@ test params-edges-ordered {the history's edges come before the target's at every
     }
     set ordered
 } -result 1
-
-# Reading the log of the searches
-
-test parse-knee-and-window {a knee keeps the safe end; a window keeps its far end} -body {
-    set searches [list [found setup AH {AH 1} 0] [found hold BH {BH 1} 0]]
-    set parsed [constraints::parse [views::slurp $cases/constraints_log.txt] $searches]
-    lmap s $parsed {list [dict get $s bound] [format %.4g [expr {[dict get $s value] * 1e12}]]}
-} -result {{knee 15.63} {window -500}}
-
-test parse-unsafe-at-limit {a peak of exactly the limit at the far end is no failure} -body {
-    set parsed [constraints::parse [views::slurp $cases/constraints_log.txt] [list [found setup AH {} 0] [found hold BH {} 0]]]
-    dict get [lindex $parsed 1] bound
-} -result window
-
-test parse-safe-broken {a safe end just past the limit fails} -body {
-    constraints::parse [views::slurp $cases/constraints_log_safe_broken.txt] [list [found setup AH {AH 1} 0]]
-} -returnCodes error -match glob -result {setup of AH*0.100 of VDD at the safe end*}
-
-test parse-no-knee {a log without the knee line fails} -body {
-    constraints::parse [views::slurp $cases/constraints_log_no_knee.txt] [list [found setup AH {} 0]]
-} -returnCodes error -result {search 0 has no knee in the log}
-
-test parse-garbled {a peak that is no number fails} -body {
-    constraints::parse [views::slurp $cases/constraints_log_garbled.txt] [list [found setup AH {} 0]]
-} -returnCodes error -result {search 0 has no unsafe peak in the log}
-
-test parse-missing-search {a log with fewer searches than planned fails} -body {
-    constraints::parse [views::slurp $cases/constraints_log_no_knee.txt] [list [found setup AH {} 0] [found setup AL {} 0]]
-} -returnCodes error -result {search 0 has no knee in the log}
 
 test value-signs {setup is the negative of the latest arrival; hold is the earliest change} -body {
     list [constraints::value setup 12e-12] [constraints::value setup -12e-12] [constraints::value hold -64e-12]
@@ -401,6 +504,55 @@ test knee-none {a sweep that never crosses the limit fails} -body {
 test knee-twice {a sweep that crosses twice fails} -body {
     check::knee {0 10e-12 20e-12} {0.05 0.2 0.05} 0.1
 } -returnCodes error -match glob -result {*more than once}
+
+test sweep-classes {a sweep at or under the limit is safe, one just past it throughout is broken} -body {
+    list [check::sweep {0 1e-11} {0.05 0.1} 0.1] [check::sweep {0 1e-11} {0.1001 0.3} 0.1] \
+        [lindex [check::sweep {0 1e-11} {0.05 0.15} 0.1] 0]
+} -result {{safe {}} {broken {}} knee}
+
+test sweep-empty {a sweep without runs fails} -body {
+    check::sweep {} {} 0.1
+} -returnCodes error -result {a sweep without runs}
+
+test verdict-worst {the latest knee is compared, in either order of the points} -body {
+    set points {{knee -40e-12} {safe {}} {knee -35e-12}}
+    list [check::verdict -35e-12 $points 3] [check::verdict -35e-12 [lreverse $points] 3]
+} -result {{ok -35e-12 {}} {ok -35e-12 {}}}
+
+test verdict-limit {a knee 3.1 ps from Liberty fails and one 2.9 ps from it passes} -body {
+    list [lindex [check::verdict -35e-12 {{knee -38.1e-12}} 3] 0] [lindex [check::verdict -35e-12 {{knee -37.9e-12}} 3] 0] \
+        [lindex [check::verdict -35e-12 {{knee -31.9e-12}} 3] 0]
+} -result {FAIL ok FAIL}
+
+test verdict-broken {a history that breaks throughout the sweep fails, whatever the other knees} -body {
+    check::verdict -35e-12 {{knee -35e-12} {broken {}}} 3
+} -result {FAIL {} {a history breaks throughout the sweep, so Liberty is optimistic}}
+
+test verdict-all-safe {a rail safe throughout the sweep in every history fails} -body {
+    check::verdict -35e-12 {{safe {}} {safe {}}} 3
+} -result {FAIL {} {every history is safe throughout the sweep, so Liberty is pessimistic}}
+
+# Sources of the second method: times of a source's PWL points past the start
+proc pwl_times {line} {
+    regexp {PWL\((.*)\)} $line -> points
+    lmap {time level} $points {format %.4g $time}
+}
+
+test check-sources-dc {settled at DC, the side rail stands at its level and CLKB has one evaluation} -body {
+    set lines [check::sources 1.08 setup AH {BH 1 BL 0} 20e-12 dc]
+    list [lindex $lines 3] [llength [pwl_times [lindex $lines 0]]]
+} -result {{vBH BH 0 PWL(0 1.08)} 5}
+
+test check-sources-cold {after a cold start, the side rail resolves 1 ns before CLKB falls} -body {
+    set lines [check::sources 1.08 setup AH {BH 1 BL 0} 20e-12 cold]
+    list [pwl_times [lindex $lines 3]] [pwl_times [lindex $lines 4]] [pwl_times [lindex $lines 1]]
+} -result {{0 2.6e-09 2.683e-09} 0 {0 3.62e-09 3.703e-09}}
+
+test check-sources-clocked {after a clocked evaluation, CLKB falls for it and every rail empties as it ends} -body {
+    set lines [check::sources 1.08 setup AH {BH 1 BL 0} 20e-12 {AH 0 AL 1 BH 0 BL 1}]
+    list [llength [pwl_times [lindex $lines 0]]] [pwl_times [lindex $lines 2]] [regexp {PWL\(0 1.08 } [lindex $lines 2]] \
+        [pwl_times [lindex $lines 3]] [regexp {PWL\(0 0(\.0)? } [lindex $lines 3]]
+} -result {9 {0 1.6e-09 1.683e-09} 1 {0 1.6e-09 1.683e-09 2.6e-09 2.683e-09} 1}
 
 # OpenSTA demo: CLKB falling too early violates setup, falling late does not
 

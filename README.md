@@ -27,7 +27,7 @@ You need the tools of the chip machines on `PATH` (Magic 8.3, ngspice, Netgen, K
 | `make drawn` | runs signoff's drawn and logic checks and the planted fault of `sdl_mcc4_1`, which is not in the signed library yet, and its setup and hold bench under `signoff sim`, whose two rows must be met at both corners |
 | `make slice` | places and routes the SDL adder slice (`doc/slice_sdl.md`), holds its routed netlist to the hand-written one and runs signoff's drc, lvs and pex on it in a partial run |
 | `make orient` | places every cell in N, FN, S and FS beside itself and kit cells and runs the kit's DRC deck on the array |
-| `make constraints` | checks the setup of AH and the hold of BH of `sdl_and2_1` against a second simulation, and runs OpenSTA on a pair that arrives late |
+| `make constraints` | checks the setups of AH and BH and the hold of BH of `sdl_xor2_1` at the slow corner against a second simulation in each history, and runs OpenSTA on a pair that arrives late |
 | `make delay`, `make energy` | check the delay and energy benches that `signoff run` ran against Liberty, the kit's for the kit cells, and against DC operating points (`doc/benches.md`, `doc/characterisation.md`) |
 | `make fast` | runs the two-load bench at the fast corner (1.32 V, -40 C), which signoff does not cover |
 | `make topology` | runs the carry chain's topology decks on the schematic of `sdl_mcc4_1` at the typical corner (`doc/mcc4.md`) |
