@@ -204,13 +204,13 @@ drawn:
 		signoff run signoff/sdl_mcc4_1_drawn.toml --only drc,lvs,lef,original,pex,abutment,logic,faults'
 
 # The carry cell's setup and hold bench, which signoff run judges only once the cell is in
-# the signed library; both rows must be met at both corners
+# the signed library; its three rows must be met at both corners
 build/drawn/constraints_mcc4.txt: build/extracted/sdl_mcc4_1.spice lib/sdl_typ_1p20V_25C.lib lib/sdl_slow_1p08V_125C.lib \
 		bench/constraints.tcl char/constraints.tcl signoff/sdl_mcc4_1_drawn.toml
 	@mkdir -p $(@D)
 	@signoff sim signoff/sdl_mcc4_1_drawn.toml constraints_mcc4 -j $(JOBS) > $@.tmp 2>&1 || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	@grep "^row" $@.tmp
-	@test "$$(grep -c '^row constraints_mcc4_[a-z_]*, met: .*; 2 values' $@.tmp)" -eq 2 || { echo "constraints_mcc4: a row is not met at both corners"; rm -f $@.tmp; exit 1; }
+	@test "$$(grep -c '^row constraints_mcc4_[a-z_]*, met: .*; 2 values' $@.tmp)" -eq 3 || { echo "constraints_mcc4: a row is not met at both corners"; rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
 
 # The unresolved bench's 50 ps case by a second method, at each corner

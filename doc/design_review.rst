@@ -86,7 +86,7 @@ The plan went through one design review before any design work (findings R1 to R
 Review of the first cells
 -------------------------
 
-A second review read the landed ``sdl_and2_1`` and ``sdl_cmpg_1`` as a library designer would (findings F1 to F9), and a reading of the plan's changes added G1 to G5. The rows below give each finding's repair. G3 (setup and hold of SDL inputs) stands in ``signoff/pending`` as ``plan:case6:sdl_input_constraints``, and the energy bench that F1 and G5 also ask for as ``plan:review:F1_overlap_power`` and ``plan:review:G5_overlap_start``. The figures of F1 to F4 and G2 come from make on commit 9b30adf, typical corner unless stated.
+A second review read the landed ``sdl_and2_1`` and ``sdl_cmpg_1`` as a library designer would (findings F1 to F9), and a reading of the plan's changes added G1 to G5. The rows below give each finding's repair. The figures of F1 to F4 and G2 come from make on commit 9b30adf, typical corner unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,11 @@ A second review read the landed ``sdl_and2_1`` and ``sdl_cmpg_1`` as a library d
      - high
      - N2 and N4 are 0.64 um, and N1 and N5, which share their diffusions, likewise. At the middle of the Liberty grid (0.1 ns, 8 fF, typical) CLKB falling to QH rising takes 115.0 ps against 114.6 ps before, and CLKB rising to QH falling 79.8 ps against 96.9 ps (Liberty of b5e9c65 against be2a4f6).
      - ``bench/two_loads.sp`` under ``signoff run`` (row ``two_loads_low_rail``, at most 0.1 of VDD): 0.063 of VDD at typical and 0.074 at slow; ``make fast`` runs it at 1.32 V and -40 C and holds it to 0.1: 0.073 (all from make on commit be2a4f6).
+   * - G3
+     - Signoff never simulates SDL setup and hold; settled at DC, they missed cold starts and clocked evaluations.
+     - medium
+     - Each figure is the worst over side states and the DC-settled, cold and clocked histories.
+     - Bench rows ``constraints_*``, three a cell, and ``make constraints``.
    * - G4
      - The first balance rule compared the same net on both nodes, which the AND tree cannot meet.
      - medium

@@ -16,13 +16,13 @@ module sdl_and2_1 (AH, AL, BH, BL, CLKB, QH, QL);
     specify
         (CLKB => QH) = (0.0690, 0.0438);
         (CLKB => QL) = (0.0690, 0.0438);
-        $setup(posedge AH, negedge CLKB, -0.0109);
+        $setup(posedge AH, negedge CLKB, -0.0099);
         $hold(posedge CLKB, negedge AH, -0.5000);
-        $setup(posedge AL, negedge CLKB, -0.0156);
+        $setup(posedge AL, negedge CLKB, -0.0124);
         $hold(posedge CLKB, negedge AL, -0.5000);
-        $setup(posedge BH, negedge CLKB, -0.0500);
-        $hold(posedge CLKB, negedge BH, -0.0641);
-        $setup(posedge BL, negedge CLKB, -0.0500);
+        $setup(posedge BH, negedge CLKB, -0.0482);
+        $hold(posedge CLKB, negedge BH, -0.0642);
+        $setup(posedge BL, negedge CLKB, -0.0482);
         $hold(posedge CLKB, negedge BL, -0.0641);
     endspecify
     // end of generated specify

@@ -16,14 +16,14 @@ module sdl_xor2_1 (AH, AL, BH, BL, CLKB, QH, QL);
     specify
         (CLKB => QH) = (0.0693, 0.0438);
         (CLKB => QL) = (0.0692, 0.0438);
-        $setup(posedge AH, negedge CLKB, -0.0187);
+        $setup(posedge AH, negedge CLKB, -0.0113);
         $hold(posedge CLKB, negedge AH, -0.5000);
-        $setup(posedge AL, negedge CLKB, -0.0203);
+        $setup(posedge AL, negedge CLKB, -0.0121);
         $hold(posedge CLKB, negedge AL, -0.5000);
-        $setup(posedge BH, negedge CLKB, -0.0500);
+        $setup(posedge BH, negedge CLKB, -0.0482);
         $hold(posedge CLKB, negedge BH, -0.0656);
-        $setup(posedge BL, negedge CLKB, -0.0500);
-        $hold(posedge CLKB, negedge BL, -0.0656);
+        $setup(posedge BL, negedge CLKB, -0.0474);
+        $hold(posedge CLKB, negedge BL, -0.0642);
     endspecify
     // end of generated specify
 endmodule

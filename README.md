@@ -24,7 +24,7 @@ You need the tools of the chip machines on `PATH` (Magic 8.3, ngspice, Netgen, K
 | `make tests` | runs only the project's own tests, in a few seconds apart from the orientation check's planted DRC runs |
 | `make build/gds/NAME.gds` | draws one cell |
 | `make access`, `make balance`, `make offset`, `make density` | check pin access and the Metal2 budget, the balance of the equalised nodes and the offset it leaves, and measure transistor width per area beside kit cells |
-| `make drawn` | runs signoff's drawn and logic checks and the planted fault of `sdl_mcc4_1`, which is not in the signed library yet, and its setup and hold bench under `signoff sim`, whose two rows must be met at both corners |
+| `make drawn` | runs signoff's drawn and logic checks and the planted fault of `sdl_mcc4_1`, which is not in the signed library yet, and its setup and hold bench under `signoff sim`, whose three rows must be met at both corners |
 | `make slice` | places and routes the SDL adder slice (`doc/slice_sdl.md`), holds its routed netlist to the hand-written one and runs signoff's drc, lvs and pex on it in a partial run |
 | `make orient` | places every cell in N, FN, S and FS beside itself and kit cells and runs the kit's DRC deck on the array |
 | `make constraints` | checks the setups of AH and BH and the hold of BH of `sdl_xor2_1` at the slow corner against a second simulation in each history, and runs OpenSTA on a pair that arrives late |

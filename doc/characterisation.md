@@ -19,6 +19,7 @@ Each cell has a short arc list, `cells/NAME/NAME.arcs`, read as a script of thes
 | `overlap STATE` | a precharge state in which current flows through the cell from one input rail to another, standing also for every state that holds it |
 | `arrival RAIL ...` | the rails whose late rise during precharge is run before the evaluate edge, in place of every high rail of the clock-arc state |
 | `sides RAIL STATE ...` | the side states in which the rail's setup and hold are searched, in place of every other pair resolved either way |
+| `previous VECTOR ...` | the vectors whose clocked evaluation comes before a setup or hold run, in place of every pair resolved either way |
 | `conditional` | each clock arc holds in its one clockarc state alone, which Liberty gives it as its `when` |
 | `constraint_point CLOCK_SLEW RAIL_SLEW` | the one pair of slews, in ns, at which every setup and hold of the cell is searched, in place of the 2 by 2 grid |
 | `steady_cycle` | the evaluate-edge tables come from the clocked cycle alone, without the cold start and the late rises; it takes no `arrival` |
@@ -59,7 +60,7 @@ Energy and capacitance do not depend on the window while the cell is settled, be
 
 ## Setup and hold
 
-An SDL gate evaluates while CLKB is low, so every input pair must be resolved before CLKB falls and must stay resolved until CLKB rises. `char/constraints.tcl CELL CORNER` (run by `make char` for sdl_and2_1 and sdl_xor2_1) finds both limits for each rail of each pair, and `make lib` writes them into Liberty and the Verilog models. A cell whose arc list has input arcs, such as sdl_cmpg_1, takes its rails as they rise during evaluation and has no setup or hold.
+An SDL gate evaluates while CLKB is low, so every input pair must be resolved before CLKB falls and must stay resolved until CLKB rises. `char/constraints.tcl CELL CORNER` (run by `make char` for sdl_and2_1, sdl_xor2_1 and sdl_mcc4_1) finds both limits for each rail of each pair, and `make lib` writes them into Liberty and the Verilog models. A cell whose arc list has input arcs, such as sdl_cmpg_1, takes its rails as they rise during evaluation and has no setup or hold.
 
 The limit is the knee where the output that must stay low begins to rise. That output is the one whose Liberty function is 0 once the rail has resolved, and it may peak at no more than 0.1 of VDD. Where several outputs must stay low, as in sdl_mcc4_1, the highest of their peaks is taken.
 
@@ -68,20 +69,42 @@ The limit is the knee where the output that must stay low begins to rise. That o
 | Setup | `setup_falling`, `rise_constraint` | The negative of the latest arrival of the rail's rising 50% point, measured from CLKB's falling 50% point, at which the output that must stay low peaks at no more than 0.1 of VDD. A negative setup means that the rail may arrive after CLKB falls. |
 | Hold | `hold_rising`, `fall_constraint` | The earliest time of the rail's falling 50% point (the pair going empty), measured from CLKB's rising 50% point, at which that output still stays at or below 0.1 of VDD. A negative hold means that the pair may go empty before CLKB rises. |
 
-Each rail is run with its own pair empty and every other pair resolved high and low, with 3 fF on each output, and the table takes the worst of these side states. The tables are 2 by 2, over the rail's slew (`index_1`) and CLKB's slew (`index_2`), both 0.05 and 0.2 ns from 20% to 80%. The Verilog `$setup` and `$hold` limits are the tables' first entry, at 0.05 ns on both. Every one of these limits of sdl_and2_1 and sdl_xor2_1 is negative. The Verilog standard allows negative limits only in `$setuphold` and `$recrem`, so a simulator that follows it may reject these checks or take them as 0; Icarus Verilog, the only simulator here, ignores timing checks with a warning, and no bench here runs them. Every search halves a window of 800 ps nine times in ngspice's control language, so it ends within 1.6 ps of the knee, and it keeps the safe end. The setup window runs from 400 ps before CLKB falls to 400 ps after it, and the hold window from 500 ps before CLKB rises to 300 ps after it, with CLKB low for 1.5 ns. The search stops with an error when the safe end already breaks the limit.
+### Histories
+
+The equalised node pair floats while CLKB is high. When another pair resolves during precharge, its edge couples into the node pair through the pass devices, and the pair keeps that charge, so a late rail meets the node pair at a level that depends on what the cell did before. Each rail is therefore run in three kinds of history, with its own pair empty and every other pair resolved high and low, and the table takes the worst of them all:
+
+| History | Before the measured CLKB fall |
+|---|---|
+| Settled at DC (`dc`) | Every pair at its level from the DC operating point, with CLKB high |
+| Cold start (`cold`) | Every pair empty from the DC operating point, as after power-up or a clock stopped in precharge. The other pairs resolve 1 ns before CLKB falls. |
+| Clocked (`after_` and the vector's rails) | One evaluation of a previous vector with CLKB low for 1.5 ns, then 2 ns of precharge in which every pair goes empty as CLKB rises and the other pairs resolve 1 ns before CLKB falls |
+
+The previous vectors are every pair resolved either way, four for a two-pair cell, unless the arc list names them with `previous`. Every edge of a history takes 50 ps from 20% to 80%, and the outputs are judged from the measured CLKB fall on, because a previous evaluation raises them before it. The target rail of a hold run resolves with the other pairs.
+
+The cold start sets the setups of the A rails, because their pass gates tie the node pair to the B rails as they rise. A clocked evaluation sets the setups of the B rails. The holds hardly depend on the history, since the latch has resolved long before CLKB rises. In sdl_mcc4_1, a clocked evaluation sets the C0 and G rails and the cold start most P rails that have a knee.
+
+### Search
+
+A task is one rail, kind and grid point, and its candidates are every side state in every history, 12 for a two-pair cell and 4 for sdl_mcc4_1. Each round is one ngspice deck that runs one job for each open task in the control language. A job halves the window of one candidate nine times, so it ends within 1.6 ps of the knee and keeps the safe end. It then runs every other candidate once at that knee, or at the window's far end where nothing breaks. When one of them breaks the limit there, the next round searches the one with the highest peak between the window's safe end and that knee, to the same resolution, and checks the rest again. A task ends when no candidate breaks at its knee. That is the earliest knee of all its candidates as long as each peak rises with the offset, and a task that still breaks after as many searches as it has candidates stops with an error.
+
+The first grid point starts from the first side state settled at DC. Every other grid point starts from the candidate that the first point found worst, so that most of its tasks end in one round. The setup window runs from 400 ps before CLKB falls to 400 ps after it, and the hold window from 500 ps before CLKB rises to 300 ps after it, with CLKB low for 1.5 ns. A search stops with an error when the safe end already breaks the limit. The longest time step is 10 ps. On sdl_xor2_1 at slow it moved no peak by more than 0.0003 of VDD against 2 ps, less than 0.5 ps of a knee, and it runs three times as fast.
+
+Each output carries 3 fF. The tables are 2 by 2, over the rail's slew (`index_1`) and CLKB's slew (`index_2`), both 0.05 and 0.2 ns from 20% to 80%. The Verilog `$setup` and `$hold` limits are the tables' first entry, at 0.05 ns on both. Every one of these limits of sdl_and2_1 and sdl_xor2_1 is negative. The Verilog standard allows negative limits only in `$setuphold` and `$recrem`, so a simulator that follows it may reject these checks or take them as 0. Icarus Verilog, the only simulator here, ignores timing checks with a warning, and no bench here runs them.
 
 Pair B goes empty at a real cost. While AH is high, the pass gates tie `nqh` and `nql` to the B rails, so a B rail that falls before CLKB rises pulls the high internal node down against its 0.30 um restorer, and the output that must stay low rises. When pair A goes empty, its pass gates only turn off and leave the latch as it is, so no hold knee exists inside the window. In that case the figure is the window's end (a hold of -500 ps), which claims no more than was run. Pair B arriving late with pair A low is harmless for the same reason, and the worst side state is pair A high.
 
-Figures at 0.05 ns on both slews, in ps, from `make char` on the commit that added this section (a window's end is marked with w):
+### Figures
+
+Figures at 0.05 ns on both slews, in ps, from `make char` with the characteriser of 3b0b417. A window's end is marked w, a figure set by the cold start c and one set by a clocked evaluation k:
 
 | Cell | Corner | Setup AH | Setup AL | Setup BH | Setup BL | Hold AH | Hold AL | Hold BH | Hold BL |
 |---|---|---|---|---|---|---|---|---|---|
-| sdl_and2_1 | typ_1p20V_25C | -10.9 | -15.6 | -50.0 | -50.0 | -500 w | -500 w | -64.1 | -64.1 |
-| sdl_and2_1 | slow_1p08V_125C | -45.3 | -59.4 | -59.4 | -59.4 | -500 w | -500 w | -89.1 | -87.5 |
-| sdl_xor2_1 | typ_1p20V_25C | -18.8 | -20.3 | -50.0 | -50.0 | -500 w | -500 w | -65.6 | -65.6 |
-| sdl_xor2_1 | slow_1p08V_125C | -150.0 | -154.7 | -59.4 | -59.4 | -500 w | -500 w | -89.1 | -89.1 |
+| sdl_and2_1 | typ_1p20V_25C | -9.9 c | -12.4 c | -48.2 k | -48.2 k | -500 w | -500 w | -64.2 c | -64.1 |
+| sdl_and2_1 | slow_1p08V_125C | -28.9 c | -38.7 c | -55.1 k | -55.8 k | -500 w | -500 w | -89.1 | -87.5 |
+| sdl_xor2_1 | typ_1p20V_25C | -11.3 c | -12.1 c | -48.2 k | -47.4 k | -500 w | -500 w | -65.6 | -64.2 k |
+| sdl_xor2_1 | slow_1p08V_125C | -34.6 c | -37.7 c | -55.1 k | -55.1 k | -500 w | -500 w | -89.1 | -89.1 |
 
-With a slow rail the knee moves a long way. At 0.2 ns on the rail, sdl_and2_1's setup of AH rises to +39 ps at the typical corner, because the rail must start its ramp well before CLKB falls. Note that Liberty has no arc from an input rail to the outputs of these cells. A pair that arrives after CLKB falls, as a negative setup allows, delays the outputs by more than the clock arc, and OpenSTA does not see that delay.
+Settled at DC, the same search gave -150.0 ps for AH of sdl_xor2_1 at slow and -59.4 ps for its B rails. With a slow rail the knee moves a long way. At 0.2 ns on the rail, the setup of AH rises to +45 ps for both cells at typical, because the rail must start its ramp well before CLKB falls. Note that Liberty has no arc from an input rail to the outputs of these cells. A pair that arrives after CLKB falls, as a negative setup allows, delays the outputs by more than the clock arc, and OpenSTA does not see that delay.
 
 ### Named side states
 
@@ -89,31 +112,37 @@ A rail has two side states for each other pair, so the count grows as a power of
 
 The nine pairs of sdl_mcc4_1 give 256 side states a rail and 36864 searches. On its schematic netlist at the typical corner a search took 11 s on one core on average (36 searches at the first grid point, in one side state for each rail drawn with a fixed seed), so every side state would take about 112 hours. With one named side state for each of the 18 rails, in which the chain above the rail propagates, the 144 searches took 41 minutes (17 s a search, because more of them find a knee). In those states C0 and G0 must resolve 37.5 ps before CLKB falls, while the setups of the other rails lie between -14 and -128 ps. Note that a side state with PkH and GkH both high is no legal input of sdl_mcc4_1 and need not be named.
 
-sdl_mcc4_1 therefore names one side state for each rail, the one in which the rail's pair reaches `C4` through the longest run of the chain, and searches every rail at one point with `constraint_point 0.05 0.05`. That is 36 searches a corner, and Liberty gets 1 by 1 tables (`constraint_1x1`) for the cell, on the slews of the grid's first entry, which is also the point of the Verilog checks.
+sdl_mcc4_1 therefore names one side state for each rail, the one in which the rail's pair reaches `C4` through the longest run of the chain, and searches every rail at one point with `constraint_point 0.05 0.05`. Liberty gets 1 by 1 tables (`constraint_1x1`) for the cell, on the slews of the grid's first entry, which is also the point of the Verilog checks.
+
+Its 162 legal vectors would make as many clocked histories, so the arc list names two with `previous`: a carry generated at bit 0 and propagated to `C4`, and one killed there. They leave every carry node pair split one way and then the other, which sets the level at which each pair equalises. With the cold start and the DC-settled history, that is 36 tasks of 4 candidates a corner, and Liberty says so in a comment above the cell. A `previous` vector names both rails of every pair, resolved, and nothing else.
+
+Figures of sdl_mcc4_1 from the same run, in ps, with the marks above:
+
+| Rails | Setup, typ_1p20V_25C | Setup, slow_1p08V_125C | Hold, typ_1p20V_25C | Hold, slow_1p08V_125C |
+|---|---|---|---|---|
+| `C0H`, `C0L`, `G0H`, `G0L` | +18.6 to +21.6 k | +82.8 to +92.5 k | -101.6 to -103.1 | -144.4 k to -145.3 |
+| `G1H` to `G3L` | -28.4 to -71.3 k | -21.1 to -88.5 k | -82.8 to -103.1 | -114.1 to -146.9 |
+| `P0H`, `P0L` | -42.0 c, -37.1 c | -400 w | -500 w | -500 w |
+| `P1H`, `P1L` | -400 w | -400 w | -500 w | -500 w |
+| `P2H`, `P2L` | -103.1 c, -101.6 c | -400 w | -500 w | -500 w |
+| `P3H`, `P3L` | -57.8 c, -64.1 c | -273.4 k, -400 w | -500 w | -500 w |
+
+Settled at DC, C0 and G0 needed +6 to +9 ps at typical and +47 to +55 ps at slow, and every P rail but P0 at typical reached the window's end.
 
 ### Bench and second method
 
-Signoff runs `bench/constraints.tcl CELL` at both corners (benches `constraints_and2` and `constraints_xor2`). It reads the cell's setups and holds from the committed Liberty and runs every rail in every side state exactly at its table's first entry, and 30% short of it. Short means moved towards failure by 30% of the figure's size, so a setup of -10 ps is run 13 ps after CLKB falls. It prints `at_limit_peak`, the highest peak at the limits, and `short_least_peak`, the least over the knees of the worst side state's peak when short. Holds at the window's end are not run short, because nothing breaks there, and `window_bound` counts them.
+Signoff runs `bench/constraints.tcl CELL` at both corners (benches `constraints_and2` and `constraints_xor2`, and `constraints_mcc4` under `make drawn`). It reads the cell's setups and holds from the committed Liberty and runs every rail in every side state and every history exactly at its table's first entry, and 30% short of it. Short means moved towards failure by 30% of the figure's size, so a setup of -10 ps is run 13 ps after CLKB falls. It prints these figures:
 
-Figures from signoff's `spec` in `make all` on the commit that added this section:
+| Figure | Meaning | Row |
+|---|---|---|
+| `at_limit_peak` | the highest peak at the limits, settled at DC | `constraints_*_at_limit`, at most 0.1 |
+| `history_peak` | the highest peak at the limits after a cold start or a clocked evaluation | `constraints_*_histories`, at most 0.1 |
+| `short_least_peak` | the least, over the figures at a knee, of the highest peak over side states and histories when short | `constraints_*_short`, at least 0.1 |
+| `window_bound` | the count of figures at the window's end, which are not run short because nothing breaks there | none |
 
-| Bench | Corner | `at_limit_peak` (max 0.1) | `short_least_peak` (min 0.1) | `window_bound` |
-|---|---|---|---|---|
-| constraints_and2 | typ_1p20V_25C | 0.0991 | 0.109 | 2 |
-| constraints_and2 | slow_1p08V_125C | 0.0998 | 0.123 | 2 |
-| constraints_xor2 | typ_1p20V_25C | 0.0999 | 0.115 | 2 |
-| constraints_xor2 | slow_1p08V_125C | 0.1000 | 0.123 | 2 |
+A limit sits within the search's resolution of the knee of the history that sets it, so one of the two peaks lies just under 0.1 by design.
 
-The limits sit within the search's resolution of the knee, so `at_limit_peak` lies just under 0.1 by design. The xor2 figure at the slow corner is 0.09999.
-
-`make constraints` checks sdl_and2_1 at the typical corner by a second method. `bench/constraints_check.tcl` runs one deck for each of nine offsets around the Liberty figure (±24 ps), measures each offset on the waveforms from CLKB's 50% crossing to the rail's, takes the output that must stay low from the run furthest on the safe side, and interpolates where its peak crosses 0.1 of VDD. It fails when that knee lies more than 3 ps from Liberty's. It checks the setup of AH in both side states and the hold of BH with pair A high.
-
-| Figure | Liberty (ps) | Second method (ps) | Liberty less second (ps) |
-|---|---|---|---|
-| Setup of AH, worst of both side states | -10.9 | -12.3 | +1.4 |
-| Hold of BH, pair A high | -64.1 | -65.4 | +1.3 |
-
-Both Liberty figures lie on the safe side of the interpolated knee, by less than the search's resolution.
+`make constraints` checks sdl_xor2_1 at the slow corner by a second method, where the histories move the setups furthest. `bench/constraints_check.tcl` writes its own sources with absolute times for each history and runs one deck for each of nine offsets around the Liberty figure (±24 ps). It measures each offset on the waveforms from CLKB's 50% crossing to the rail's, takes the output that must stay low from the run furthest on the safe side and judges it from the measured CLKB fall on, and interpolates where its peak crosses 0.1 of VDD. A history whose peak stays under the limit over the whole sweep is safe there, and one that breaks throughout the sweep fails the check. The check takes the latest knee of each rail and kind over its points and fails when it lies more than 3 ps from Liberty's, or when no point has a knee. It sweeps the setup of AH in both side states after a cold start and with pair B low settled at DC, the setup of BH with pair A high settled at DC and after a clocked evaluation of AL and BL, and the hold of BH with pair A high settled at DC.
 
 The same target runs `bench/constraints_sta.tcl`, in which OpenSTA times two kit flip-flops on CLK that drive the pairs of one sdl_and2_1 through an inverter each (`tests/cases/constraints_demo.v`). CLKB falls 50 ps after CLK rises (`tests/cases/constraints_demo.sdc`), before the pairs can resolve. The target fails unless a setup is violated, and `tests/constraints.test` also runs it with CLKB falling 600 ps after CLK, where it must fail.
 

@@ -56,17 +56,17 @@ The bands give the two nodes of a pair different neighbours. `nkh` lies beside t
 
 ## Timing
 
-The figures come from the characterised Liberty in `lib/` at commit 5763733, at a 0.05 ns CLKB slew and 3 fF on the output. Each clock arc holds in the one state that the arc list names for it, a carry generated or killed at bit 0 and propagated to `C4`.
+The delays come from the characterised Liberty in `lib/` at commit 5763733, and the setups and holds from `make char` with the characteriser of 3b0b417, at a 0.05 ns CLKB slew and 3 fF on the output. Each clock arc holds in the one state that the arc list names for it, a carry generated or killed at bit 0 and propagated to `C4`.
 
 | Figure | Typical | Slow |
 |---|---|---|
 | CLKB falling to `C4H` rising (ps) | 135 | 215 |
 | CLKB falling to `C4H` rising, 20 fF (ps) | 368 | 592 |
-| Setup of `C0` and `G0` rails (ps) | +6 to +9 | +47 to +55 |
-| Setup of `G1` to `G3` rails (ps) | -34 to -77 | -31 to -95 |
-| Hold of `C0` and `G` rails (ps) | -83 to -103 | -114 to -145 |
+| Setup of `C0` and `G0` rails (ps) | +19 to +22 | +83 to +93 |
+| Setup of `G1` to `G3` rails (ps) | -28 to -71 | -21 to -89 |
+| Hold of `C0` and `G` rails (ps) | -83 to -103 | -114 to -147 |
 
-A positive setup means that the rail must rise before CLKB falls. `make drawn` runs the setup and hold bench of `bench/constraints.tcl` on the cell under `signoff sim` (`constraints_mcc4` in `signoff/sdl_mcc4_1_drawn.toml`): with each rail exactly at its Liberty figure in its named side state, the output that must stay low peaks at 0.0999 of VDD at typical and 0.1000 at slow (at most 0.1), and 30% short of the figures at a knee it reaches at least 0.101 and 0.106 (at least 0.1), at 536bb4c with the bench added. The P rails reach the end of their search window (setup -400 ps, hold -500 ps) except `P0H` and `P0L` at typical (-55 and -47 ps). Pin capacitance is 0.8 to 1.0 fF on the C and G rails, 2.4 to 2.6 fF on the P rails, which gate two pass devices each, and 18.9 fF on CLKB, four times a frame's.
+A positive setup means that the rail must rise before CLKB falls. Each setup and hold is the worst over the rail's named side state settled at DC, after a cold start and after a clocked evaluation of either vector of the arc list's `previous` (the characterisation guide, Setup and hold). A clocked evaluation sets the C0 and G rails. `make drawn` runs the setup and hold bench of `bench/constraints.tcl` on the cell under `signoff sim` (`constraints_mcc4` in `signoff/sdl_mcc4_1_drawn.toml`) and holds its three rows at both corners. The P rails reach the end of their search window (setup -400 ps, hold -500 ps) except `P0`, `P2` and `P3` at typical, where the cold start sets them (-37 to -103 ps), and `P3H` at slow (-273 ps). Pin capacitance is 0.8 to 1.0 fF on the C and G rails, 2.4 to 2.6 fF on the P rails, which gate two pass devices each, and 18.9 fF on CLKB, four times a frame's.
 
 The output pull-ups are half those of `sdl_xor2_1`, so the delay grows fast with load. At the slow corner with 50 fF, `C4H` had not settled when the 2 ns evaluate phase of the characteriser ended, so the next precharge edge started from a lower level and its delay read 22% short of signoff's. The arc list therefore stops the load grid at 20 fF (`max_load 0.02`), which is also the outputs' `max_capacitance`, and you should keep the carry outputs local.
 
