@@ -11,7 +11,7 @@ This library holds dual-rail pseudo-dynamic (SDL) cells for the IHP SG13G2 proce
 | `sdl_mcc4_1` (not signed off yet) | SDL | four-bit Manchester carry: `C(k+1) = Pk ? Ck : Gk`, both rails low while `CLKB` is high | `CLKB` | 36 | 130.64 |
 | `sdl_cmpg_1` | completion generator | `CMP = !(CLK·(QH + QL))` | `CLK` | 5 | 18.14 |
 
-All four are clean in the kit's DRC, LVS and abutment in all four orientations, give every pin two on-grid access points and keep at least half their Metal2 tracks free, and are characterised at `typ_1p20V_25C` and `slow_1p08V_125C` (`lib/`). The first three are signed off and placed and routed beside kit cells in the library block at a placement density of 0.70, whose timing is in `doc/report.md`. `sdl_mcc4_1` passes signoff's drawn and logic checks (`make drawn`), but its Liberty does not yet pass signoff's `arcs` check, which also takes longer than CI allows, so it waits outside the signed library and the block. Every other cell, slice, bench and view of the plan is listed in `signoff/pending` until it exists. The template is described in `doc/template.md`, the characteriser in `doc/characterisation.md`, the carry cell's chain topology in `doc/mcc4.md` and the precharge level bench in `doc/benches.md`.
+All four are clean in the kit's DRC, LVS and abutment in all four orientations, give every pin two on-grid access points and keep at least half their Metal2 tracks free, and are characterised at `typ_1p20V_25C` and `slow_1p08V_125C` (`lib/`). The first three are signed off and placed and routed beside kit cells in the library block at a placement density of 0.70, whose timing is in `doc/report.md`. OpenSTA and the Verilog delays do not time an SDL gate whose resolved input pair feeds a gate that still precharges, because the overlap current that the precharging gate draws from that pair is in no Liberty figure, so in the SDL slice `C1` to `C3` and `S1` to `S3` arrive far later than OpenSTA reports and the slice must be timed by simulation (`doc/slice_sdl.md`). `sdl_mcc4_1` passes signoff's drawn and logic checks (`make drawn`), but its Liberty does not yet pass signoff's `arcs` check, which also takes longer than CI allows, so it waits outside the signed library and the block. Every other cell, slice, bench and view of the plan is listed in `signoff/pending` until it exists. The template is described in `doc/template.md`, the characteriser in `doc/characterisation.md`, the carry cell's chain topology in `doc/mcc4.md` and the precharge level bench in `doc/benches.md`.
 
 ## Use
 

@@ -19,7 +19,7 @@ A CMPG evaluates while its `CLK` is high, so the slice makes `CLK` from `CLKB` w
 | Port | Direction | Function |
 |---|---|---|
 | `AkH`, `AkL`, `BkH`, `BkL` (k = 0 to 3) | input | operand pairs, empty or resolved while `CLKB` is high |
-| `C0H`, `C0L` | input | carry-in pair, resolved while `CLKB` is high |
+| `C0H`, `C0L` | input | carry-in pair, resolved while `CLKB` is high and kept resolved until `CMPS0` and `CMP1` have risen after `CLKB` rises, because `sum_0` and `carry` evaluate until then |
 | `CLKB` | input | precharge while high, evaluate while low |
 | `SkH`, `SkL` (k = 0 to 3) | output | sum pairs, both low in precharge |
 | `C4H`, `C4L` | output | carry-out pair, both low in precharge |
@@ -91,5 +91,5 @@ The machine was shared with other jobs during every run (load average 2 to 9 on 
 
 - With a 20 ps step, ngspice stopped at a rising edge of `CLKB` with "Timestep too small" at 176.4 ns and 190.4 ns at typical (with a PULSE and a PWL clock) and at 130.5 ns at slow, both times. The same decks with a 19 ps step ran to the end, but the cause was not found, so a 19 ps step is no proof against it. ngspice still exits with 0 after "tran simulation(s) aborted", and neither that line nor the one before it held "error" or "fatal", the only words that `spice::run` in `scripts/spice.tcl` looked for; it now fails on the aborted line too.
 - `CMP1` falls about 315 ps after `P0` resolves at typical, because `done_carry` drives the 18.9 fF `CLKB` pin of the carry cell (Liberty gives 132 ps from `QH` to `CMP` at 3 fF).
-- `C1` to `C3` resolve about 680 to 800 ps after `CMP1` at typical, against 230 ps for `C4`. Their sum XOR2 still precharges while `Pk` is resolved on its A side, so its tree and N3 join `CkH` to `CkL`, and the carry cell's 0.42 um output pull-ups work against the other rail's pull-down until `CMPSk` falls, 490 to 540 ps later. On the slowest pair, 1.46 ns of the 1.90 ns pass between `CMP1` falling and the last sum rail rising.
+- `C1` to `C3` resolve about 680 to 800 ps after `CMP1` at typical, against 230 ps for `C4`. Their sum XOR2 still precharges while `Pk` is resolved on its A side, so its tree and N3 join `CkH` to `CkL`, and the carry cell's 0.42 um output pull-ups work against the other rail's pull-down until `CMPSk` falls, 490 to 540 ps later. On the slowest pair, 1.46 ns of the 1.90 ns pass between `CMP1` falling and the last sum rail rising. OpenSTA and the Verilog delays do not see this, because the overlap current of a precharging gate is in no Liberty figure, so they report `C1` to `C3` and `S1` to `S3` far earlier than they arrive, and you must time the slice by simulation, as the prototype does.
 - The wrong rail peak from `CLKB` falling is past the 0.1 of VDD of `slice_sdl_wrong_rail` at both corners. It is the bump of the stage-1 outputs in their first 110 ps, while both output inverters of a frame conduct as `vdd_v` comes up. From 300 ps after each gate's clock, the window of the two-load bench, it stays under 0.1. The testbench must state which window the row takes.
