@@ -284,47 +284,35 @@ proc char::check_sides {pairs rail states} {
     if {$own eq ""} {
         error "sides of $rail: $rail is no rail of a pair"
     }
+    set others [lsearch -all -inline -not -exact $pairs $own]
     foreach state $states {
-        set others {}
-        foreach pair $pairs {
-            if {$pair eq $own} continue
-            lassign $pair high low
-            lappend others $high $low
-            foreach pin $pair {
-                if {![dict exists $state $pin]} {
-                    error "sides of $rail: state '$state' does not name $pin"
-                }
-            }
-            if {[list [dict get $state $high] [dict get $state $low]] ni {{1 0} {0 1}}} {
-                error "sides of $rail: state '$state' leaves the pair $high $low unresolved"
-            }
-        }
-        foreach pin [dict keys $state] {
-            if {$pin ni $others} {
-                error "sides of $rail: state '$state' names $pin, which is no rail of another pair"
-            }
-        }
+        char::check_resolved $others $state "sides of $rail: state" "another pair"
     }
 }
 
 # A previous vector resolves every pair and names no other pin
 proc char::check_vector {pairs vector} {
+    char::check_resolved $pairs $vector "previous vector" "a pair"
+}
+
+# A state that names both rails of each given pair, one of them high, and no other pin
+proc char::check_resolved {pairs state what whose} {
     set rails {}
     foreach pair $pairs {
         lassign $pair high low
         lappend rails $high $low
         foreach pin $pair {
-            if {![dict exists $vector $pin]} {
-                error "previous vector '$vector' does not name $pin"
+            if {![dict exists $state $pin]} {
+                error "$what '$state' does not name $pin"
             }
         }
-        if {[list [dict get $vector $high] [dict get $vector $low]] ni {{1 0} {0 1}}} {
-            error "previous vector '$vector' leaves the pair $high $low unresolved"
+        if {[list [dict get $state $high] [dict get $state $low]] ni {{1 0} {0 1}}} {
+            error "$what '$state' leaves the pair $high $low unresolved"
         }
     }
-    foreach pin [dict keys $vector] {
+    foreach pin [dict keys $state] {
         if {$pin ni $rails} {
-            error "previous vector '$vector' names $pin, which is no rail of a pair"
+            error "$what '$state' names $pin, which is no rail of $whose"
         }
     }
 }
