@@ -70,8 +70,8 @@ The plan went through one design review before any design work (findings R1 to R
 
        ``make unresolved`` finds the 50 ps case by a second method at each corner. It sweeps ``AH`` about the edge, times each run on its waveforms from the 50% point of ``CLKB`` to that of ``AH``, interpolates the peak at 50 ps and holds it within 10% of the bench (0.1930 against 0.1935 at typical, 0.0869 against 0.0869 at slow).
      - high
-     - The Verilog model gives X on both outputs while ``CLKB`` is low and any pair is empty or both-high. Liberty is to carry a setup of every SDL input to ``CLKB`` falling and a hold to ``CLKB`` rising.
-     - The Verilog half is in ``cells/sdl_and2_1/sdl_and2_1.v`` and ``tests/verilog.test``. The stretch row ``unresolved_early`` keeps the bench in every ``signoff run``. The Liberty constraints are not built yet.
+     - The Verilog model gives X on both outputs while ``CLKB`` is low and any pair is empty or both-high. Liberty carries a setup of every SDL input to ``CLKB`` falling and a hold to ``CLKB`` rising (row G3).
+     - The Verilog half is in ``cells/sdl_and2_1/sdl_and2_1.v`` and ``tests/verilog.test``. The stretch row ``unresolved_early`` keeps the bench in every ``signoff run``. The Liberty constraints have a bench of their own (row G3).
    * - C2
      - The plan left the order of the 256 operand pairs open. A nested loop toggles about 2 of 8 operand bits per addition against 4 for independent operands, so the static slices' energy per addition would read about half of normal beside SDL.
      - medium

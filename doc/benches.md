@@ -202,4 +202,4 @@ The nearest kit cell stands beside the size, delay and energy figures: sg13g2_an
 
 A Liberty file that the run read must have the hash that the report gives it. A run with `--only spec` reads no Liberty, so the file must then be the one of the run's commit. The generator stops with an error, and leaves no page, when a file, a bench log, a figure, a Liberty group or an overlap state that a page needs is missing or garbled, or when the width figures differ between the corners. A bench that the run does not hold also stops it, unless `signoff/pending` lists `plan:bench:BENCH`, and the page then gives that reason in place of the figures. Signoff runs a command bench only when a spec row reads one of its figures, so the delay bench has stretch rows on its CLKB figures for the datasheets.
 
-The pages in `doc/datasheets/` come from `.ci/run` on a fresh clone of commit 61bf97b, whose `make test` ran `signoff run signoff/sdl.toml` whole and then `make datasheets` in 4.6 s. `tests/datasheets.test` checks a page of a small run of its own by hand and runs the generator on missing and garbled inputs.
+The pages in `doc/datasheets/` come from `.ci/run` on a fresh clone of commit 0c649fc, whose `make test` ran `signoff run signoff/sdl.toml` whole and then `make datasheets` in 5.9 s. `tests/datasheets.test` checks a page of a small run of its own by hand and runs the generator on missing and garbled inputs.

@@ -81,13 +81,13 @@ The equalised node pair floats while CLKB is high. When another pair resolves du
 
 The previous vectors are every pair resolved either way, four for a two-pair cell, unless the arc list names them with `previous`. Every edge of a history takes 50 ps from 20% to 80%, and the outputs are judged from the measured CLKB fall on, because a previous evaluation raises them before it. The target rail of a hold run resolves with the other pairs.
 
-The cold start sets the setups of the A rails, because their pass gates tie the node pair to the B rails as they rise. A clocked evaluation sets the setups of the B rails. The holds hardly depend on the history, since the latch has resolved long before CLKB rises. In sdl_mcc4_1, a clocked evaluation sets the C0 and G rails and the cold start most P rails that have a knee.
+In the two-pair cells the cold start sets the setups of the A rails and a clocked evaluation those of the B rails, while the holds move by no more than the search's resolution. In sdl_mcc4_1, a clocked evaluation sets the C0 and G rails and the cold start most P rails that have a knee.
 
 ### Search
 
 A task is one rail, kind and grid point, and its candidates are every side state in every history, 12 for a two-pair cell and 4 for sdl_mcc4_1. Each round is one ngspice deck that runs one job for each open task in the control language. A job halves the window of one candidate nine times, so it ends within 1.6 ps of the knee and keeps the safe end. It then runs every other candidate once at that knee, or at the window's far end where nothing breaks. When one of them breaks the limit there, the next round searches the one with the highest peak between the window's safe end and that knee, to the same resolution, and checks the rest again. A task ends when no candidate breaks at its knee. That is the earliest knee of all its candidates as long as each peak rises with the offset, and a task that still breaks after as many searches as it has candidates stops with an error.
 
-The first grid point starts from the first side state settled at DC. Every other grid point starts from the candidate that the first point found worst, so that most of its tasks end in one round. The setup window runs from 400 ps before CLKB falls to 400 ps after it, and the hold window from 500 ps before CLKB rises to 300 ps after it, with CLKB low for 1.5 ns. A search stops with an error when the safe end already breaks the limit. The longest time step is 10 ps. On sdl_xor2_1 at slow it moved no peak by more than 0.0003 of VDD against 2 ps, less than 0.5 ps of a knee, and it runs three times as fast.
+The first grid point starts from the first side state settled at DC. Every other grid point starts from the candidate that the first point found worst, so that most of its tasks end in one round. The setup window runs from 400 ps before CLKB falls to 400 ps after it, and the hold window from 500 ps before CLKB rises to 300 ps after it, with CLKB low for 1.5 ns. A search stops with an error when the safe end already breaks the limit. The longest time step is 10 ps. In 15 scratch runs of the bench's deck on sdl_xor2_1 at slow (the setup of AH at five offsets in three histories, not kept in the repository), it moved no peak by more than 0.0003 of VDD against 2 ps, less than 0.5 ps of a knee, and ran 2.8 times as fast.
 
 Each output carries 3 fF. The tables are 2 by 2, over the rail's slew (`index_1`) and CLKB's slew (`index_2`), both 0.05 and 0.2 ns from 20% to 80%. The Verilog `$setup` and `$hold` limits are the tables' first entry, at 0.05 ns on both. Every one of these limits of sdl_and2_1 and sdl_xor2_1 is negative. The Verilog standard allows negative limits only in `$setuphold` and `$recrem`, so a simulator that follows it may reject these checks or take them as 0. Icarus Verilog, the only simulator here, ignores timing checks with a warning, and no bench here runs them.
 
@@ -104,7 +104,7 @@ Figures at 0.05 ns on both slews, in ps, from `make char` with the characteriser
 | sdl_xor2_1 | typ_1p20V_25C | -11.3 c | -12.1 c | -48.2 k | -47.4 k | -500 w | -500 w | -65.6 | -64.2 k |
 | sdl_xor2_1 | slow_1p08V_125C | -34.6 c | -37.7 c | -55.1 k | -55.1 k | -500 w | -500 w | -89.1 | -89.1 |
 
-Settled at DC, the same search gave -150.0 ps for AH of sdl_xor2_1 at slow and -59.4 ps for its B rails. With a slow rail the knee moves a long way. At 0.2 ns on the rail, the setup of AH rises to +45 ps for both cells at typical, because the rail must start its ramp well before CLKB falls. Note that Liberty has no arc from an input rail to the outputs of these cells. A pair that arrives after CLKB falls, as a negative setup allows, delays the outputs by more than the clock arc, and OpenSTA does not see that delay.
+The Liberty of 70b9ce8, searched settled at DC alone, gave -150.0 ps for AH of sdl_xor2_1 at slow and -59.4 ps for its B rails. With a slow rail the knee moves a long way. At 0.2 ns on the rail, the setup of AH rises to +45 ps for both cells at typical, because the rail must start its ramp well before CLKB falls. Note that Liberty has no arc from an input rail to the outputs of these cells. A pair that arrives after CLKB falls, as a negative setup allows, delays the outputs by more than the clock arc, and OpenSTA does not see that delay.
 
 ### Named side states
 
@@ -114,7 +114,7 @@ The nine pairs of sdl_mcc4_1 give 256 side states a rail and 36864 searches. On 
 
 sdl_mcc4_1 therefore names one side state for each rail, the one in which the rail's pair reaches `C4` through the longest run of the chain, and searches every rail at one point with `constraint_point 0.05 0.05`. Liberty gets 1 by 1 tables (`constraint_1x1`) for the cell, on the slews of the grid's first entry, which is also the point of the Verilog checks.
 
-Its 162 legal vectors would make as many clocked histories, so the arc list names two with `previous`: a carry generated at bit 0 and propagated to `C4`, and one killed there. They leave every carry node pair split one way and then the other, which sets the level at which each pair equalises. With the cold start and the DC-settled history, that is 36 tasks of 4 candidates a corner, and Liberty says so in a comment above the cell. A `previous` vector names both rails of every pair, resolved, and nothing else.
+Its 162 legal vectors would make as many clocked histories, so the arc list names two with `previous`: a carry generated at bit 0 and propagated to `C4`, and one killed there. They are chosen by reasoning, because they leave every carry node pair split one way and then the other before it equalises. The other 160 vectors are not run. With the cold start and the DC-settled history, that is 36 tasks of 4 candidates a corner, and Liberty says so in a comment above the cell. A `previous` vector names both rails of every pair, resolved, and nothing else.
 
 Figures of sdl_mcc4_1 from the same run, in ps, with the marks above:
 
@@ -127,7 +127,7 @@ Figures of sdl_mcc4_1 from the same run, in ps, with the marks above:
 | `P2H`, `P2L` | -103.1 c, -101.6 c | -400 w | -500 w | -500 w |
 | `P3H`, `P3L` | -57.8 c, -64.1 c | -273.4 k, -400 w | -500 w | -500 w |
 
-Settled at DC, C0 and G0 needed +6 to +9 ps at typical and +47 to +55 ps at slow, and every P rail but P0 at typical reached the window's end.
+In the Liberty of 70b9ce8, searched settled at DC alone, C0 and G0 needed +6 to +9 ps at typical and +47 to +55 ps at slow, and every P rail but P0 at typical reached the window's end.
 
 ### Bench and second method
 
@@ -140,9 +140,37 @@ Signoff runs `bench/constraints.tcl CELL` at both corners (benches `constraints_
 | `short_least_peak` | the least, over the figures at a knee, of the highest peak over side states and histories when short | `constraints_*_short`, at least 0.1 |
 | `window_bound` | the count of figures at the window's end, which are not run short because nothing breaks there | none |
 
-A limit sits within the search's resolution of the knee of the history that sets it, so one of the two peaks lies just under 0.1 by design.
+Figures from signoff's `spec` and `make drawn` in `.ci/run` on a fresh clone of 0c649fc:
 
-`make constraints` checks sdl_xor2_1 at the slow corner by a second method, where the histories move the setups furthest. `bench/constraints_check.tcl` writes its own sources with absolute times for each history and runs one deck for each of nine offsets around the Liberty figure (±24 ps). It measures each offset on the waveforms from CLKB's 50% crossing to the rail's, takes the output that must stay low from the run furthest on the safe side and judges it from the measured CLKB fall on, and interpolates where its peak crosses 0.1 of VDD. A history whose peak stays under the limit over the whole sweep is safe there, and one that breaks throughout the sweep fails the check. The check takes the latest knee of each rail and kind over its points and fails when it lies more than 3 ps from Liberty's, or when no point has a knee. It sweeps the setup of AH in both side states after a cold start and with pair B low settled at DC, the setup of BH with pair A high settled at DC and after a clocked evaluation of AL and BL, and the hold of BH with pair A high settled at DC.
+| Bench | Corner | `at_limit_peak` | `history_peak` | `short_least_peak` | `window_bound` |
+|---|---|---|---|---|---|
+| `constraints_and2` | typ_1p20V_25C | 0.09166 | 0.09943 | 0.1132 | 2 |
+| `constraints_and2` | slow_1p08V_125C | 0.09948 | 0.09993 | 0.1199 | 2 |
+| `constraints_xor2` | typ_1p20V_25C | 0.09881 | 0.09973 | 0.1124 | 2 |
+| `constraints_xor2` | slow_1p08V_125C | 0.09961 | 0.09977 | 0.1209 | 2 |
+| `constraints_mcc4` | typ_1p20V_25C | 0.09924 | 0.09998 | 0.103 | 10 |
+| `constraints_mcc4` | slow_1p08V_125C | 0.09963 | 0.09997 | 0.1044 | 15 |
+
+A limit sits within the search's resolution of the knee of the history that sets it, so one of the two peaks lies just under 0.1 by design. Against the Liberty of 70b9ce8, searched settled at DC alone, scratch runs of `signoff sim` gave `history_peak` 0.113 and 0.144 (sdl_and2_1, typical and slow) and 0.137 and 0.295 (sdl_xor2_1) with this bench, and 0.206 and 0.118 (sdl_mcc4_1) with the bench of c6d6303, which took a 2 ps step.
+
+`make constraints` checks sdl_xor2_1 at the slow corner by a second method, where the histories move the setups furthest. `bench/constraints_check.tcl` writes its own sources with absolute times for each history and runs one deck for each of nine offsets around the Liberty figure (±24 ps). It measures each offset on the waveforms from CLKB's 50% crossing to the rail's, takes the output that must stay low from the run furthest on the safe side and judges it from the measured CLKB fall on, and interpolates where its peak crosses 0.1 of VDD. A history whose peak stays under the limit over the whole sweep is safe there, and one that breaks throughout the sweep fails the check. The check takes the latest knee of each rail and kind over its points and fails when it lies more than 3 ps from Liberty's, or when no point has a knee. It sweeps the setup of AH in both side states after a cold start and with pair B low settled at DC, the setup of BH with pair A high settled at DC and after a clocked evaluation of AL and BL, and the hold of BH with pair A high settled at DC. Results of the same run:
+
+| Point | Knee of the second method (ps) |
+|---|---|
+| Setup of AH, pair B high, cold start | -36.2 |
+| Setup of AH, pair B low, cold start | -35.2 |
+| Setup of AH, pair B low, settled at DC | safe throughout the sweep |
+| Setup of BH, pair A high, settled at DC | -59.6 |
+| Setup of BH, pair A high, after AL and BL | -55.7 |
+| Hold of BH, pair A high, settled at DC | -89.6 |
+
+| Figure | Liberty (ps) | Second method, worst point (ps) | Liberty less second (ps) |
+|---|---|---|---|
+| Setup of AH | -34.6 | -35.2 | +0.7 |
+| Setup of BH | -55.1 | -55.7 | +0.6 |
+| Hold of BH | -89.1 | -89.6 | +0.5 |
+
+Every Liberty figure lies on the safe side of the interpolated knee, by less than the search's resolution.
 
 The same target runs `bench/constraints_sta.tcl`, in which OpenSTA times two kit flip-flops on CLK that drive the pairs of one sdl_and2_1 through an inverter each (`tests/cases/constraints_demo.v`). CLKB falls 50 ps after CLK rises (`tests/cases/constraints_demo.sdc`), before the pairs can resolve. The target fails unless a setup is violated, and `tests/constraints.test` also runs it with CLKB falling 600 ps after CLK, where it must fail.
 

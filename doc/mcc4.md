@@ -66,7 +66,7 @@ The delays come from the characterised Liberty in `lib/` at commit 5763733, and 
 | Setup of `G1` to `G3` rails (ps) | -28 to -71 | -21 to -89 |
 | Hold of `C0` and `G` rails (ps) | -83 to -103 | -114 to -147 |
 
-A positive setup means that the rail must rise before CLKB falls. Each setup and hold is the worst over the rail's named side state settled at DC, after a cold start and after a clocked evaluation of either vector of the arc list's `previous` (the characterisation guide, Setup and hold). A clocked evaluation sets the C0 and G rails. `make drawn` runs the setup and hold bench of `bench/constraints.tcl` on the cell under `signoff sim` (`constraints_mcc4` in `signoff/sdl_mcc4_1_drawn.toml`) and holds its three rows at both corners. The P rails reach the end of their search window (setup -400 ps, hold -500 ps) except `P0`, `P2` and `P3` at typical, where the cold start sets them (-37 to -103 ps), and `P3H` at slow (-273 ps). Pin capacitance is 0.8 to 1.0 fF on the C and G rails, 2.4 to 2.6 fF on the P rails, which gate two pass devices each, and 18.9 fF on CLKB, four times a frame's.
+A positive setup means that the rail must rise before CLKB falls. Each setup and hold is the worst over the rail's named side state settled at DC, after a cold start and after a clocked evaluation of either vector of the arc list's `previous` (the characterisation guide, Setup and hold). A clocked evaluation sets the C0 and G rails. `make drawn` runs the setup and hold bench of `bench/constraints.tcl` on the cell under `signoff sim` (`constraints_mcc4` in `signoff/sdl_mcc4_1_drawn.toml`) and holds its three rows at both corners: in `.ci/run` on a fresh clone of 0c649fc the highest peak at the limits is 0.09924 of VDD at typical and 0.09963 at slow settled at DC, and 0.09998 and 0.09997 in the other histories, and 30% short of the figures at a knee it reaches at least 0.103 and 0.104. The P rails reach the end of their search window (setup -400 ps, hold -500 ps) except `P0`, `P2` and `P3` at typical, where the cold start sets them (-37 to -103 ps), and `P3H` at slow (-273 ps). Pin capacitance is 0.8 to 1.0 fF on the C and G rails, 2.4 to 2.6 fF on the P rails, which gate two pass devices each, and 18.9 fF on CLKB, four times a frame's.
 
 The output pull-ups are half those of `sdl_xor2_1`, so the delay grows fast with load. At the slow corner with 50 fF, `C4H` had not settled when the 2 ns evaluate phase of the characteriser ended, so the next precharge edge started from a lower level and its delay read 22% short of signoff's. The arc list therefore stops the load grid at 20 fF (`max_load 0.02`), which is also the outputs' `max_capacitance`, and you should keep the carry outputs local.
 

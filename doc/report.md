@@ -34,4 +34,4 @@ Past the limit: stage 2 in cycle 1 (+36.3%). The miss stands in `signoff/pending
 
 While the first stage still precharges, its resolved pairs meet through the pass-gate tree and N3, so the rails that drive it also carry a resistive load. The current into `BL` of the first stage peaks at 30 uA in the path, where the stage's CMP falls within its completion margin. A copy of the stage held in precharge on the same rails settles at 61 uA, the overlap current that flows for as long as the CMP stays high. Liberty holds this pin only as its 0.69 fF (`lib/sdl_typ_1p20V_25C.lib`).
 
-These figures come from make on commit 61bf97b, 2026-12-20.
+These figures come from make on commit 0c649fc, 2026-12-21.

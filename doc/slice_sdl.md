@@ -75,7 +75,7 @@ Results on the extracted slice of 46f88c9, one ngspice thread each, in scratch r
 | slowest pair, `CLKB` to its last output rail | 1 + 15, 1903 ps | 1 + 15, 2876 ps |
 | stage-1 pair that resolves last | `P0` in all 256 cycles | `P0` in all 256 cycles |
 
-Two threads gain little (see below), so the two corners run side by side on the two cores, one thread each, and the testbench would take about 33 minutes of wall time. CI has about 20 minutes left of its 60, so the testbench does not fit as it stands.
+Two threads gain little (see below), so the two corners run side by side on the two cores, one thread each, and the testbench would take about 33 minutes of wall time. CI has about 11 minutes left of its 60 at 0c649fc (`doc/budget.md`), so the testbench does not fit as it stands.
 
 The cost is set by the number of time points and by the RC network, and much less by the period. The same deck of 16 pairs at typical with a 20 ps step took 80 s with a 3.0 ns period and 66 s with 2.5 ns. These runs at typical, and the slow corner where it was run, show what the other levers give:
 
