@@ -364,6 +364,7 @@ proc constraints::first_job {task start} {
         halvings $constraints::halvings checks $checks]
 }
 
+# Indices 0 to COUNT - 1
 proc constraints::indices {count} {
     set list {}
     for {set index 0} {$index < $count} {incr index} {lappend list $index}
@@ -472,14 +473,16 @@ proc constraints::settle_job {task job outcome} {
             the rail that must stay low reaches [format %.3f [dict get $outcome safe_peak]] of VDD at the safe end of the window"
     }
 
-    # the knee keeps the safe end of the last interval; with nothing broken, the far end
+    # the knee keeps the safe end of the last interval; with nothing broken, the far end,
+    # which is the window's only in a task's first search
+    lassign [dict get $constraints::windows [dict get $task kind]] safe far
     if {[dict get $outcome unsafe_peak] > $limit} {
         set offset [dict get $outcome lo]
         set bound knee
         set resolution [expr {abs([dict get $outcome hi] - [dict get $outcome lo])}]
     } else {
         set offset [dict get $job unsafe]
-        set bound window
+        set bound [expr {$offset == $far ? "window" : "knee"}]
         set resolution 0.0
     }
     dict set task found [dict create state [dict get $search state] history [dict get $search history name] \
@@ -501,7 +504,6 @@ proc constraints::settle_job {task job outcome} {
         error "[dict get $task kind] of [dict get $task pin]: a check still breaks after [dict get $task rounds] searches,\
             so the peak does not rise with the offset"
     }
-    lassign [dict get $constraints::windows [dict get $task kind]] safe
     set checks [lsearch -all -inline -not -exact [constraints::indices [llength $candidates]] $worst]
     set next [dict create task [dict get $job task] candidate $worst safe $safe unsafe $offset \
         halvings [constraints::halvings $safe $offset] checks $checks]

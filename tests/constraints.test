@@ -203,6 +203,12 @@ test settle-window {a far end at exactly the limit leaves the window's end} -bod
     list [dict get $task found bound] [format %g [dict get $task found offset]] [format %g [constraints::value setup [dict get $task found offset]]]
 } -result {window 4e-10 -4e-10}
 
+test settle-later-search-safe {a later search whose far end, an earlier knee, does not break keeps that knee} -body {
+    set job [dict create task 0 candidate 1 safe -400e-12 unsafe 100e-12 halvings 9 checks {0 2}]
+    lassign [constraints::settle_job [two_task] $job [outcome 0.01 0.1 -400e-12 100e-12 {0 0.05 2 0.05}]] task next
+    list [dict get $task found bound] [format %g [dict get $task found offset]] [dict get $task found history] $next
+} -result {knee 1e-10 cold {}}
+
 test settle-check-breaks {a check just past the limit is searched next, from the safe end to the knee} -body {
     set job [constraints::first_job [two_task] 0]
     lassign [constraints::settle_job [two_task] [dict merge $job {task 3}] [outcome 0.01 0.5 100e-12 101.5e-12 {1 0.1001 2 0.1}]] task next
