@@ -142,18 +142,13 @@ proc bench::at_window {kind value} {
     return [expr {abs($value - [constraints::value $kind $far]) < 0.05e-12}]
 }
 
-# Every run of the bench: each constraint at its value and short of it, in each side state
-# and each history
+# Runs at each constraint in each side state and each history
 proc bench::plan {spec constraints} {
     set runs {}
     set searches [constraints::searches $spec]
     set histories [constraints::histories $spec]
     foreach constraint $constraints {
         dict with constraint {}
-        set cases [list at 0]
-        if {![bench::at_window $kind $value]} {
-            lappend cases short $bench::short
-        }
 
         # the side states of this rail, with the table's first slews
         foreach search $searches {
@@ -163,10 +158,7 @@ proc bench::plan {spec constraints} {
             foreach history $histories {
                 dict set search history $history
                 if {[bench::seen $runs $search]} continue
-                foreach {case share} $cases {
-                    lappend runs [dict merge $search [dict create case $case value $value \
-                        offset [bench::offset $kind $value $share]]]
-                }
+                lappend runs [dict merge $search [dict create case at value $value offset [bench::offset $kind $value 0]]]
             }
         }
     }
@@ -174,6 +166,26 @@ proc bench::plan {spec constraints} {
         error "no setup or hold to run"
     }
     return $runs
+}
+
+# Short runs: each constraint at a knee, moved towards failure by the short share, in the
+# side state and history whose peak at the constraint is highest, the one nearest its knee
+proc bench::short_runs {runs peaks} {
+    set worst [dict create]
+    foreach run $runs peak $peaks {
+        if {[dict get $run case] ne "at" || [bench::at_window [dict get $run kind] [dict get $run value]]} continue
+        set name [dict get $run kind]_[dict get $run pin]
+        if {![dict exists $worst $name] || $peak > [lindex [dict get $worst $name] 1]} {
+            dict set worst $name [list $run $peak]
+        }
+    }
+    set shorts {}
+    dict for {name pair} $worst {
+        set run [lindex $pair 0]
+        lappend shorts [dict replace $run case short \
+            offset [bench::offset [dict get $run kind] [dict get $run value] $bench::short]]
+    }
+    return $shorts
 }
 
 # The figures of the runs' peaks: dict name -> value. The runs settled at DC give
@@ -266,6 +278,13 @@ proc bench::main {root cell} {
     puts "constraints bench: $cell at $env(SIGNOFF_CORNER), [llength $found] constraints from $liberty"
     set runs [bench::plan $spec $found]
     set peaks [bench::simulate $cell $spec $env(SIGNOFF_VDD) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_DIR)/sim $runs]
+
+    # short of each knee, in its worst side state and history alone
+    set shorts [bench::short_runs $runs $peaks]
+    if {[llength $shorts] > 0} {
+        lappend peaks {*}[bench::simulate $cell $spec $env(SIGNOFF_VDD) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_DIR)/short $shorts]
+        lappend runs {*}$shorts
+    }
     dict for {name value} [bench::figures $runs $peaks] {
         puts "$name = [format %.4g $value]"
     }

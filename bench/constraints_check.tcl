@@ -139,7 +139,7 @@ proc check::point {root folder vdd liberty_value kind pin side history} {
             "cqh QH 0 $check::load" "cql QL 0 $check::load"]
         lappend lines {*}[check::sources $vdd $kind $pin $side $offset $history]
         lappend lines ".options method=gear maxord=2" ".control" "set wr_singlescale" "set wr_vecnames" \
-            "tran 0.5p $stop 0 1p" "wrdata run.txt v(clkb) $node v(qh) v(ql)" "quit" ".endc" ".end"
+            "tran 1p $stop 0 2p" "wrdata run.txt v(clkb) $node v(qh) v(ql)" "quit" ".endc" ".end"
         set run $folder/$name/[format %+d $step]
         spice::run $run [join $lines \n]\n
 

@@ -447,15 +447,29 @@ test at-window-edge {the window's end is recognised within 0.05 ps and not past 
         [bench::at_window setup -400e-12] [bench::at_window setup -399.9e-12]
 } -result {1 1 0 1 0}
 
-test plan-window-no-short {a constraint at the window's end gets no short run} -body {
-    set runs [bench::plan $and2 [list [found hold AH {} -500e-12] [found hold BH {} -64e-12]]]
-    lsort -unique [lmap r $runs {string cat [dict get $r pin] _ [dict get $r case]}]
-} -result {AH_at BH_at BH_short}
-
-test plan-histories {each side state runs in every history, once each} -body {
+test plan-histories {each side state runs at the limit in every history, once each} -body {
     set runs [bench::plan $and2 [list [found setup AH {} -11e-12]]]
-    list [llength $runs] [llength [lsort -unique [lmap r $runs {list [dict get $r state] [dict get $r history name] [dict get $r case]}]]]
-} -result {24 24}
+    list [llength $runs] [llength [lsort -unique [lmap r $runs {list [dict get $r state] [dict get $r history name]}]]] \
+        [lsort -unique [lmap r $runs {dict get $r case}]]
+} -result {12 12 at}
+
+test short-worst-candidate {the short run takes the side state and history with the highest peak, in either order} -body {
+    set runs [bench::plan $and2 [list [found setup AH {} -11e-12]]]
+    set peaks [lrepeat [llength $runs] 0.05]
+    lset peaks 3 0.0991
+    lset peaks 7 0.0990
+    set first [lindex [bench::short_runs $runs $peaks] 0]
+    set second [lindex [bench::short_runs [lreverse $runs] [lreverse $peaks]] 0]
+    list [expr {[dict get $first history] eq [dict get [lindex $runs 3] history]}] \
+        [expr {[dict get $second history] eq [dict get [lindex $runs 3] history] && [dict get $second state] eq [dict get [lindex $runs 3] state]}] \
+        [dict get $first case] [format %.1f [expr {[dict get $first offset] * 1e12}]]
+} -result {1 1 short 14.3}
+
+test short-window {a constraint at the window's end gets no short run} -body {
+    set runs [bench::plan $and2 [list [found hold AH {} -500e-12] [found hold BH {} -64e-12]]]
+    set shorts [bench::short_runs $runs [lrepeat [llength $runs] 0.05]]
+    list [llength $shorts] [dict get [lindex $shorts 0] pin]
+} -result {1 BH}
 
 # A bench run as bench::plan leaves it, for the figures
 proc run {kind pin case value {history dc}} {

@@ -131,16 +131,16 @@ In the Liberty of 70b9ce8, searched settled at DC alone, C0 and G0 needed +6 to 
 
 ### Bench and second method
 
-Signoff runs `bench/constraints.tcl CELL` at both corners (benches `constraints_and2` and `constraints_xor2`, and `constraints_mcc4` under `make drawn`). It reads the cell's setups and holds from the committed Liberty and runs every rail in every side state and every history exactly at its table's first entry, and 30% short of it. Short means moved towards failure by 30% of the figure's size, so a setup of -10 ps is run 13 ps after CLKB falls. It prints these figures:
+Signoff runs `bench/constraints.tcl CELL` at both corners (benches `constraints_and2` and `constraints_xor2`, and `constraints_mcc4` under `make drawn`). It reads the cell's setups and holds from the committed Liberty and runs every rail in every side state and every history exactly at its table's first entry. It then runs each figure at a knee 30% short of it, in the side state and history whose peak at the figure is highest, which is the one nearest its knee. Short means moved towards failure by 30% of the figure's size, so a setup of -10 ps is run 13 ps after CLKB falls. It prints these figures:
 
 | Figure | Meaning | Row |
 |---|---|---|
 | `at_limit_peak` | the highest peak at the limits, settled at DC | `constraints_*_at_limit`, at most 0.1 |
 | `history_peak` | the highest peak at the limits after a cold start or a clocked evaluation | `constraints_*_histories`, at most 0.1 |
-| `short_least_peak` | the least, over the figures at a knee, of the highest peak over side states and histories when short | `constraints_*_short`, at least 0.1 |
+| `short_least_peak` | the least, over the figures at a knee, of the peak when short | `constraints_*_short`, at least 0.1 |
 | `window_bound` | the count of figures at the window's end, which are not run short because nothing breaks there | none |
 
-Figures from signoff's `spec` and `make drawn` in `.ci/run` on a fresh clone of 0c649fc:
+Figures from signoff's `spec` and `make drawn` in `.ci/run` on a fresh clone of 0c649fc, which ran each short case in every side state and history and took the highest peak. Scratch runs of `signoff sim` with the short case in the worst side state and history alone gave the same figures:
 
 | Bench | Corner | `at_limit_peak` | `history_peak` | `short_least_peak` | `window_bound` |
 |---|---|---|---|---|---|
