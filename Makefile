@@ -90,9 +90,12 @@ build/offset/%.txt: build/extracted/%.spice scripts/offset.tcl
 density:
 	@$(TIME) density sh -c '$(PYTHON_EXE) scripts/density.py $(foreach cell,$(CELLS),build/gds/$(cell).gds $(cell)) $(KIT_GDS) sg13g2_and2_1 sg13g2_xor2_1 sg13g2_a22oi_1 sg13g2_o21ai_1 sg13g2_a21o_1 > build/density.md && cat build/density.md'
 
-# Characterisation: one ngspice deck a cell and corner, each in its own folder
+# Characterisation: one ngspice deck a cell and corner, each in its own folder. Start the
+# carry cell's decks first, the longest, so that the cores finish together
+LONGEST := $(filter %/sdl_mcc4_1/typ_1p20V_25C/result.tcl %/sdl_mcc4_1/slow_1p08V_125C/result.tcl,$(CONSTRAINTS) $(RESULTS))
+
 char:
-	@$(TIME) char $(MAKE) --no-print-directory -j$(JOBS) $(RESULTS) $(CONSTRAINTS)
+	@$(TIME) char $(MAKE) --no-print-directory -j$(JOBS) $(LONGEST) $(filter-out $(LONGEST),$(CONSTRAINTS) $(RESULTS))
 
 build/char/%/result.tcl: build/extracted/$$(firstword $$(subst /, ,$$*)).spice cells/$$(firstword $$(subst /, ,$$*))/$$(firstword $$(subst /, ,$$*)).arcs $(CHAR_SOURCES)
 	@tclsh char/characterise.tcl $(subst /, ,$*)

@@ -27,7 +27,7 @@ Each column is `taskset -c 0,1 bash .ci/run` on a fresh clone, with `HOME` set t
 | Delay and energy checks against Liberty and operating points | | 134.8 s | 118.3 s |
 | Whole `.ci/run`, package install included | 60 min | 48 min 49 s | 39 min 47 s |
 
-The histories cost 90 s of characterisation, because a 10 ps time step pays for most of them, but 104 s more in `signoff run`, 240 s more in `make drawn` and 115 s more in `make constraints`, where the setup and hold benches and the second method run every history. After 0c649fc the benches run each short case only in the side state and history whose peak at the figure is highest, and the second method takes a 2 ps step in place of 1 ps. On two cores of a shared machine, the carry cell's bench then took 222 s under `signoff sim` for both corners against about 330 s, the two-pair benches 36 and 45 s, and `make constraints` 84 s against 155 s, with the same bench figures and knees within 0.1 ps.
+The histories cost 90 s of characterisation, because a 10 ps time step pays for most of them, but 104 s more in `signoff run`, 240 s more in `make drawn` and 115 s more in `make constraints`, where the setup and hold benches and the second method run every history. After 0c649fc the benches run each short case only in the side state and history whose peak at the figure is highest, and the second method takes a 2 ps step in place of 1 ps. On two cores of a shared machine, the carry cell's bench then took 222 s under `signoff sim` for both corners against about 330 s, the two-pair benches 36 and 45 s, and `make constraints` 84 s against 155 s, with the same bench figures and knees within 0.1 ps. `make char` now also starts the carry cell's four decks first, the longest, so that the two cores finish together; at 0c649fc both cores ended on its two setup and hold decks.
 
 ## Benches
 
